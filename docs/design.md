@@ -1,0 +1,69 @@
+# sinbpsi: cell topology and block interfaces
+
+This note fixes what every block file under `cells/` shares: the memory cell, the bias contract, the phases,
+the sign of each current and the ports. The loop, the budgets and the review findings are in the architecture
+and design-review notes of the specification; this note says how the first cut builds them.
+
+## Memory cell (second-generation, fully differential, cascoded)
+Per side: an NMOS memory device M (source at vss) under an NMOS cascode (gate `vbnc`); a cascoded PMOS bias
+source J (gates `vbp`, `vbpc`) into the cell node X; the memory switch SG (nfet_01v8_lvt) from X to the gate
+of M, closed in the cell's write phase. While writing, M is a diode and takes J + (current into X). While
+holding, the gate is held and the current that leaves X is J - id = -(what was written), less the bias.
+
+## Integrator (resonators)
+Two memory cells A and B share one node X per side. A's switch closes in the integrator's write phase, B's in the
+other phase; the inputs of the integrator are summed on a bus U per side that a pair of steering switches
+joins to X in A's write phase (delayed phase) and to the block's dump otherwise (complement of the delayed
+phase), so each input enters only while A writes. With J = 2 Ib on X:
+- A writes: s_A(n) = u(n) + s_A(n-1)  (B holds -s_A(n-1) and returns +s_A(n-1));
+- B writes: s_B = -s_A.
+A coefficient (k1, k2, a2, comparator) is an output copy: an NMOS device on a memory gate, ratio r of M (same
+L), cascoded, with its own cascoded PMOS bias r Ib, so the copy delivers -r s into its destination bus. A copy
+is read only in its owner's hold phase; its destination bus is steered so that this holds.
+Common mode: each shared node X carries a cross-coupled common-mode load (on each side, two half devices with
+gates on X+ and X-), which takes a share of any common-mode current and no differential current; the
+common-mode gain per write is t = gm / (gm + g_cm) < 1, so the integrator's common mode decays as t^2 a clock
+(R7). The resonator benches print the common-mode decay.
+
+## Phases (sd_logic, R6)
+The bench drives `phi1`, `phi2` (T = 25 ns, each high 11.5 ns at the 50 % points, 1.0 ns gaps, 0.2 ns edges,
+through 100 ohm) into sd_logic only. sd_logic gives, from its own supply:
+- `p1`, `p2`: buffered phases; they drive memory switches only.
+- `p1d`, `p2d`: the same delayed by about 0.4 ns on both edges; input, output and DAC steering, comparator latch.
+- `p1db`, `p2db`: complements of `p1d`, `p2d`; dump switches, so that steering is make-before-break.
+- `y1`, `y1b`: DAC1 drive, a latch transparent in phi1 and shut in phi2, fed from the register.
+- `y2`, `y2b`, `dout`: a register that takes the comparator's `q` at the fall of `p2d`; DAC2 drive and output.
+- `rst` high forces p1 = p2 = 1 and p1d = p2d = 0: every memory cell is a diode on its own bias with every bus
+  on its dump, so every state returns to zero; the register and latch clear.
+Order in a clock: p1 rises; p1d rises 0.4 ns later; p1 falls (memory switches of phi1 cells open); p1d falls
+0.4 ns later (their buses go to the dumps, the comparator regenerates); 1.0 ns after p1 falls p2 rises.
+
+## Bias contract (`bias`)
+The bench pushes Iref = 20 uA into pin `iref`. `bias` gives four gate voltages; a block sets a current as a
+whole number of unit devices (separate instances, or nf/m where matching to each other does not matter):
+
+| net | unit device | unit current |
+|---|---|---|
+| vbp | sky130_fd_pr__pfet_01v8 W=4 L=1, source at vdd | 20 uA |
+| vbpc | sky130_fd_pr__pfet_01v8 W=4 L=0.5, cascode of the above | |
+| vbn | sky130_fd_pr__nfet_01v8 W=2 L=1, source at vss | 20 uA |
+| vbnc | cascode gate of NMOS sinks and of memory devices, about 1.0 V at tt | |
+
+## Signs and ports
+A current is counted into the pin that receives it; per side, a differential signal i is +i into the p pin and
+-i into the n pin. Each file states the sign of its outputs; the top crosses p and n where a sign must turn.
+
+| block | ports |
+|---|---|
+| bias | iref vbp vbpc vbn vbnc vdd vss |
+| sd_logic | phi1 phi2 d rst p1 p2 p1d p2d p1db p2db y1 y1b y2 y2b dout vdd vss |
+| fe_sh | inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss |
+| res1 | ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss |
+| res2 | ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss |
+| cmp | ip in p1d q qb vbp vbpc vbn vbnc vdd vss |
+| dac | y1 y1b y2 y2b o1p o1n o2p o2n vbp vbpc vbn vbnc vdd vss |
+| sinbpsi | iinp iinn phi1 phi2 iref rst dout vdd vss |
+
+`ip`/`in` of a resonator is its input bus U (the front end's output and DAC1 into res1; res1's a2 copy and DAC2
+into res2); its bus sits near the memory gate voltage while joined and at the dump's voltage otherwise, so every
+source into it must be cascoded and keep at least 0.3 V of headroom there.

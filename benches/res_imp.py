@@ -1,0 +1,60 @@
+"""Post script of res1_imp and res2_imp: second-order fit of the sampled impulse response.
+
+Reads imp_diff.txt and imp_cm.txt (wrdata: time, i(vop), time, i(von)) from $SIGNOFF_DIR. Samples the
+output once a clock at 12.0 ns + n * 25 ns (end of phi1, where both resonators' outputs are valid), takes
+the baseline from the samples before the impulse (clocks 1 and 2), and fits y(n) = c1 y(n-1) + c2 y(n-2)
+by least squares over 100 clocks from the first sample that carries the response.
+Prints pole_err_pct = 100 |angle / (pi/2) - 1|, radius = sqrt(-c2), and cm_decay, the spectral radius
+of the same fit to the common-mode response (its decay ratio per clock) over its first 20 clocks.
+"""
+import os
+import sys
+
+import numpy as np
+
+T = 25e-9
+T0 = 12.0e-9
+NFIT = 100
+
+
+def samples(path, mode):
+    d = np.loadtxt(path)
+    t, ip, inn = d[:, 0], d[:, 1], d[:, 3]
+    y = (ip - inn) / 2 if mode == "diff" else (ip + inn) / 2
+    n = np.arange(int((t[-1] - T0) / T) + 1)
+    return np.interp(T0 + n * T, t, y)
+
+
+def response(s, count):
+    base = np.mean(s[1:3])
+    y = s - base
+    first = int(np.argmax(np.abs(y[3:]) > 0.2 * np.max(np.abs(y[3:])))) + 3
+    return y[first:first + count]
+
+
+def fit(y):
+    a = np.column_stack([y[1:-1], y[:-2]])
+    c1, c2 = np.linalg.lstsq(a, y[2:], rcond=None)[0]
+    return c1, c2
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    y = response(samples(os.path.join(run, "imp_diff.txt"), "diff"), NFIT)
+    if len(y) < NFIT:
+        print(f"only {len(y)} samples of the response", file=sys.stderr)
+        return 1
+    c1, c2 = fit(y)
+    radius = np.sqrt(-c2) if c2 < 0 else 0.0
+    angle = np.arccos(np.clip(c1 / (2 * radius), -1, 1)) if radius > 0 else 0.0
+    print(f"pole_err_pct = {100 * abs(angle / (np.pi / 2) - 1):.4f}")
+    print(f"radius = {radius:.5f}")
+    print(f"first_amp_ua = {1e6 * np.max(np.abs(y[:8])):.4f}")
+    ycm = response(samples(os.path.join(run, "imp_cm.txt"), "cm"), 20)
+    d1, d2 = fit(ycm)
+    print(f"cm_decay = {np.max(np.abs(np.roots([1, -d1, -d2]))):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+* res_step: large-signal settling of res1's P1 write cell (writes of +-0.9 I_P)
+* An input sequence into ip/in (per side, +u into ip, -u into in; u set at 5 ns into each clock, while the
+* bus is on its dump) drives the loop so that A_P1 writes +-0.9 I_P (I_P = 300 uA, a = 270 uA) on alternate
+* clocks: u = -a/2, +a/2 in clocks 2 and 3 (P1 = -a/2, then +a with Q1 = -a/2), then -a, +a, ... so that
+* P1 = -a, +a, -a ... and Q1 = +-a/2. Every write from clock 4 on is a step of 1.8 I_P.
+* The differential current of A_P1's memory devices is read 0.2 ns before p2 falls in clock 7 (write from
+* -0.9 to +0.9 I_P) and clock 8 (from +0.9 to -0.9 I_P). The settled values come from the same runs with
+* that write held on for 100 ns (p2, p2d held high from 14 ns into the clock, input held).
+* settle_err_pct = 100 * max |written - settled| / I_P.
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+.include $ROOT/benches/res_ideal.inc
+Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
+Vop op 0 0.6
+Von on 0 0.6
+Vsgn sgn 0 PWL(0 0 55n 0 55.1n -0.5 80n -0.5 80.1n 0.5 105n 0.5 105.1n -1 130n -1 130.1n 1 155n 1 155.1n -1
++ 180n -1 180.1n 1 205n 1 205.1n -1)
+* h7 holds the input at clock 7's value (+a) from th7 on, for clock 7's settling reference
+.param th7=1
+Vh7 h7 0 PWL(0 0 {th7} 0 {th7+0.1n} 1)
+Bip 0 ip I=270u*(v(h7) > 0.5 ? 1 : v(sgn))
+Bin 0 in I=-270u*(v(h7) > 0.5 ? 1 : v(sgn))
+.control
+set num_threads=1
+save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 0.02n 230n 0 0.02n
+let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+meas tran w7 find ia at=199.8n
+meas tran w8 find ia at=224.8n
+alterparam tfrz=214n
+reset
+save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 0.02n 314n 0 0.02n
+let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+meas tran s8 find ia at=313.8n
+alterparam tfrz=189n
+alterparam th7=189n
+reset
+save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 0.02n 289n 0 0.02n
+let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+meas tran s7 find ia at=288.8n
+let e7 = abs(tran1.w7 - s7)
+let e8 = abs(tran1.w8 - tran2.s8)
+let emax = (e7 + e8 + abs(e7 - e8)) / 2
+let write_up_ua = 1e6 * tran1.w7
+let write_down_ua = 1e6 * tran1.w8
+let err_up_pct = 100 * e7 / 300u
+let err_down_pct = 100 * e8 / 300u
+let settle_err_pct = 100 * emax / 300u
+print write_up_ua write_down_ua err_up_pct err_down_pct settle_err_pct
+.endc
+.end

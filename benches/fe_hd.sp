@@ -1,0 +1,55 @@
+fe_hd: front-end harmonic distortion, tone at 17fs/64, Ii = Ibias/2 per side, 128 coherent samples
+* Per side a sine current of 140 uA at 17/64 x 40 MHz = 10.625 MHz (+ into inp, - into inn) through the
+* bench source (Rs = 50 kohm || Cs = 0.5 pF to 0.8 V). After 16 clocks to settle, the held output is read
+* at 128 instants, 24.9 ns into clocks 16 to 143 (late in each hold phase, before phi2 falls), as the
+* current into op and on from the replica load. 34 cycles in 128 samples: coherent, rectangular window.
+* The same deck holds an ideal linear sampler on the same time function: a conductance of 5.7 mS x p1/vdd
+* (linear in the signal, the cell's gm while tracking) charging 0.6 pF from a voltage source that copies the
+* stimulus (1 V for 1 mA), read at the same instants. Its record has no harmonics but the simulator's:
+* benches/fe_hd.py reports its largest spur as floor_dbc. The samples go to fe_hd.dat in the run folder.
+.include $ROOT/benches/fe_ideal.inc
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xdut inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss fe_sh
+
+.param fin = {17 / 64 * 40e6}
+Iip s08 inp SIN(0 140u {fin})
+Iin s08 inn SIN(0 -140u {fin})
+
+Xlp up vdd fe_rep
+Xln un vdd fe_rep
+Vmp up op 0
+Vmn un on 0
+
+* ideal linear sampler
+Vref vref 0 SIN(0 0.14 {fin})
+Bsam 0 vc I = {5.7e-3 / vdd} * v(p1) * (v(vref) - v(vc))
+Csam vc 0 0.6p
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.control
+set num_threads=1
+save i(Vmp) i(Vmn) v(vc)
+tran 5p 3600n 0 10p
+let sp = vector(128)
+let sn = vector(128)
+let si = vector(128)
+let k = 0
+while k < 128
+  let ts = 24.9e-9 + 25e-9 * (k + 16)
+  meas tran yp find i(Vmp) at=$&ts
+  meas tran yn find i(Vmn) at=$&ts
+  meas tran yi find v(vc) at=$&ts
+  let sp[k] = yp
+  let sn[k] = yn
+  let si[k] = yi
+  let k = k + 1
+end
+setplot new
+let sp = tran1.sp
+let sn = tran1.sn
+let si = tran1.si
+wrdata fe_hd.dat sp sn si
+.endc
+.end

@@ -25,12 +25,13 @@ Ibn   vdd  vbn 20u
 XBn   vbn  vbn  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vbnc  vbnc 0 1.0
 *
-* Replica of res1's input while res1 is not built: per side an NMOS diode (nfet_01v8, W = 33, L = 0.5)
-* fed 300 uA, which sits near 0.8 V, the resonator memory gate voltage at tt. The front end's output is
-* joined to it through a 0 V ammeter in the deck.
+* Replica of res1's input: per side an NMOS diode like res1's P1 memory device (nfet_01v8_lvt, W = 60,
+* L = 0.5) fed 300 uA, res1's P1 memory bias, so the node sits where res1's bus sits while it is joined
+* (about 0.6 V at tt, res1's header). The front end's output is joined to it through a 0 V ammeter in the
+* deck.
 .subckt fe_rep u vdd
 Ib vdd u 300u
-XR u u 0 0 sky130_fd_pr__nfet_01v8 w=33 l=0.5 nf=3 ad=3.19 as=3.19 pd=23.16 ps=23.16
+XR u u 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends fe_rep
 *
 * Bench source per side (architecture, Conventions): Rs = 50 kohm and Cs = 0.5 pF to 0.8 V.

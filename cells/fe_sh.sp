@@ -1,38 +1,60 @@
 * fe_sh: front-end fully differential second-generation SI memory cell of sinbpsi (SKY130, 1.8 V devices).
 *
-* What it does. Per side, node X is the input pin (inp, inn). In phase 1 (p1) the memory switch joins X to
-* the memory gate G and the memory device, split 1/5 (M15) + 4/5 (M45), is a diode that takes J + (current
-* into the pin); p1d joins the drain of the 1/5 part (node Y) to X. When p1 falls G holds. From the fall of
-* p1d (p1db high) X goes to the cell's dump and Y goes to the output pin, so in phase 2 the 1/5 part
-* delivers a1 = 1/5 of the held current, less its own bias J15, on op/on. The input pin always has a path:
-* p1d and p1db are complementary, so X moves between the memory and the dump make-before-break.
+* What it does. Per side, node X is the input pin (inp, inn). While p1 is high the memory switch joins X to
+* the memory gate G, and the memory device, split 1/5 (M15) + 4/5 (M45) on one gate, is a diode that takes
+* J + (current into the pin); p1d joins the drain of the 1/5 part (node Y) to X. When p1 falls G holds. When
+* p1d falls (p1db rises) X goes to the cell's dump and Y goes to the output pin, so through phase 2 the 1/5
+* part delivers a1 = 1/5 of the held current, less its own bias J15, on op/on. The input pin always has a
+* path: p1d and p1db are complementary, so X moves between the memory and the dump make-before-break.
+* Reset (sd_logic's rst: p1 = 1, p1d = 0, p1db = 1): G sits on the dump, the cell holds zero.
 *
-* Sign convention. A current is counted into the pin that receives it. For +x into inp (-x into inn) in
-* phase 1, the current into op during the following hold is +a1 x (into on: -a1 x). The destination bus
-* therefore receives -a1 x from its p side: the top crosses p and n where the loop needs the other sign.
+* Sign convention. A current is counted into the pin that receives it. For +x into inp (-x into inn) while
+* tracking, the current into op during the following hold is +a1 x (into on: -a1 x): the 1/5 part draws
+* a1 x from the bus on op. The bus therefore receives -a1 x on its p side; the top crosses p and n where the
+* loop needs the other sign.
 *
-* Currents (tt). Per side J = 280 uA = 14 bias units (20 uA, vbp/vbpc unit devices of the bias contract):
-* J45 = 11 units on X and J15 = 3 units on Y. Written per side: 280 uA + x. Dump: 2 units (40 uA) into the
-* shared NMOS diode. Cell supply current 2 x 280 + 40 = 600 uA (1.08 mW at 1.8 V).
+* Currents (tt). Per side J = 280 uA = 14 bias units (20 uA each, vbp/vbpc unit devices of the bias
+* contract): J45 = 11 units on X, J15 = 3 units on Y. Written per side: J + x (+ the bench's Rs current).
+* Dump: 2 units (40 uA) into one NMOS diode shared by both sides; while holding it also carries the common
+* mode that the two X nodes pass to it (34 uA in the diode at tt in hold, 39 uA while tracking).
+* Cell supply current: 2 x 280 + 40 = 600 uA nominal (1.08 mW at 1.8 V).
 *
-* Common mode. The memory diodes take any common-mode current in phase 1 (the written common mode is the
-* input's own plus J), and the dump joins the two X nodes in phase 2, so the dump carries common mode only.
-* 280 uA / 5 = 56 uA is not a whole number of 20 uA units, so J15 = 60 uA: the held 1/5 part carries
-* 56 uA of bias and the output has a systematic common-mode offset of -4 uA per side (current into op and
-* on each -4 uA), before charge injection. res1's cells remove common mode; the offset is printed by
-* fe_step as cm_out_ua.
+* Common mode. The memory diodes take any common-mode current while tracking, and the dump joins the two X
+* nodes while holding, so the dump carries common mode only; the dummy on each gate cancels the memory
+* switch's common-mode charge (its residue is below 0.1 mV on G at tt). 280 uA / 5 = 56 uA is not a whole
+* number of 20 uA units, so J15 = 3 units = 60 uA: the held 1/5 part carries 56 uA of bias against 60 uA
+* from J15, and the output carries a common-mode offset of about -4 uA per side (current into op and into on
+* each). fe_step prints it as cm_out_ua: -3.5 uA at tt, -4.2 uA at ss_hot, -4.6 uA at ss_cold. res1's cells
+* remove common mode.
 *
-* Tau (tt, small signal, estimate from the gm/ID table at this bias): gm(M15 + M45) = 4.5 mS at
-* gm/ID = 16; C_mem = Cgg 50 um x 1.2 fF/um = 60 fF; C_node (junctions and overlaps on X) about 60 fF;
-* Cs = 0.5 pF from the bench: (60 + 500 + 60) fF / 4.5 mS = 0.138 ns, plus Ron(SG) C_mem = 0.5 kohm x 60 fF
-* = 0.03 ns: tau_total = 0.17 ns at tt. ss_hot: see the design notes (target <= 0.25 ns).
+* Tau. Bench Cs = 0.5 pF on X. Operating point at zero input, per corner (gm of M15 + M45; C_mem = their
+* Cgg; C_node = junctions and overlaps on X and on Y (joined while tracking), about 55 fF by hand from the
+* junction areas below and the overlaps; Ron = the memory switch at VDS = 0):
+*   corner   gm      C_mem   Ron      (C_mem + Cs + C_node)/gm + Ron C_mem    phase delay of G at 10.6 MHz
+*   tt       4.37 mS 60 fF   1.39 k   0.141 + 0.083 = 0.224 ns                0.118 ns
+*   ss_hot   3.80 mS 59 fF   1.25 k   0.162 + 0.074 = 0.236 ns                0.136 ns
+*   ss_cold  4.92 mS 62 fF   1.26 k   0.125 + 0.078 = 0.203 ns                0.103 ns
+* The budget (tau_total <= 0.25 ns at ss_hot, extracted) holds on the schematic with 0.014 ns to spare, not
+* yet extracted. The phase delay (AC current into the pins, gate voltage read) is smaller: Ron C_mem drops
+* out of the phase to first order, and the cascode's own delay in the drain current takes off the rest.
 *
-* Switch overdrive at ss_cold, 1.7 V, body effect included (R3): see the table at the end of this header.
+* Switch overdrive at ss_cold 1.7 V -40 C (R3), VGS - VT with body effect from the operating point at the
+* node's peak (X at +140 uA per side while tracking: 0.74 V):
+*   SG memory switch (X-G)   VT 0.81 V at VSB 0.74 V: overdrive 0.15 V. NOT MET (0.25 V asked).
+*   DG dummy (on G, holding) same node: 0.15 V (it only has to take back charge).
+*   SY steering (Y-X)        VT 0.81 V at VSB 0.74 V: 0.15 V. NOT MET.
+*   SO output (Y-op)         op near 0.69 V (res1 replica): VT 0.81 V: 0.20 V. NOT MET.
+*   SD dump (X-dmp)          dump 0.70 V: VT 0.81 V: 0.19 V. NOT MET.
+* The memory is lvt at gm/ID 16 to keep X low; the rest needs a lower node (res1's bus) or a boosted gate.
+*
+* Headroom (operating point, ss_cold, +140 uA): PMOS unit source VSD 0.39 V (VDSAT 0.30 V), PMOS cascode
+* 0.57 V (0.23 V); memory VDS 0.24 V (VDSAT 0.09 V), NMOS cascode 0.49 V (0.10 V). The stand-in bias of the
+* benches puts vbpc below ground at ss_cold (-0.12 V); the bias block cannot (see its header).
 *
 * Ports: inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss. vbn is not used inside (no NMOS sink here);
 * the port stays for the common block interface.
 *
-* Junctions: ad/as/pd/ps for nf fingers of W/nf each, 0.29 um diffusion: drains int((nf+1)/2) strips,
+* Junctions: ad/as/pd/ps for nf fingers of W/nf each and 0.29 um of diffusion: drains int((nf+1)/2) strips,
 * sources int((nf+2)/2) strips.
 
 .subckt fe_sh inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss
@@ -48,17 +70,19 @@ XJC15p yp   vbpc jp15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.3
 * 4.5 mS with only 60 fF of gate, so Cs dominates tau; 5 equal 10 um parts, 1 for M15 and 4 for M45
 XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a1 = 1/5
 XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
-* NMOS cascodes on vbnc: lvt, minimum L, ratio 1:4 as the memory; about 0.3 V left across the memory at tt
+* NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, 0.29 V left across the memory at tt; L = 0.35 for
+* gm/gds near 50, so the X and Y steps at the start of the hold reach the held gate (through the memory's
+* Cgd and gds) 50 times attenuated; L = 0.15 (gm/gds 14) lost 0.6 % of a1 that way
 XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/5
 XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
-* memory switch X-G (p1): small, Ron C_mem about 0.03 ns; charge injection set against C_mem = 60 fF
+* memory switch X-G (p1): W = 2 keeps Ron C_mem near 0.08 ns; W = 1 halves the charge but doubles Ron C_mem
 XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch
 * dummy on G, half size, on p1db: takes back the main switch's released charge once G is isolated
 XDGp   gp   p1db gp   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
 * steering: Y to X while tracking (p1d), Y to op while holding (p1db), X to the dump while holding (p1db)
 XSYp   yp   p1d  inp  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5
 XSOp   yp   p1db op   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x/5
-XSDp   inp  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ up to 250 uA
+XSDp   inp  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries x(t) - 4/5 x(n), up to 250 uA: W = 8 keeps X within about 25 mV of the dump at 140 uA
 
 * ---- n side (mirror of p) ----
 XJ45n  jn45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 units
@@ -73,7 +97,7 @@ XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as
 XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
 XSYn   yn   p1d  inn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5
 XSOn   yn   p1db on   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x/5
-XSDn   inn  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ up to 250 uA
+XSDn   inn  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries x(t) - 4/5 x(n), up to 250 uA: W = 8 keeps X within about 25 mV of the dump at 140 uA
 
 * ---- dump, shared by both sides: common mode only ----
 XJDd   jdd  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=1   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 40 uA

@@ -27,7 +27,7 @@
 * switches closing):
 *   corner    p1d delay rise/fall   p1db overlap rise/fall   memory open to dump closing   r6_margin_min
 *   tt        0.38 / 0.32 ns        0.09 / 0.10 ns           0.14 ns                       0.14 ns
-*   ff_hot    0.30 / 0.24 ns        0.06 / 0.07 ns           0.10 ns                       0.10 ns
+*   ff_hot    0.29 / 0.24 ns        0.06 / 0.07 ns           0.10 ns                       0.10 ns
 *   ss_cold   0.55 / 0.45 ns        0.11 / 0.13 ns           0.21 ns                       0.21 ns
 *   ff_hot is the short corner: 0.10 ns between the memory switches being open and the dumps starting to close.
 *

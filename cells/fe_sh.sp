@@ -61,42 +61,42 @@
 
 * ---- p side ----
 * bias J45 = 11 units on X (unit W = 4, L = 1 source and W = 4, L = 0.5 cascode, one finger a unit)
-XJ45p  jp45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 units
-XJC45p inp  vbpc jp45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ cascode
+XJ45p  jp45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ J45 = 11 units (220 uA); with J15, J = 14 units = Ibias
+XJC45p inp  vbpc jp45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit cascodes: output resistance on X against X's swing
 * bias J15 = 3 units on Y
-XJ15p  jp15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units
-XJC15p yp   vbpc jp15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ cascode
+XJ15p  jp15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ J15 = 3 units (60 uA): the whole number nearest 56 uA
+XJC15p yp   vbpc jp15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascodes: Y moves between X and op
 * memory: lvt for a low gate voltage (switch overdrive, PMOS headroom); L = 0.25 and gm/ID 16 at 280 uA give
 * 4.5 mS with only 60 fF of gate, so Cs dominates tau; 5 equal 10 um parts, 1 for M15 and 4 for M45
-XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a1 = 1/5
-XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
+XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
+XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
 * NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, 0.29 V left across the memory at tt; L = 0.35 for
 * gm/gds near 50, so the X and Y steps at the start of the hold reach the held gate (through the memory's
 * Cgd and gds) 50 times attenuated; L = 0.15 (gm/gds 14) lost 0.6 % of a1 that way
-XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/5
-XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
+XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ ratio of the memory (1 part)
+XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ ratio of the memory (4 parts)
 * memory switch X-G (p1): W = 2 keeps Ron C_mem near 0.08 ns; W = 1 halves the charge but doubles Ron C_mem
-XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch
+XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
 * dummy on G, half size, on p1db: takes back the main switch's released charge once G is isolated
-XDGp   gp   p1db gp   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
+XDGp   gp   p1db gp   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of SG: takes back SG's released channel charge
 * steering: Y to X while tracking (p1d), Y to op while holding (p1db), X to the dump while holding (p1db)
-XSYp   yp   p1d  inp  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5
-XSOp   yp   p1db op   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x/5
+XSYp   yp   p1d  inp  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5 while tracking; Ron in series with a cascode only
+XSOp   yp   p1db op   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a1 x - 4 uA while holding; 1 kohm in series with a cascode only
 XSDp   inp  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries x(t) - 4/5 x(n), up to 250 uA: W = 8 keeps X within about 25 mV of the dump at 140 uA
 
 * ---- n side (mirror of p) ----
-XJ45n  jn45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 11 units
-XJC45n inn  vbpc jn45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ cascode
-XJ15n  jn15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units
-XJC15n yn   vbpc jn15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ cascode
-XM15n  a15n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a1 = 1/5
-XM45n  a45n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
-XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/5
-XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4/5
-XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch
-XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy
-XSYn   yn   p1d  inn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5
-XSOn   yn   p1db on   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x/5
+XJ45n  jn45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ J45 = 11 units (220 uA); with J15, J = 14 units = Ibias
+XJC45n inn  vbpc jn45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit cascodes: output resistance on X against X's swing
+XJ15n  jn15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ J15 = 3 units (60 uA): the whole number nearest 56 uA
+XJC15n yn   vbpc jn15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascodes: Y moves between X and op
+XM15n  a15n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
+XM45n  a45n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
+XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ ratio of the memory (1 part)
+XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ ratio of the memory (4 parts)
+XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
+XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of SG: takes back SG's released channel charge
+XSYn   yn   p1d  inn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5 while tracking; Ron in series with a cascode only
+XSOn   yn   p1db on   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a1 x - 4 uA while holding; 1 kohm in series with a cascode only
 XSDn   inn  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries x(t) - 4/5 x(n), up to 250 uA: W = 8 keeps X within about 25 mV of the dump at 140 uA
 
 * ---- dump, shared by both sides: common mode only ----

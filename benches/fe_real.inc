@@ -1,7 +1,10 @@
 * fe_real.inc: the front-end benches' surroundings with the real sd_logic and bias blocks, in place of
 * fe_ideal.inc (same node names). The bench drives phi1 and phi2 through 100 ohm into sd_logic and pushes
 * Iref = 20 uA into bias (architecture, Conventions). The configuration must list sd_logic, bias and the kit
-* cells that sd_logic instantiates.
+* cells that sd_logic instantiates. With sd_logic's kit cells in the deck the transient takes many more steps:
+* at tt with the decks' reltol = 1e-5 and 10 ps maximum step, fe_step reached 104 ns in 7 minutes of one core
+* (about 75 minutes for its 1.1 us), so a bench on this include needs its minutes set above signoff's
+* default 30.
 Vphi1 phi1s 0 PULSE(0 {vdd} 0.9n 0.2n 0.2n 11.3n 25n)
 Rphi1 phi1s phi1 100
 Vphi2 phi2s 0 PULSE(0 {vdd} 13.4n 0.2n 0.2n 11.3n 25n)

@@ -44,7 +44,7 @@
 *   DG dummy (on G, holding) same node: 0.15 V (it only has to take back charge).
 *   SY steering (Y-X)        VT 0.81 V at VSB 0.74 V: 0.15 V. NOT MET.
 *   SO output (Y-op)         op near 0.69 V (res1 replica): VT 0.81 V: 0.20 V. NOT MET.
-*   SD dump (X-dmp)          dump 0.70 V: VT 0.81 V: 0.19 V. NOT MET.
+*   SD dump (X-dmp)          dump 0.70 V, X within 25 mV of it: VT 0.77 V: 0.20 to 0.22 V. NOT MET.
 * The memory is lvt at gm/ID 16 to keep X low; the rest needs a lower node (res1's bus) or a boosted gate.
 *
 * Headroom (operating point, ss_cold, +140 uA): PMOS unit source VSD 0.39 V (VDSAT 0.30 V), PMOS cascode

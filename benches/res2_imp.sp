@@ -3,26 +3,40 @@
 * step, which is what res2's input carries, and 0.05 IDAC rather than res1's 0.1 IDAC) for one write of P2
 * (clock 2, phi1); the comparator copy -Q2 into op/on is sampled once a clock at 12.0 ns + n T (end of
 * phi1, where A_Q2 holds and op/on are valid) over 100 clocks. A second run puts the same impulse into ip
-* and in with the same sign (common mode). benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay.
+* and in with the same sign (common mode), and a third the same run with no impulse, whose
+* output the post script subtracts: the start-up from reset is not over by clock 2 and would otherwise read as
+* a slow common-mode response. benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay. The block's
+* supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
 * op/on are loaded by voltage sources at 0.6 V, near the comparator's input.
 .param vdd=1.8
 Vdd vdd 0 {vdd}
-.include $ROOT/benches/res_ideal.inc
-Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res2
+.include $ROOT/benches/res_real.inc
+* The block has its own supply branch (Vsup, 0 V), so its current is read apart from the bench's bias.
+Vsup vdd vddb 0
+Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vddb 0 res2
 Vop op 0 0.6
 Von on 0 0.6
-* impulse shape: on from 50.5 ns to 62.7 ns (covers p1d of clock 2: 51.4 to 62.9 ns; p1 falls at 62.5 ns)
-Vimp imp 0 PWL(0 0 50.4n 0 50.5n 1 62.6n 1 62.7n 0)
+* impulse shape: on from 50.5 ns to 63.5 ns, a steady current through the whole write of P2 in clock 2 (sd_logic
+* at tt: p1d joins the bus to X at 51.7 ns, p1 opens the memory switches at 63.0 ns, p1db takes the bus to the
+* dump at 63.1 ns), off while the bus is on its dump and before p2 rises at 63.8 ns.
+Vimp imp 0 PWL(0 0 50.4n 0 50.5n 1 63.4n 1 63.5n 0)
 Vmode mode 0 DC -1
-Bip 0 ip I=14u*v(imp)
-Bin 0 in I=14u*v(imp)*v(mode)
+Vamp amp 0 DC 1
+Bip 0 ip I=14u*v(imp)*v(amp)
+Bin 0 in I=14u*v(imp)*v(mode)*v(amp)
 .control
 set num_threads=1
-save vop#branch von#branch
+save vop#branch von#branch vsup#branch
 tran 0.02n 2640n 0 0.02n
 wrdata imp_diff.txt vop#branch von#branch
+meas tran isup avg vsup#branch from=1000n to=2000n
+let i_res2_ma = 1e3 * isup
+print i_res2_ma
 alter vmode dc=1
-tran 0.02n 1000n 0 0.02n
+tran 0.02n 700n 0 0.02n
 wrdata imp_cm.txt vop#branch von#branch
+alter vamp dc=0
+tran 0.02n 700n 0 0.02n
+wrdata imp_cm0.txt vop#branch von#branch
 .endc
 .end

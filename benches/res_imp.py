@@ -1,11 +1,12 @@
 """Post script of res1_imp and res2_imp: second-order fit of the sampled impulse response.
 
-Reads imp_diff.txt and imp_cm.txt (wrdata: time, i(vop), time, i(von)) from $SIGNOFF_DIR. Samples the
+Reads imp_diff.txt, imp_cm.txt and imp_cm0.txt (wrdata: time, i(vop), time, i(von)) from $SIGNOFF_DIR. Samples the
 output once a clock at 12.0 ns + n * 25 ns (end of phi1, where both resonators' outputs are valid), takes
 the baseline from the samples before the impulse (clocks 1 and 2), and fits y(n) = c1 y(n-1) + c2 y(n-2)
 by least squares over 100 clocks from the first sample that carries the response.
 Prints pole_err_pct = 100 |angle / (pi/2) - 1|, radius = sqrt(-c2), and cm_decay, the spectral radius
-of the same fit to the common-mode response (its decay ratio per clock) over its first 20 clocks.
+of the same fit to the common-mode response (its decay ratio per clock) over its first 20 clocks; the
+common-mode response is the common-mode run less the run without impulse (imp_cm0.txt), sample by sample.
 """
 import os
 import sys
@@ -50,7 +51,8 @@ def main():
     print(f"pole_err_pct = {100 * abs(angle / (np.pi / 2) - 1):.4f}")
     print(f"radius = {radius:.5f}")
     print(f"first_amp_ua = {1e6 * np.max(np.abs(y[:8])):.4f}")
-    ycm = response(samples(os.path.join(run, "imp_cm.txt"), "cm"), 20)
+    scm = samples(os.path.join(run, "imp_cm.txt"), "cm") - samples(os.path.join(run, "imp_cm0.txt"), "cm")
+    ycm = response(scm, 20)
     d1, d2 = fit(ycm)
     print(f"cm_decay = {np.max(np.abs(np.roots([1, -d1, -d2]))):.4f}")
     return 0

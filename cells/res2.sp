@@ -1,12 +1,12 @@
-* res2: second LDI-loop resonator of sinbpsi (fully differential switched-current, first cut).
+* res2: second LDI-loop resonator of sinbpsi (fully differential switched-current).
 *
 * Ports: ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 *   ip/in  input bus U of P2 (res1's a2 copy and DAC2): summed into P2 while P2 writes (p1d), dumped
 *          otherwise (p1db). Sources into it must be cascoded; the bus sits near 0.6 V joined, near the
 *          dump's voltage otherwise.
-*   op/on  comparator copy of A_Q2 (ratio 1): delivers -Q2 into the pin that receives it (the comparator),
-*          valid in phi1 (A_Q2 holds Q2 as written in phi2 of the clock before): -Q2 into op, +Q2 into on
-*          for a positive differential Q2.
+*   op/on  comparator copy of A_Q2, ratio 2/5: delivers -0.4 Q2 into the pin that receives it (the
+*          comparator), valid in phi1 (A_Q2 holds Q2 as written in phi2 of the clock before): -0.4 Q2 into op,
+*          +0.4 Q2 into on for a positive differential Q2; at most about +-17 uA at -3 dBFS.
 *   p1 p2  memory switches; p1d p2d steering; p1db p2db dumps (design note, Phases).
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
@@ -14,31 +14,33 @@
 *   phi1(n): P2 <- P2 + u - k1 Q2    (A_P2 writes; U_P2 = ip/in + k1 copy of A_Q2)
 *   phi2(n): Q2 <- Q2 + k2 P2        (A_Q2 writes; U_Q2 = k2 copy of A_P2, crossed)
 *   k1 = 2, k2 = 1.
-* Integrator (design note, Integrator): as res1, scaled by 1/5 in current and width.
+* Integrator (design note, Integrator) and common-mode feedback (R7): as res1 (reasons there), at the same
+* current densities: sense devices one 2 um finger of the memory device with its own cascode, a cascoded lvt
+* PMOS mirror, one PMOS unit as reference (vbr), cascoded correction sinks nfet_01v8 W=2 L=0.25, a gate
+* capacitor nfet_01v8 W=4 L=2 on co.
 *
-* Bias per side: P2 cells I_P = 60 uA (P2 peak 0.19 IDAC = 53 uA at -3 dBFS: Mi 0.89), Q2 cells
-* I_Q = 60 uA (Q2 peak 0.15 IDAC = 42 uA: Mi 0.70; 40 uA would give Mi 1.05, and 50 uA is not a whole
-* number of 20 uA units). J = 8 units (160 uA: 2 x 60 for A and B, 40 for the common-mode load) on each.
-* Copies: k1 of A_Q2 ratio 2 (120 uA), k2 of A_P2 ratio 1 (60 uA), comparator copy of A_Q2 ratio 1 (60 uA).
-* Dump: 2 units (40 uA) into one diode shared by both buses and both sides.
-* Supply current (both sides): 2 x (160 + 160 + 120 + 60 + 60) + 40 = 1.16 mA nominal (not yet read from a run);
-* the architecture budgets 0.9 mA.
+* Bias per side (units of 20.5 uA at tt from bias): P2 I_P = 3 units (62 uA; P2 peak 0.19 IDAC = 53 uA at
+* -3 dBFS: Mi 0.86), Q2 I_Q = 2.5 units (51 uA; Q2 peak 0.15 IDAC = 42 uA: Mi 0.82), each set by the sense
+* ratio (memory W=12 and W=10 in 2 um fingers, sense 2 um: 2 I_b = 1 unit of sense current).
+*   P2: J = 7 units (2 I_P and one correction unit). Q2: J = 6 units (2 I_Q and one correction unit).
+*   Copies, on 2 um fingers like the memory: k1 of A_Q2 ratio 2 (W=20, 5 units), k2 of A_P2 ratio 1 (W=12,
+*   3 units), comparator copy of A_Q2 ratio 2/5 (W=4, 1 unit).
+*   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
+*   Dump: 1 unit into one diode shared by both buses and both sides.
+* Supply current: 2 x (7 + 6 + 5 + 3 + 1) + 2 x 2 + 1 + 1 = 50 units = 1.03 mA nominal; drawn: pending (bench
+* res2_imp, figure i_res2_ma). Budget 0.9 mA: NOT MET. The memory cells and the copies alone take
+* 3 I_P + 4.4 I_Q per side, 0.82 mA at the peaks' Mi <= 0.9; the common-mode feedback (sense, mirror and the
+* sinks' nominal unit) takes another 0.16 mA and the reference and dump 0.04 mA.
 *
-* Devices: as res1 (reasons there), at the same current densities: memory nfet_01v8_lvt W=12 L=0.5,
-* cascodes nfet_01v8_lvt L=0.5, common-mode load nfet_01v8 L=0.25 cascoded, memory switches nfet_01v8_lvt
-* W=1 L=0.15 with half-W dummies, steering switches W=4 L=0.15.
-* The common-mode load here is half of res1's relative size (2 x 38 um per side against the 2 x 76 um that
-* res1's density gives): t = gm / (gm + g_cm) is about 0.47 (scaled from res1's operating point, not yet
-* read from this block's), and the resonator's common-mode loop decays slowly (bench res2_imp: 0.97 a clock).
-* Doubling it (J to 10 units) is the next step.
+* Memory switch overdrive at ss_cold 1.7 V (R3): X at 1.9 I_b about 0.73 to 0.75 V (same density as res1),
+* lvt VT there 0.80 V: about 0.16 V (estimate from res1's operating point). NOT MET (R3 asks 0.25 V).
 *
-* Memory switch overdrive at ss_cold 1.7 V (R3): X at 1.9 I_b about 0.73 V (same density as res1), lvt VT
-* there 0.80 V: about 0.17 V. NOT MET (R3 asks 0.25 V).
+* Common-mode transfer (R7): bench res2_imp at tt: pending for this version.
 *
 * Noise: res2 is referred to the input through res1's gain and is not counted here.
 *
-.subckt res2_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vdd vss
-+ wm=60 nfm=6 wc=60 nfc=6 nj=42 wcm=190 nfcm=10 wcc=20 nfcc=2 wsw=4 wst=10
+.subckt res2_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vbr vdd vss
++ wm=12 nfm=6 wc=12 nfc=6 nj=7 ws=2 wr=2 lq=0.25 wco=4 wsw=1 wst=4
 * One integrator, both sides. xp/xn: shared nodes X; gap/gan: A's memory gates, gbp/gbn: B's;
 * w: A's write phase (memory switch), o: B's; wd/wdb: steering of the bus U onto X / onto the dump;
 * wdb and odb (complements of the delayed w and o) also drive each memory switch's dummy.
@@ -53,9 +55,6 @@ XMBp  dbp  gbp  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.
 XCBp  xp   vbnc dbp vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode B
 XSBp  xp   o    gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch B
 XUBp  gbp  odb  gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58} $ dummy of switch B: half W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step
-XKpp  cmp  xp   vss vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.25 nf={nfcm} ad={0.15*wcm} as={0.15*wcm} pd={wcm} ps={wcm} $ cm load half, gate X+
-XKpn  cmp  xn   vss vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.25 nf={nfcm} ad={0.15*wcm} as={0.15*wcm} pd={wcm} ps={wcm} $ cm load half, gate X-
-XKcp  xp   vbnc cmp vss sky130_fd_pr__nfet_01v8_lvt w={wcc} l=0.5 nf={nfcc} ad={0.15*wcc} as={0.15*wcc} pd={wcc} ps={wcc} $ cm load cascode
 XTp   up   wd   xp  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto X
 XDp   up   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto the dump
 * --- n side
@@ -69,11 +68,28 @@ XMBn  dbn  gbn  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.
 XCBn  xn   vbnc dbn vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc}
 XSBn  xn   o    gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
 XUBn  gbn  odb  gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58}
-XKnn  cmn  xn   vss vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.25 nf={nfcm} ad={0.15*wcm} as={0.15*wcm} pd={wcm} ps={wcm}
-XKnp  cmn  xp   vss vss sky130_fd_pr__nfet_01v8 w={wcm} l=0.25 nf={nfcm} ad={0.15*wcm} as={0.15*wcm} pd={wcm} ps={wcm}
-XKcn  xn   vbnc cmn vss sky130_fd_pr__nfet_01v8_lvt w={wcc} l=0.5 nf={nfcc} ad={0.15*wcc} as={0.15*wcc} pd={wcc} ps={wcc}
 XTn   un   wd   xn  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
 XDn   un   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
+* --- common-mode feedback (R7), one per integrator. X is always the diode node of the cell that writes, so
+* two sense devices on X+ and X- (copies of the memory device at ratio ws/wm, cascoded like it) carry
+* (ws/wm) (id+ + id-), the written common mode and no differential current. A PMOS mirror returns it into
+* node o against a reference sink of one PMOS unit (vbr); o drives one small cascoded correction sink per
+* side, so a common-mode rise on X raises both sinks. Memory bias: 2 (ws/wm) I_b = 1 unit.
+XSp   sp   xp   vss vss sky130_fd_pr__nfet_01v8_lvt w={ws} l=0.5 ad={0.15*ws} as={0.15*ws} pd={ws} ps={ws} $ sense, gate X+: one finger of the memory device (same W per finger, same L)
+XScp  ca   vbnc sp  vss sky130_fd_pr__nfet_01v8_lvt w={ws} l=0.5 ad={0.15*ws} as={0.15*ws} pd={ws} ps={ws} $ its own cascode, one finger of the memory's: the pair is the memory branch scaled by ws/wm at every current
+XSn   sn   xn   vss vss sky130_fd_pr__nfet_01v8_lvt w={ws} l=0.5 ad={0.15*ws} as={0.15*ws} pd={ws} ps={ws} $ sense, gate X-
+XScn  ca   vbnc sn  vss sky130_fd_pr__nfet_01v8_lvt w={ws} l=0.5 ad={0.15*ws} as={0.15*ws} pd={ws} ps={ws}
+XPa   pa   ca   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode (gate on the cascode drain); lvt keeps ca near 1.0 V, above the sense cascode's knee
+XPac  ca   vbpc pa  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its cascode
+XPo   po   ca   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, 1:1
+XPoc  co   vbpc po  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded: co is the high-impedance node of the loop
+XRs   rs   vbr  vss vss sky130_fd_pr__nfet_01v8 w={wr} l=1 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58} $ reference: wr/2 of one PMOS unit's current (vbr)
+XRc   co   vbnc rs  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its cascode
+XQp   qp   co   vss vss sky130_fd_pr__nfet_01v8 w=2 l={lq} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ correction sink X+: small gate (co's pole), regular VT keeps co near 0.8 V
+XQcp  xp   vbnc qp  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded: no differential conductance on X
+XQn   qn   co   vss vss sky130_fd_pr__nfet_01v8 w=2 l={lq} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ correction sink X-
+XQcn  xn   vbnc qn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCo   vss  co   vss vss sky130_fd_pr__nfet_01v8 w={wco} l=2 ad=0 as=0 pd=0 ps=0 $ compensation: gate capacitance on co, the loop's dominant pole
 .ends res2_int
 
 .subckt res2_copy gp gn op on vbp vbpc vbnc vdd vss wk=60 nfk=6 wkc=60 nfkc=6 nk=15
@@ -91,20 +107,26 @@ XNn   nn   gn   vss vss sky130_fd_pr__nfet_01v8_lvt w={wk} l=0.5 nf={nfk} ad={0.
 
 .subckt res2 ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 * P2: A writes in phi1, B in phi2; bus U_P2 = ip/in onto X in p1d, to the dump in p1db.
-XP2 xp2p xp2n ip in dmp p1 p2 p1d p1db p2db gap2p gap2n gbp2p gbp2n vbp vbpc vbnc vdd vss res2_int
-+ wm=12 nfm=2 wc=12 nfc=2 nj=8 wcm=38 nfcm=4 wcc=4 nfcc=1 wsw=1 wst=4
+XP2 xp2p xp2n ip in dmp p1 p2 p1d p1db p2db gap2p gap2n gbp2p gbp2n vbp vbpc vbnc vbr vdd vss res2_int
++ wm=12 nfm=6 wc=12 nfc=6 nj=7 ws=2 wr=2 lq=0.25 wco=4 wsw=1 wst=4
 * Q2: A writes in phi2, B in phi1; bus U_Q2 onto X in p2d, to the dump in p2db.
-XQ2 xq2p xq2n uq2p uq2n dmp p2 p1 p2d p2db p1db gaq2p gaq2n gbq2p gbq2n vbp vbpc vbnc vdd vss res2_int
-+ wm=12 nfm=2 wc=12 nfc=2 nj=8 wcm=38 nfcm=4 wcc=4 nfcc=1 wsw=1 wst=4
+XQ2 xq2p xq2n uq2p uq2n dmp p2 p1 p2d p2db p1db gaq2p gaq2n gbq2p gbq2n vbp vbpc vbnc vbr vdd vss res2_int
++ wm=10 nfm=5 wc=10 nfc=5 nj=6 ws=2 wr=2 lq=0.25 wco=4 wsw=1 wst=4
 * k1 copy of A_Q2 (holds Q2 in phi1), ratio 2, into U_P2: -k1 Q2.
-XK1 gaq2p gaq2n ip in vbp vbpc vbnc vdd vss res2_copy wk=24 nfk=4 wkc=24 nfkc=4 nk=6
+XK1 gaq2p gaq2n ip in vbp vbpc vbnc vdd vss res2_copy wk=20 nfk=10 wkc=20 nfkc=10 nk=5
 * k2 copy of A_P2 (holds P2 in phi2), ratio 1, into U_Q2 with p and n crossed: +k2 P2.
-XK2 gap2p gap2n uq2n uq2p vbp vbpc vbnc vdd vss res2_copy wk=12 nfk=2 wkc=12 nfkc=2 nk=3
+XK2 gap2p gap2n uq2n uq2p vbp vbpc vbnc vdd vss res2_copy wk=12 nfk=6 wkc=12 nfkc=6 nk=3
 * Comparator copy of A_Q2 (holds Q2 in phi1, while the comparator tracks), ratio 1, to op/on: -Q2.
-XCM gaq2p gaq2n op on vbp vbpc vbnc vdd vss res2_copy wk=12 nfk=2 wkc=12 nfkc=2 nk=3
+XCM gaq2p gaq2n op on vbp vbpc vbnc vdd vss res2_copy wk=4 nfk=2 wkc=4 nfkc=2 nk=1
 * Dump: both buses and both sides share one node, so the differential currents dumped cancel; a diode at
 * about the memory gate voltage takes what common mode is left.
-XDJ   dj   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 40 uA
-XDJc  dmp  vbpc dj  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XDD   dmp  dmp  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ dump diode
+XDJ   dj   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+XDJc  dmp  vbpc dj  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD   dmp  dmp  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump diode, at the memory density
+* Reference of the common-mode feedback: one PMOS unit into a cascoded NMOS diode (wide-swing, gate on the
+* cascode drain), so the memory bias follows the PMOS unit that J is made of.
+XRJ   rj   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+XRJc  vbr  vbpc rj  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD   rd   vbr  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the reference diode (the sinks are W = wr of it)
+XRDc  vbr  vbnc rd  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends res2

@@ -20,10 +20,13 @@ phase), so each input enters only while A writes. With J = 2 Ib on X:
 A coefficient (k1, k2, a2, comparator) is an output copy: an NMOS device on a memory gate, ratio r of M (same
 L), cascoded, with its own cascoded PMOS bias r Ib, so the copy delivers -r s into its destination bus. A copy
 is read only in its owner's hold phase; its destination bus is steered so that this holds.
-Common mode: each shared node X carries a cross-coupled common-mode load (on each side, two half devices with
-gates on X+ and X-), which takes a share of any common-mode current and no differential current; the
-common-mode gain per write is t = gm / (gm + g_cm) < 1, so the integrator's common mode decays as t^2 a clock
-(R7). The resonator benches print the common-mode decay.
+Common mode: each integrator has a common-mode feedback (R7). X is always the diode node of the cell that
+writes, so two sense devices with gates on X+ and X-, each one finger of the memory device with its own
+cascode and drains joined, carry a fixed fraction of id+ + id- of the writing cell and no differential
+current; a PMOS mirror sets that current against a reference unit on a high-impedance node, which drives one
+small cascoded correction sink per side. The loop holds id+ + id- = 2 I_b within every write, so the memory
+bias is set by the sense ratio, and J carries 2 I_b plus the sinks' nominal current. The resonator benches
+print the common-mode decay.
 
 ## Phases (sd_logic, R6)
 The bench drives `phi1`, `phi2` (T = 25 ns, each high 11.5 ns at the 50 % points, 1.0 ns gaps, 0.2 ns edges,

@@ -51,6 +51,12 @@
 * 0.57 V (0.23 V); memory VDS 0.24 V (VDSAT 0.09 V), NMOS cascode 0.49 V (0.10 V). The stand-in bias of the
 * benches puts vbpc below ground at ss_cold (-0.12 V); the bias block cannot (see its header).
 *
+* Mismatch (HD2, open). fe_hd at tt over 8 fixed-seed samples: hd2_dbc from -81.5 to -53.6 dBc, 3 of 8
+* above -55 dBc; a1 from 0.193 to 0.205. Cause: the 1/5 : 4/5 ratio of the split memory depends on the
+* current when M15 and M45 differ in VT (moderate inversion), so each side bends on its own and the two
+* sides' even terms no longer cancel. A 3.5 mV gate offset on M15p alone gives hd2_dbc = -58.4 dBc. The
+* split needs about three times its gate area (or a ratio less sensitive to VT) against the tau budget.
+*
 * Ports: inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss. vbn is not used inside (no NMOS sink here);
 * the port stays for the common block interface.
 *

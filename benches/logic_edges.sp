@@ -1,10 +1,10 @@
 logic_edges: phase delays, edge order and reset of sd_logic
 * Design bench. phi1/phi2 as the design note gives them (T = 25 ns, each high 11.5 ns at the 50 % points,
-* 1.0 ns gaps, 0.2 ns edges) through 100 ohm. Loads: each memory-switch phase (p1, p2) 0.4 pF, the gates of
-* about 30 nfet_01v8_lvt switches of 8 um average width at 1.64 fF per um of width (gate charge of a W = 10,
-* L = 0.15 switch swung 0 to vdd with source and drain at 0.8 V, measured in ngspice at tt) plus wiring; each
-* delayed phase and complement (p1d, p2d, p1db, p2db) 0.25 pF, about 15 steering or dump switches of 10 um;
-* y1, y1b, y2, y2b 30 fF (a few DAC steering gates), dout 20 fF.
+* 1.0 ns gaps, 0.2 ns edges) through 100 ohm. Loads: the gates of the nfet_01v8_lvt switches each phase drives
+* in the top (fe_sh, res1, res2 as their switch widths stand, cmp's clock inverter, dac's drivers), at 1.64 fF
+* per um of width (gate charge of a W = 10, L = 0.15 switch swung 0 to vdd with source and drain at 0.8 V,
+* measured in ngspice at tt), plus 20 fF of wiring on each phase and 5 fF on each y (the count is in sd_logic's
+* header): p1 12 um, p2 8 um, p1d 35 um, p2d 28 um, p1db 54 um, p2db 32 um, each y 1.42 um; dout 20 fF (pin).
 * Delays are taken at the 50 % points. The R6 order is taken strictly: a switch counts as open once its gate is
 * down to 0.5 V and as closing once its gate passes 0.5 V (every node a switch touches sits at 0.6 V or more,
 * buses 0.6 to 1.0 V and memory gates 0.75 V and up, so below 0.5 V its gate-source voltage is negative), and a
@@ -20,16 +20,16 @@ Vd d 0 pwl(0 0 17.5n 0 17.6n {vdd} 42.5n {vdd} 42.6n 0 67.5n 0 67.6n {vdd})
 Vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 105n 0 105.1n {vdd} 118n {vdd} 118.1n 0)
 Vdl vdd vddl 0
 Xl phi1 phi2 d rst p1 p2 p1d p2d p1db p2db y1 y1b y2 y2b dout vddl 0 sd_logic
-Cp1 p1 0 0.4p
-Cp2 p2 0 0.4p
-Cp1d p1d 0 0.25p
-Cp2d p2d 0 0.25p
-Cp1db p1db 0 0.25p
-Cp2db p2db 0 0.25p
-Cy1 y1 0 30f
-Cy1b y1b 0 30f
-Cy2 y2 0 30f
-Cy2b y2b 0 30f
+Cp1 p1 0 40f
+Cp2 p2 0 33f
+Cp1d p1d 0 77f
+Cp2d p2d 0 66f
+Cp1db p1db 0 109f
+Cp2db p2db 0 72f
+Cy1 y1 0 7f
+Cy1b y1b 0 7f
+Cy2 y2 0 7f
+Cy2b y2b 0 7f
 Cdo dout 0 20f
 .control
 set num_threads=1
@@ -67,6 +67,17 @@ meas tran t_y2f trig v(p2d) val=$vh td=53n fall=1 targ v(y2) val=$vh td=53n fall
 meas tran t_y1r trig v(p1) val=$vh td=29n rise=1 targ v(y1) val=$vh td=29n rise=1
 meas tran t_y1f trig v(p1) val=$vh td=54n rise=1 targ v(y1) val=$vh td=54n fall=1
 meas tran y1_before_phi1 find v(y1) at=30n
+* edge times on the real loads, 10 % to 90 % of vdd, clock 2
+let v10 = v(vdd)[0]*0.1
+set v10 = "$&v10"
+foreach n p1 p1d p1db
+  meas tran tr_$n trig v($n) val=$v10 td=29n rise=1 targ v($n) val=$vhi td=29n rise=1
+  meas tran tf_$n trig v($n) val=$vhi td=29n fall=1 targ v($n) val=$v10 td=29n fall=1
+end
+foreach n p2 p2d p2db
+  meas tran tr_$n trig v($n) val=$v10 td=42n rise=1 targ v($n) val=$vhi td=42n rise=1
+  meas tran tf_$n trig v($n) val=$vhi td=42n fall=1 targ v($n) val=$v10 td=42n fall=1
+end
 * reset held from 105 to 118 ns: levels at 117 ns (phi2 high, then phi1 low)
 meas tran rst_p1 find v(p1) at=117n
 meas tran rst_p2 find v(p2) at=117n
@@ -106,6 +117,30 @@ foreach n p1d_rise_delay_ns p1d_fall_delay_ns p2d_rise_delay_ns p2d_fall_delay_n
   let tmp = $n
   echo "$n = $&tmp"
 end
+let tmp = tr_p1*s
+echo "edge_rise_p1_ns = $&tmp"
+let tmp = tf_p1*s
+echo "edge_fall_p1_ns = $&tmp"
+let tmp = tr_p1d*s
+echo "edge_rise_p1d_ns = $&tmp"
+let tmp = tf_p1d*s
+echo "edge_fall_p1d_ns = $&tmp"
+let tmp = tr_p1db*s
+echo "edge_rise_p1db_ns = $&tmp"
+let tmp = tf_p1db*s
+echo "edge_fall_p1db_ns = $&tmp"
+let tmp = tr_p2*s
+echo "edge_rise_p2_ns = $&tmp"
+let tmp = tf_p2*s
+echo "edge_fall_p2_ns = $&tmp"
+let tmp = tr_p2d*s
+echo "edge_rise_p2d_ns = $&tmp"
+let tmp = tf_p2d*s
+echo "edge_fall_p2d_ns = $&tmp"
+let tmp = tr_p2db*s
+echo "edge_rise_p2db_ns = $&tmp"
+let tmp = tf_p2db*s
+echo "edge_fall_p2db_ns = $&tmp"
 echo "rst_p1 = $&rst_p1"
 echo "rst_p2 = $&rst_p2"
 echo "rst_p1d = $&rst_p1d"

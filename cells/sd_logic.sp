@@ -2,81 +2,99 @@
 * sky130_fd_sc_hd kit standard cells only.
 *
 * Ports: phi1 phi2 d rst p1 p2 p1d p2d p1db p2db y1 y1b y2 y2b dout vdd vss
-*   phi1, phi2  the bench's non-overlapping phases (through 100 ohm); each sees one buf_2 input.
+*   phi1, phi2  the bench's non-overlapping phases (through 100 ohm); each sees one nor2_1 and one delay cell
+*               input (phi1 also the latch's gate), a few fF.
 *   d           the comparator's decision q (1: current into cmp's ip exceeds that into in).
 *   rst         high: p1 = p2 = 1, p1d = p2d = 0, p1db = p2db = 1, register and latch cleared (y1 = y2 = dout = 0).
-*   p1, p2      buffered phases (two buf_16 each): memory switches only.
-*   p1d, p2d    the phases delayed by about 0.4 ns on both edges (buf_16): steering switches, comparator latch.
-*   p1db, p2db  complements of p1d, p2d for the dump switches, made make-before-break: p1db falls about 0.09 ns
-*               after p1d rises and rises about 0.1 ns before p1d falls (it is low only while the taps one
-*               stage before and one stage after p1d's tap are both high), and it rises only after p1 has fallen.
-*   y2, y2b     register (dfrbp) that takes d at the fall of p2d; DAC2 drive. dout = y2.
-*   y1, y1b     latch (dlrbp) transparent while phi1 is high and shut in phi2, fed from the register; DAC1 drive.
+*   p1, p2      buffered phases (nor2 with rst, inv_2): memory switches only.
+*   p1d, p2d    the phases delayed by one delay cell and a set-reset stage: steering switches, comparator latch.
+*   p1db, p2db  complements of p1d, p2d for the dump switches, from the same set-reset stage (below).
+*   y2, y2b     register (dfrtn_1, clock on the fall of p2d itself) that takes d at the fall of p2d; DAC2 drive.
+*               dout = y2 (a separate inverter).
+*   y1, y1b     latch (dlrtp_1) transparent while phi1 is high and shut in phi2, fed from the register; DAC1 drive.
 * Signs: y = 1 when the comparator saw the current into its ip larger than that into in.
 *
-* Edge order of review finding R6, in one clock (50 % points):
-*   p1 rises; p1d rises about 0.4 ns later and p1db falls about 0.09 ns after p1d (dumps open after the
-*   steering closes); p1 falls and the phi1 memory switches open; p1db rises and the dumps close; p1d falls
-*   about 0.1 ns after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after p1 falls
-*   (bench phases); the same for phase 2. The register takes d at the fall of p2d, 0.6 ns before p1 rises;
-*   y2 moves 0.25 ns later (tt). The latch opens when phi1 rises and y1 follows within 0.1 ns (tt), in phi1,
-*   where DAC1's current goes to res1's dump.
+* Delayed phase and complement, per phase: t = dlygate4sd3_1(phi), e = not (t and not rst), x = not e.
+* u = nor(x, w) and w = nor(e, u) are a set-reset latch; p1d = not u (inv_4), p1db = not w (inv_6 or inv_4).
+* u and w are never high together, so p1d and p1db are never low together: when t rises, u falls (p1d rises)
+* before w can rise (p1db falls); when t falls, w falls (p1db rises) before u can rise (p1d falls). Steering
+* is make-before-break by construction at every corner, not by matched delays. The delay cell alone sets the
+* distance from p1 to p1d/p1db, so the dumps close only after the memory switches have opened.
+*
+* Edge order of review finding R6, in one clock (50 % points), tt:
+*   p1 rises; p1d rises 0.49 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);
+*   p1 falls and the phi1 memory switches open; p1db rises 0.48 ns later and the dumps close; p1d falls 0.17 ns
+*   after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after p1 falls (bench phases);
+*   the same for phase 2. The register takes d at the fall of p2d; y2 moves 0.40 ns later. The latch opens
+*   when phi1 rises and y1 follows (0.31 ns after p1 at tt, 0.70 ns at ss_cold, where y2 itself moves late),
+*   in phi1, where DAC1's current goes to res1's dump.
 * Margins (bench logic_edges; a switch counts as open below 0.5 V on its gate, a steering gate as moving once
 * it leaves 90 % of vdd; r6_margin_min is the least of: memory switch open to steering moving, memory switch
 * open to dump closing, each for both phases, and one phase's steering open to the other phase's memory
 * switches closing):
-*   corner    p1d delay rise/fall   p1db overlap rise/fall   memory open to dump closing   r6_margin_min
-*   tt        0.38 / 0.32 ns        0.09 / 0.10 ns           0.14 ns                       0.14 ns
-*   ff_hot    0.29 / 0.24 ns        0.06 / 0.07 ns           0.10 ns                       0.10 ns
-*   ss_cold   0.55 / 0.45 ns        0.11 / 0.13 ns           0.21 ns                       0.21 ns
-*   ff_hot is the short corner: 0.10 ns between the memory switches being open and the dumps starting to close.
+*   corner    p1d delay    p2d delay    p1db MBB     p2db MBB     memory open to   r6_margin_min
+*             rise/fall    rise/fall    rise/fall    rise/fall    dump closing
+*   tt        0.49/0.66    0.50/0.64    0.25/0.17    0.18/0.17    0.38 ns          0.19 ns (p1d off to p2 on)
+*   ff_hot    0.38/0.53    0.39/0.51    0.18/0.12    0.13/0.12    0.30 ns          0.30 ns (p2 off to p2db)
+*   ss_cold   0.40/0.68    0.41/0.66    0.36/0.24    0.26/0.24    0.29 ns          0.13 ns (p1d off to p2 on)
+*   (MBB: p1db falls that long after p1d rises / rises that long before p1d falls.) The fall delay of p1d is
+*   0.15 to 0.28 ns longer than its rise (the latch's nor2 pulls up through two series PMOS), so the fall is
+*   later than the about 0.4 ns of the design note (sinbpsi: cell topology and block interfaces,
+*   Phases); ss_cold's 0.13 ns before the other phase's memory switches
+*   close is the short margin.
+* Edges on the real loads (10 to 90 %, tt): p1 0.32 up / 0.15 down, p1d 0.31 / 0.18, p1db 0.30 / 0.20,
+* p2 0.26 / 0.13, p2d 0.27 / 0.17, p2db 0.29 / 0.18 ns; ss_cold up to 0.46 / 0.24 ns. The memory switches open
+* on the fast (falling) edge of p1, p2.
 *
-* Current drawn: 0.19 mA at tt with all switch drive into the bench's loads (0.4 pF on p1, p2, 0.25 pF on each
-* delayed phase and complement); 0.21 mA at ff_hot (bench logic_edges, figure idd_ua).
+* Loads (bench logic_edges), gate width of the nfet_01v8_lvt switches at 1.64 fF per um, counted in fe_sh, res1,
+* res2 (switch widths as they stand while res1 and res2 are reworked: memory switches W = 1 with half-W dummies,
+* steering and dump W = 10 in res1, W = 4 in res2), cmp and dac:
+*   p1    fe_sh SG 2 x 2 + res1 4 x 1 + res2 4 x 1                                  = 12 um, 20 fF
+*   p2    res1 4 x 1 + res2 4 x 1                                                   =  8 um, 13 fF
+*   p1d   fe_sh SY 2 x 2 + res1 2 x 10 + res2 2 x 4 + cmp clock inverter 1 + 2      = 35 um, 57 fF
+*   p2d   res1 2 x 10 + res2 2 x 4                                                  = 28 um, 46 fF
+*   p1db  fe_sh DG 2 x 1, SO 2 x 2, SD 2 x 8 + res1 2 x 10 + 4 x 0.5 + res2 2 x 4 + 4 x 0.5 = 54 um, 89 fF
+*   p2db  res1 2 x 10 + 4 x 0.5 + res2 2 x 4 + 4 x 0.5                              = 32 um, 52 fF
+*   y1, y1b, y2, y2b: one skewed inverter in dac each (1 + 0.42 um), 2.3 fF; dout: the output pin.
+*   The bench adds 20 fF of wiring on each phase and 5 fF on each y.
+*
+* Current drawn: 43 uA at tt, 46 uA at ff_hot, 40 uA at ss_cold with the switch loads (bench logic_edges,
+* figure idd_ua).
 * Switches: none (logic only; the switches driven from here state their own overdrive).
+* Size: 166 transistors (the kit cells flattened finger by finger), against 646 before; a 125 ns logic_edges
+* run takes 18 s of CPU at tt against 141 s before.
 *
-* Kit cells used: buf_1, buf_2, buf_4, buf_16, inv_2, or2_4, and2_4, nand3_4, dlygate4sd1_1, dfrbp_1, dlrbp_1.
+* Kit cells used: inv_1, inv_2, inv_4, inv_6, nand2_1, nor2_1, dlygate4sd3_1, dfrtn_1, dlrtp_1.
 *
 .subckt sd_logic phi1 phi2 d rst p1 p2 p1d p2d p1db p2db y1 y1b y2 y2b dout vdd vss
-* --- input receivers and reset
-Xin1  phi1 vss vss vdd vdd n1   sky130_fd_sc_hd__buf_2  $ small input load on the bench's 100 ohm
-Xin2  phi2 vss vss vdd vdd n2   sky130_fd_sc_hd__buf_2
-Xrin  rst  vss vss vdd vdd rstb sky130_fd_sc_hd__inv_2  $ rstb = not rst, to the gates and the clears
-* --- phase 1: p1 = phi1 or rst, strong buffer
-Xo1   n1 rst vss vss vdd vdd o1 sky130_fd_sc_hd__or2_4
-Xb1   o1 vss vss vdd vdd p1      sky130_fd_sc_hd__buf_16 $ two buf_16 in parallel on 0.4 pF of switch gates: fast edges
-Xb1x  o1 vss vss vdd vdd p1      sky130_fd_sc_hd__buf_16
-* --- phase 1 delay taps t11 to t14, about 0.15 ns apart; p1d from t13, p1db from t12 and t14
-Xd11  n1  vss vss vdd vdd t11 sky130_fd_sc_hd__dlygate4sd1_1 $ about 0.15 ns a stage at tt
-Xd12  t11 vss vss vdd vdd t12 sky130_fd_sc_hd__dlygate4sd1_1
-Xd13  t12 vss vss vdd vdd t13 sky130_fd_sc_hd__dlygate4sd1_1
-Xd14  t13 vss vss vdd vdd t14 sky130_fd_sc_hd__dlygate4sd1_1
-Xdx1  t12 vss vss vdd vdd t12x sky130_fd_sc_hd__buf_1 $ small extra delay: p1db rises later after p1 falls; light load on t12
-Xa1   t13 rstb vss vss vdd vdd a1 sky130_fd_sc_hd__and2_4  $ p1d = tap t13 and not rst: 0.4 ns after p1 at tt
-Xb1d  a1 vss vss vdd vdd p1d   sky130_fd_sc_hd__buf_16     $ same output stage as p1
-Xn1b  t12x t14 rstb vss vss vdd vdd nb1 sky130_fd_sc_hd__nand3_4 $ p1db low only while t12 (via buf_1) and t14 are both high
-Xb1b  nb1 vss vss vdd vdd p1db  sky130_fd_sc_hd__buf_16
+Xrb   rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1            $ rstb = not rst: gates e1, e2 and clears register and latch
+* --- phase 1
+Xa1   phi1 rst vss vss vdd vdd a1 sky130_fd_sc_hd__nor2_1        $ a1 = not (phi1 or rst)
+Xp1   a1 vss vss vdd vdd p1 sky130_fd_sc_hd__inv_2               $ 20 fF of memory switch gates + wiring: 0.15 ns fall
+Xt1   phi1 vss vss vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1     $ the one delay cell: about 0.4 ns at tt, set by measurement
+Xe1   t1 rstb vss vss vdd vdd e1 sky130_fd_sc_hd__nand2_1        $ e1 = not (t1 and not rst): rst holds p1d low, p1db high
+Xx1   e1 vss vss vdd vdd x1 sky130_fd_sc_hd__inv_1               $ x1 = t1 and not rst
+Xu1   x1 w1 vss vss vdd vdd u1 sky130_fd_sc_hd__nor2_1           $ set-reset latch: u1 = not p1d waits for w1 low
+Xw1   e1 u1 vss vss vdd vdd w1 sky130_fd_sc_hd__nor2_1           $ w1 = not p1db waits for u1 low: never both high
+Xp1d  u1 vss vss vdd vdd p1d sky130_fd_sc_hd__inv_4              $ 57 fF of steering gates + wiring
+Xp1b  w1 vss vss vdd vdd p1db sky130_fd_sc_hd__inv_6             $ 89 fF + wiring, the heaviest phase
 * --- phase 2, the same
-Xo2   n2 rst vss vss vdd vdd o2 sky130_fd_sc_hd__or2_4
-Xb2   o2 vss vss vdd vdd p2      sky130_fd_sc_hd__buf_16
-Xb2x  o2 vss vss vdd vdd p2      sky130_fd_sc_hd__buf_16
-Xd21  n2  vss vss vdd vdd t21 sky130_fd_sc_hd__dlygate4sd1_1
-Xd22  t21 vss vss vdd vdd t22 sky130_fd_sc_hd__dlygate4sd1_1
-Xd23  t22 vss vss vdd vdd t23 sky130_fd_sc_hd__dlygate4sd1_1
-Xd24  t23 vss vss vdd vdd t24 sky130_fd_sc_hd__dlygate4sd1_1
-Xdx2  t22 vss vss vdd vdd t22x sky130_fd_sc_hd__buf_1
-Xa2   t23 rstb vss vss vdd vdd a2 sky130_fd_sc_hd__and2_4
-Xb2d  a2 vss vss vdd vdd p2d   sky130_fd_sc_hd__buf_16
-Xn2b  t22x t24 rstb vss vss vdd vdd nb2 sky130_fd_sc_hd__nand3_4
-Xb2b  nb2 vss vss vdd vdd p2db  sky130_fd_sc_hd__buf_16
-* --- register: takes d at the fall of p2d (clock = not a2, the input of p2d's buffer)
-Xck   a2 vss vss vdd vdd ck     sky130_fd_sc_hd__inv_2
-Xreg  ck d rstb vss vss vdd vdd q2 q2b sky130_fd_sc_hd__dfrbp_1
-Xy2   q2  vss vss vdd vdd y2    sky130_fd_sc_hd__buf_4 $ a few DAC steering gates
-Xy2b  q2b vss vss vdd vdd y2b   sky130_fd_sc_hd__buf_4
-Xdo   q2  vss vss vdd vdd dout  sky130_fd_sc_hd__buf_4 $ output pin
+Xa2   phi2 rst vss vss vdd vdd a2 sky130_fd_sc_hd__nor2_1
+Xp2   a2 vss vss vdd vdd p2 sky130_fd_sc_hd__inv_2               $ 13 fF + wiring
+Xt2   phi2 vss vss vdd vdd t2 sky130_fd_sc_hd__dlygate4sd3_1
+Xe2   t2 rstb vss vss vdd vdd e2 sky130_fd_sc_hd__nand2_1
+Xx2   e2 vss vss vdd vdd x2 sky130_fd_sc_hd__inv_1
+Xu2   x2 w2 vss vss vdd vdd u2 sky130_fd_sc_hd__nor2_1
+Xw2   e2 u2 vss vss vdd vdd w2 sky130_fd_sc_hd__nor2_1
+Xp2d  u2 vss vss vdd vdd p2d sky130_fd_sc_hd__inv_4              $ 46 fF + wiring
+Xp2b  w2 vss vss vdd vdd p2db sky130_fd_sc_hd__inv_4             $ 52 fF + wiring
+* --- register: takes d at the fall of p2d (falling-edge flip-flop clocked by p2d itself)
+Xreg  p2d d rstb vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtn_1     $ smallest flip-flop with a clear
+Xy2b  q2 vss vss vdd vdd y2b sky130_fd_sc_hd__inv_2              $ one DAC inverter (2.3 fF) and two inv_2 inputs
+Xy2   y2b vss vss vdd vdd y2 sky130_fd_sc_hd__inv_2              $ one DAC inverter
+Xdo   y2b vss vss vdd vdd dout sky130_fd_sc_hd__inv_2            $ output pin
 * --- latch: transparent while phi1 is high, shut in phi2, fed from the register
-Xlat  q2 n1 rstb vss vss vdd vdd q1 q1b sky130_fd_sc_hd__dlrbp_1
-Xy1   q1  vss vss vdd vdd y1    sky130_fd_sc_hd__buf_4
-Xy1b  q1b vss vss vdd vdd y1b   sky130_fd_sc_hd__buf_4
+Xlat  q2 phi1 rstb vss vss vdd vdd q1 sky130_fd_sc_hd__dlrtp_1    $ smallest latch with a clear
+Xy1b  q1 vss vss vdd vdd y1b sky130_fd_sc_hd__inv_2              $ one DAC inverter and one inv_2 input
+Xy1   y1b vss vss vdd vdd y1 sky130_fd_sc_hd__inv_2              $ one DAC inverter
 .ends sd_logic

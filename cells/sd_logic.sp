@@ -15,15 +15,16 @@
 * Signs: y = 1 when the comparator saw the current into its ip larger than that into in.
 *
 * Delayed phase and complement, per phase: t = dlygate4sd3_1(phi), e = not (t and not rst), x = not e.
-* u = nor(x, w) and w = nor(e, u) are a set-reset latch; p1d = not u (inv_4), p1db = not w (inv_6 or inv_4).
+* u = nor(x, w) and w = nor(e, u) are a set-reset latch; p1d = not u (inv_4), p1db = not w (inv_6; inv_4 for p2db).
 * u and w are never high together, so p1d and p1db are never low together: when t rises, u falls (p1d rises)
 * before w can rise (p1db falls); when t falls, w falls (p1db rises) before u can rise (p1d falls). Steering
-* is make-before-break by construction at every corner, not by matched delays. The delay cell alone sets the
-* distance from p1 to p1d/p1db, so the dumps close only after the memory switches have opened.
+* is make-before-break by the order of the set-reset stage, not by matched delays (the two drivers follow it). The delay cell sets most of the
+* distance from p1 (two gates from phi) to p1d and p1db, so the dumps close only after the memory switches have
+* opened.
 *
 * Edge order of review finding R6, in one clock (50 % points), tt:
 *   p1 rises; p1d rises 0.49 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);
-*   p1 falls and the phi1 memory switches open; p1db rises 0.48 ns later and the dumps close; p1d falls 0.17 ns
+*   p1 falls and the phi1 memory switches open; p1db rises 0.49 ns later and the dumps close; p1d falls 0.17 ns
 *   after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after p1 falls (bench phases);
 *   the same for phase 2. The register takes d at the fall of p2d; y2 moves 0.40 ns later. The latch opens
 *   when phi1 rises and y1 follows (0.31 ns after p1 at tt, 0.70 ns at ss_cold, where y2 itself moves late),
@@ -37,11 +38,12 @@
 *   tt        0.49/0.66    0.50/0.64    0.25/0.17    0.18/0.17    0.38 ns          0.19 ns (p1d off to p2 on)
 *   ff_hot    0.38/0.53    0.39/0.51    0.18/0.12    0.13/0.12    0.30 ns          0.30 ns (p2 off to p2db)
 *   ss_cold   0.40/0.68    0.41/0.66    0.36/0.24    0.26/0.24    0.29 ns          0.13 ns (p1d off to p2 on)
+*   ss_hot    0.46/0.70    0.47/0.68    0.34/0.24    0.25/0.24    0.33 ns          0.10 ns (p1d off to p2 on)
 *   (MBB: p1db falls that long after p1d rises / rises that long before p1d falls.) The fall delay of p1d is
 *   0.15 to 0.28 ns longer than its rise (the latch's nor2 pulls up through two series PMOS), so the fall is
 *   later than the about 0.4 ns of the design note (sinbpsi: cell topology and block interfaces,
-*   Phases); ss_cold's 0.13 ns before the other phase's memory switches
-*   close is the short margin.
+*   Phases). The slow corners' 0.10 to 0.13 ns between one phase's steering opening and the other phase's
+*   memory switches closing is the short margin.
 * Edges on the real loads (10 to 90 %, tt): p1 0.32 up / 0.15 down, p1d 0.31 / 0.18, p1db 0.30 / 0.20,
 * p2 0.26 / 0.13, p2d 0.27 / 0.17, p2db 0.29 / 0.18 ns; ss_cold up to 0.46 / 0.24 ns. The memory switches open
 * on the fast (falling) edge of p1, p2.
@@ -61,8 +63,10 @@
 * Current drawn: 43 uA at tt, 46 uA at ff_hot, 40 uA at ss_cold with the switch loads (bench logic_edges,
 * figure idd_ua).
 * Switches: none (logic only; the switches driven from here state their own overdrive).
-* Size: 166 transistors (the kit cells flattened finger by finger), against 646 before; a 125 ns logic_edges
-* run takes 18 s of CPU at tt against 141 s before.
+* Size: 166 transistors (the kit cells flattened finger by finger), against 646 before; a 100 ns transient of
+* bench logic_edges (10 ps step, tt) takes 20 s of CPU against 99 s before. Distinct edges a clock: six a phase
+* (p1 up, p1d up, p1db down, p1 down, p1db up, p1d down), the register's and the latch's outputs, and the
+* nodes of one delay cell and one set-reset stage a phase, against a four-tap delay chain a phase before.
 *
 * Kit cells used: inv_1, inv_2, inv_4, inv_6, nand2_1, nor2_1, dlygate4sd3_1, dfrtn_1, dlrtp_1.
 *

@@ -18,9 +18,10 @@
 * u = nor(x, w) and w = nor(e, u) are a set-reset latch; p1d = not u (inv_4), p1db = not w (inv_6; inv_4 for p2db).
 * u and w are never high together, so p1d and p1db are never low together: when t rises, u falls (p1d rises)
 * before w can rise (p1db falls); when t falls, w falls (p1db rises) before u can rise (p1d falls). Steering
-* is make-before-break by the order of the set-reset stage, not by matched delays (the two drivers follow it). The delay cell sets most of the
-* distance from p1 (two gates from phi) to p1d and p1db, so the dumps close only after the memory switches have
-* opened.
+* is make-before-break by the order of the set-reset stage, not by matched delays (the two drivers follow it).
+* The delay cell sets most of the distance from p1 (two gates from phi) to p1d and p1db, so the dumps close
+* only after the memory switches have opened. inv_6 on p1db: inv_4 left its rise at 0.43 ns (tt) and 0.63 ns
+* (ss_cold) on 109 fF.
 *
 * Edge order of review finding R6, in one clock (50 % points), tt:
 *   p1 rises; p1d rises 0.49 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);

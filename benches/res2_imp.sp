@@ -8,7 +8,6 @@
 * a slow common-mode response. benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay. The block's
 * supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
 * op/on are loaded by voltage sources at 0.6 V, near the comparator's input.
-.param vdd=1.8
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/res_real.inc
 * The block has its own supply branch (Vsup, 0 V), so its current is read apart from the bench's bias.

@@ -10,7 +10,6 @@
 * settle_err_pct = 100 * max |written - settled| / I_P. The signed errors (written - settled, in the direction
 * of the step: positive is an overshoot, negative a write short of its value) and the clock-8 error left 2 and
 * 10 ns after the write window's end (from the held run) separate an overshoot from a slow tail.
-.param vdd=1.8
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/res_real.inc
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1

@@ -39,7 +39,8 @@
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 5 units into one diode shared by both buses and both sides.
 * Supply current: 2 x (32 + 22 + 20 + 15 + 1.25) + 2 x 2 + 1 + 5 = 190.5 units = 3.91 mA nominal;
-* drawn at tt: pending (bench res1_imp, figure i_res1_ma, the block's own supply branch). Budget 4.4 mA.
+* drawn at tt: 3.90 mA (the res1_imp deck with bias and sd_logic, the block's own supply branch, averaged
+* over clocks 20 to 40 of a design run; the bench prints it as i_res1_ma). Budget 4.4 mA: met.
 *
 * Devices (reasons beside each):
 *   memory     nfet_01v8_lvt L=0.5: lvt keeps the memory gate, and so the switch source, low (R3);
@@ -60,15 +61,21 @@
 * 14 mV for the 2 um fingers, estimate), where the lvt switch's VT is 0.80 V: overdrive about 0.16 V for the
 * memory and steering switches of P1 and Q1. NOT MET (R3 asks 0.25 V). The dump switches have about 0.25 V.
 *
-* Common-mode transfer per write (R7): bench res1_imp at tt: pending for this version.
+* Common-mode transfer (R7), design run of the res1_imp deck at tt (common-mode impulse of 28 uA per side, less
+* the run without impulse): 0.0094 uA reaches the output in the first clock (3.5 uA with no common-mode
+* removal), 0.0015 uA in the next (0.16 a clock), then the numerical floor (0.0007 uA); the bench's 20-clock
+* fit, dominated by that floor, gives 0.26.
 *
-* Pole and radius (architecture, Budgets): bench res1_imp at tt: pending for this version.
-* Leak budget per write, per cell, ESTIMATES from the tt operating point (no separating run yet): X's swing
-* between the two cells' writes (2 s / gm) reaching the held gate through the off memory switch's overlap
-* (about 0.25 fF against 0.3 pF): 0.17 %; through the held cascoded branch's output resistance (about 0.9 Mohm): 0.06 %; the other
-* conductances on X (J's 32 cascoded units, the correction sinks, the bus's cascoded copies, about 5 uS
-* against gm 3.9 mS): 0.13 %; the memory switch's signal-dependent charge left by the half-W dummy: not
-* estimated. Four writes a clock per resonator turn each 0.1 % per write into about 0.002 of radius.
+* Pole and radius (architecture, Budgets), design run of the res1_imp deck at tt (bias and sd_logic, 45 clocks,
+* fit over 42): pole error 0.20 %, radius 0.987 (first cut 0.984): radius NOT MET (>= 0.99). The same run at
+* ss_hot: 0.33 %, 0.983 (3.78 mA drawn); at ss_cold: 0.24 %, 0.986 (3.62 mA).
+* Leak budget, design runs of the res1_imp deck at tt (45 clocks) with one element made ideal at a time:
+* J as ideal current sources: radius 0.987 -> 0.990 (J's unit pairs, whose unit keeps only about 0.32 V of
+* source-drain voltage under the contract's vbpc, leak through their output conductance: the largest part
+* found); memory switches as ideal switches (no channel charge, no overlap): 0.987 -> 0.989. The remaining
+* 0.009 of radius (held cascoded branch, copies into the buses, correction sinks, X in the gaps) is not yet
+* separated. By estimate, X's swing (2 s / gm) between the two cells' writes reaches the held gate through
+* the off switch's overlap (about 0.25 fF against 0.3 pF): 0.17 % a write.
 *
 * Noise (R5), HAND COUNT from the tt operating point (no .noise run yet). Per write, per side, the tracking
 * noise gamma (1 + (gm_J + g_q)/gm) kT gm / tau with gamma = 1. P1: gm about 3.9 mS, gm_J about 3 mS, the

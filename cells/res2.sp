@@ -27,15 +27,20 @@
 *   3 units), comparator copy of A_Q2 ratio 2/5 (W=4, 1 unit).
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 1 unit into one diode shared by both buses and both sides.
-* Supply current: 2 x (7 + 6 + 5 + 3 + 1) + 2 x 2 + 1 + 1 = 50 units = 1.03 mA nominal; drawn: pending (bench
-* res2_imp, figure i_res2_ma). Budget 0.9 mA: NOT MET. The memory cells and the copies alone take
+* Supply current: 2 x (7 + 6 + 5 + 3 + 1) + 2 x 2 + 1 + 1 = 50 units = 1.03 mA nominal; 1.02 mA drawn
+* at tt (design run of the res2_imp deck with bias and sd_logic; the bench prints i_res2_ma). Budget 0.9 mA:
+* NOT MET. The memory cells and the copies alone take
 * 3 I_P + 4.4 I_Q per side, 0.82 mA at the peaks' Mi <= 0.9; the common-mode feedback (sense, mirror and the
 * sinks' nominal unit) takes another 0.16 mA and the reference and dump 0.04 mA.
 *
 * Memory switch overdrive at ss_cold 1.7 V (R3): X at 1.9 I_b about 0.73 to 0.75 V (same density as res1),
 * lvt VT there 0.80 V: about 0.16 V (estimate from res1's operating point). NOT MET (R3 asks 0.25 V).
 *
-* Common-mode transfer (R7): bench res2_imp at tt: pending for this version.
+* Common-mode transfer (R7): as res1's loop; the res2_imp common-mode run is pending for this version.
+* Pole and radius, design run of the res2_imp deck at tt (bias and sd_logic, 45 clocks, fit over 43): pole
+* error 0.13 %, radius 0.979 (first cut 0.982): radius NOT MET (>= 0.99). Leak runs (one element ideal at a
+* time, 45 clocks): ideal memory switches 0.979 -> 0.988 (channel charge and overlap on gates of about 60 fF,
+* a fifth of res1's: the largest part); J as ideal current sources 0.979 -> 0.981.
 *
 * Noise: res2 is referred to the input through res1's gain and is not counted here.
 *

@@ -7,7 +7,8 @@ fe_hd: front-end harmonic distortion, tone at 17fs/64, Ii = Ibias/2 per side, 12
 * (linear in the signal, the cell's gm while tracking) charging 0.6 pF from a voltage source that copies the
 * stimulus (1 V for 1 mA), read at the same instants. Its record has no harmonics but the simulator's:
 * benches/fe_hd.py reports its largest spur as floor_dbc. The samples go to fe_hd.dat in the run folder.
-.include $ROOT/benches/fe_ideal.inc
+.include $ROOT/benches/phases.inc
+.include $ROOT/benches/fe_bench.inc
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -5,7 +5,8 @@ fe_step: front-end held-current settling after a step of Ibias/2 per side
 * held(1) after the first sampling phase (clock 4), held(40) after 40 stationary clocks (clock 43).
 * settle_err_pct = 100 |held(1) - held(40)| / (a1 step): the error referred to the input by 1/a1.
 * a1 = 1/5. Differential output d = (i(op) - i(on)) / 2, common mode (i(op) + i(on)) / 2, per side.
-.include $ROOT/benches/fe_ideal.inc
+.include $ROOT/benches/phases.inc
+.include $ROOT/benches/fe_bench.inc
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -8,7 +8,8 @@
 * supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
 * op/on are loaded by voltage sources at 0.6 V, near res2's memory gate voltage (res2's input bus).
 Vdd vdd 0 {vdd}
-.include $ROOT/benches/res_real.inc
+.include $ROOT/benches/phases.inc
+.include $ROOT/benches/phases2.inc
 * The block has its own supply branch (Vsup, 0 V), so its current is read apart from the bench's bias.
 Vsup vdd vddb 0
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vddb 0 res1
@@ -25,16 +26,16 @@ Bin 0 in I=28u*v(imp)*v(mode)*v(amp)
 .control
 set num_threads=1
 save vop#branch von#branch vsup#branch
-tran 0.02n 2640n 0 0.02n
+tran 0.05n 2640n 0 0.05n
 wrdata imp_diff.txt vop#branch von#branch
 meas tran isup avg vsup#branch from=1000n to=2000n
 let i_res1_ma = 1e3 * isup
 print i_res1_ma
 alter vmode dc=1
-tran 0.02n 700n 0 0.02n
+tran 0.05n 700n 0 0.05n
 wrdata imp_cm.txt vop#branch von#branch
 alter vamp dc=0
-tran 0.02n 700n 0 0.02n
+tran 0.05n 700n 0 0.05n
 wrdata imp_cm0.txt vop#branch von#branch
 .endc
 .end

@@ -3,15 +3,16 @@
 * bus is on its dump) drives the loop so that A_P1 writes +-0.9 I_P (I_P = 300 uA, a = 270 uA) on alternate
 * clocks: u = -a/2, +a/2 in clocks 2 and 3 (P1 = -a/2, then +a with Q1 = -a/2), then -a, +a, ... so that
 * P1 = -a, +a, -a ... and Q1 = +-a/2. Every write from clock 4 on is a step of 1.8 I_P.
-* The differential current of A_P1's memory devices is read at 200.2 ns and 225.2 ns, 0.27 ns before p2's
-* 50 % fall (sd_logic at tt), in clock 7 (write from -0.9 to +0.9 I_P) and clock 8 (from +0.9 to -0.9 I_P).
+* The differential current of A_P1's memory devices is read at 199.9 ns and 224.9 ns, 0.1 ns before phi2's
+* 50 % fall and 0.36 ns before p2's (sd_logic at tt, benches/phases.inc), in clock 7 (write from -0.9 to +0.9 I_P) and clock 8 (from +0.9 to -0.9 I_P).
 * The settled values come from the same runs with that write held on for 100 ns (phi2 held high and phi1 low
 * from 14 ns into the clock, so p2, p2d stay high; input held).
 * settle_err_pct = 100 * max |written - settled| / I_P. The signed errors (written - settled, in the direction
 * of the step: positive is an overshoot, negative a write short of its value) and the clock-8 error left 2 and
 * 10 ns after the write window's end (from the held run) separate an overshoot from a slow tail.
 Vdd vdd 0 {vdd}
-.include $ROOT/benches/res_real.inc
+.include $ROOT/benches/phases.inc
+.include $ROOT/benches/phases2.inc
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
 Vop op 0 0.6
 Von on 0 0.6
@@ -27,8 +28,8 @@ set num_threads=1
 save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.02n 230n 0 0.02n
 let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
-meas tran w7 find ia at=200.2n
-meas tran w8 find ia at=225.2n
+meas tran w7 find ia at=199.9n
+meas tran w8 find ia at=224.9n
 alterparam tfrz=214n
 reset
 save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -15,9 +15,10 @@ Vsup vdd vddb 0
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vddb 0 res1
 Vop op 0 0.6
 Von on 0 0.6
-* impulse shape: on from 63.0 ns to 76.0 ns, a steady current through the whole write of P1 in clock 2 (sd_logic
-* at tt: p2d joins the bus to X at 64.2 ns, p2 opens the memory switches at 75.5 ns, p2db takes the bus to the
-* dump at 75.6 ns), off while the bus is on its dump and before p1 rises at 76.3 ns.
+* impulse shape: on from 63.0 ns to 76.0 ns, a steady current through the whole write of P1 in clock 2 (50 % points
+* of benches/phases.inc, sd_logic's timing at tt: p2d joins the bus to X at 64.22 ns, p2 opens the memory
+* switches at 75.26 ns, p2db takes the bus to the dump at 75.75 ns), off while the bus is on its dump and
+* before p1 rises at 76.23 ns.
 Vimp imp 0 PWL(0 0 62.9n 0 63.0n 1 75.9n 1 76.0n 0)
 Vmode mode 0 DC -1
 Vamp amp 0 DC 1

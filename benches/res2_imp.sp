@@ -16,9 +16,10 @@ Vsup vdd vddb 0
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vddb 0 res2
 Vop op 0 0.6
 Von on 0 0.6
-* impulse shape: on from 50.5 ns to 63.5 ns, a steady current through the whole write of P2 in clock 2 (sd_logic
-* at tt: p1d joins the bus to X at 51.7 ns, p1 opens the memory switches at 63.0 ns, p1db takes the bus to the
-* dump at 63.1 ns), off while the bus is on its dump and before p2 rises at 63.8 ns.
+* impulse shape: on from 50.5 ns to 63.5 ns, a steady current through the whole write of P2 in clock 2 (50 % points
+* of benches/phases.inc, sd_logic's timing at tt: p1d joins the bus to X at 51.72 ns, p1 opens the memory
+* switches at 62.76 ns, p1db takes the bus to the dump at 63.25 ns), off while the bus is on its dump and
+* before p2 rises at 63.73 ns.
 Vimp imp 0 PWL(0 0 50.4n 0 50.5n 1 63.4n 1 63.5n 0)
 Vmode mode 0 DC -1
 Vamp amp 0 DC 1

@@ -66,6 +66,8 @@ echo "settle_dac1_rise_ns = $&settle_dac1_rise_ns"
 echo "settle_dac1_fall_ns = $&settle_dac1_fall_ns"
 echo "settle_dac2_rise_ns = $&settle_dac2_rise_ns"
 echo "settle_dac2_fall_ns = $&settle_dac2_fall_ns"
+let settle_max_ns = max(max(settle_dac1_rise_ns, settle_dac1_fall_ns), max(settle_dac2_rise_ns, settle_dac2_fall_ns))
+echo "settle_max_ns = $&settle_max_ns"
 meas tran idd_avg avg i(vdd2) from=20n to=29n
 let dac_supply_ua = idd_avg*1e6
 echo "dac_supply_ua = $&dac_supply_ua"

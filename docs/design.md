@@ -32,25 +32,34 @@ print the common-mode decay.
 The bench drives `phi1`, `phi2` (T = 25 ns, each high 11.5 ns at the 50 % points, 1.0 ns gaps, 0.2 ns edges,
 through 100 ohm) into sd_logic only. sd_logic gives, from its own supply:
 - `p1`, `p2`: buffered phases; they drive memory switches only.
-- `p1d`, `p2d`: the same delayed by about 0.4 ns on both edges; input, output and DAC steering, comparator latch.
-- `p1db`, `p2db`: complements of `p1d`, `p2d`; dump switches, so that steering is make-before-break.
+- `p1d`, `p2d`: the same delayed by about 0.5 ns rising and 0.65 ns falling at tt (one delay cell and a
+  set-reset stage); input, output and DAC steering, comparator latch.
+- `p1db`, `p2db`: the complements of `p1d`, `p2d` from the same set-reset stage, for the dump switches. They
+  are not plain inverters of `p1d`: the stage makes p1db fall only after p1d has risen and rise before p1d
+  falls (make-before-break by construction), and the dump closes only after the memory switch has opened.
 - `y1`, `y1b`: DAC1 drive, a latch transparent in phi1 and shut in phi2, fed from the register.
 - `y2`, `y2b`, `dout`: a register that takes the comparator's `q` at the fall of `p2d`; DAC2 drive and output.
 - `rst` high forces p1 = p2 = 1 and p1d = p2d = 0: every memory cell is a diode on its own bias with every bus
   on its dump, so every state returns to zero; the register and latch clear.
-Order in a clock: p1 rises; p1d rises 0.4 ns later; p1 falls (memory switches of phi1 cells open); p1d falls
-0.4 ns later (their buses go to the dumps, the comparator regenerates); 1.0 ns after p1 falls p2 rises.
+Order in a clock (tt, 50 % points): p1 rises 0.23 ns after phi1; p1d rises 0.49 ns later and p1db falls 0.25 ns
+after that; p1 falls (memory switches of phi1 cells open); p1db rises 0.49 ns later (dumps close) and p1d falls
+0.17 ns after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after phi1 falls. sd_logic's
+header gives the margins at every corner; the block benches drive these phases directly with this timing
+(`benches/phases.inc`, `benches/phases2.inc`), and only the top bench runs sd_logic itself.
 
 ## Bias contract (`bias`)
 The bench pushes Iref = 20 uA into pin `iref`. `bias` gives four gate voltages; a block sets a current as a
-whole number of unit devices (separate instances, or nf/m where matching to each other does not matter):
+whole number of unit devices (separate instances, or nf/m where matching to each other does not matter). The
+unit PMOS needs about 1.37 V of VSG at 20 uA, so under 1.7 V its cascode leaves it only 0.23 V at ss_cold (bias
+header); 56 uA (a1 IDAC) and 14 uA (IDAC/20) are not whole units, so fe_sh's output part carries 3 units and
+the DAC makes its own 14 uA unit.
 
 | net | unit device | unit current |
 |---|---|---|
 | vbp | sky130_fd_pr__pfet_01v8 W=4 L=1, source at vdd | 20 uA |
 | vbpc | sky130_fd_pr__pfet_01v8 W=4 L=0.5, cascode of the above | |
 | vbn | sky130_fd_pr__nfet_01v8 W=2 L=1, source at vss | 20 uA |
-| vbnc | cascode gate of NMOS sinks and of memory devices, about 1.0 V at tt | |
+| vbnc | cascode gate of NMOS sinks (nfet_01v8_lvt W=4 L=0.5 cascode) and of memory devices, about 1.0 V at tt | |
 
 ## Signs and ports
 A current is counted into the pin that receives it; per side, a differential signal i is +i into the p pin and

@@ -48,10 +48,14 @@
 * The memory is lvt at gm/ID 16 to keep X low; the rest needs a lower node (res1's bus) or a boosted gate.
 *
 * Headroom (operating point, ss_cold, +140 uA): PMOS unit source VSD 0.39 V (VDSAT 0.30 V), PMOS cascode
-* 0.57 V (0.23 V); memory VDS 0.24 V (VDSAT 0.09 V), NMOS cascode 0.49 V (0.10 V). The stand-in bias of the
-* benches puts vbpc below ground at ss_cold (-0.12 V); the bias block cannot (see its header).
+* 0.57 V (0.23 V); memory VDS 0.24 V (VDSAT 0.09 V), NMOS cascode 0.49 V (0.10 V), with the first benches'
+* stand-in bias; the bias block leaves the PMOS unit 0.23 V at ss_cold (its header).
 *
-* Mismatch (HD2, open). fe_hd at tt over 8 fixed-seed samples: hd2_dbc from -81.5 to -53.6 dBc, 3 of 8
+* Distortion (fe_hd, bias block and sd_logic's timing at tt from benches/phases.inc, schematic): hd3_dbc
+* -62.7 tt, -60.6 ss_hot, -61.2 ss_cold, -63.2 ff_hot; with the first benches' ideal phases (p1d 0.4 ns after
+* p1 on both edges, p1db its plain complement) and stand-in bias it read -67.4 at tt: the dump's timing moves
+* HD3 by about 5 dB, which the extracted cell and the model (stages 2 and 3) must revisit.
+* Mismatch (HD2, open). fe_hd at tt over 8 fixed-seed samples (first benches): hd2_dbc from -81.5 to -53.6 dBc, 3 of 8
 * above -55 dBc; a1 from 0.193 to 0.205. Cause: the 1/5 : 4/5 ratio of the split memory depends on the
 * current when M15 and M45 differ in VT (moderate inversion), so each side bends on its own and the two
 * sides' even terms no longer cancel. A 3.5 mV gate offset on M15p alone gives hd2_dbc = -58.4 dBc. The

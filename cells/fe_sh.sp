@@ -53,8 +53,8 @@
 *
 * Distortion (fe_hd, bias block and sd_logic's timing at tt from benches/phases.inc, schematic): hd3_dbc
 * -62.7 tt, -60.6 ss_hot, -61.2 ss_cold, -63.2 ff_hot; with the first benches' ideal phases (p1d 0.4 ns after
-* p1 on both edges, p1db its plain complement) and stand-in bias it read -67.4 at tt: the dump's timing moves
-* HD3 by about 5 dB, which the extracted cell and the model (stages 2 and 3) must revisit.
+* p1 on both edges, p1db its plain complement) and stand-in bias it read -67.4 at tt: either the timing moves
+* HD3 by about 5 dB or the bias does (not yet separated); the extracted cell and the model (stages 2, 3) revisit it.
 * Mismatch (HD2, open). fe_hd at tt over 8 fixed-seed samples (first benches): hd2_dbc from -81.5 to -53.6 dBc, 3 of 8
 * above -55 dBc; a1 from 0.193 to 0.205. Cause: the 1/5 : 4/5 ratio of the split memory depends on the
 * current when M15 and M45 differ in VT (moderate inversion), so each side bends on its own and the two

@@ -77,15 +77,15 @@
 * separated. By estimate, X's swing (2 s / gm) between the two cells' writes reaches the held gate through
 * the off switch's overlap (about 0.25 fF against 0.3 pF): 0.17 % a write.
 *
-* Noise (R5), HAND COUNT from the tt operating point (no .noise run yet). Per write, per side, the tracking
-* noise gamma (1 + (gm_J + g_q)/gm) kT gm / tau with gamma = 1. P1: gm about 3.9 mS, gm_J about 3 mS, the
-* correction sink g_q about 0.45 mS; C while writing about 0.4 pF (memory and k2 copy gates 0.3 pF, X's
-* junctions), tau0 = C/gm + Ron C_gate about 0.1 + 0.25 = 0.35 ns: 0.86e-13 A^2 per side per write; two writes
-* a clock and the k1 copy's hold noise (kT (gm + gm_P)/tau, 0.9e-13) give 1.3e-13 A^2 differential per clock.
-* Q1 likewise 1.0e-13 A^2. Referred to the modulator input by 1/a1 = 5 (P) and sqrt 2/(k2 a1) (Q):
-* 3.3e-12 + 4.9e-12 = 8.2e-12 A^2, one hundredth of it in 200 kHz of fs/2: 8.2e-14 A^2 against a -6 dBFS signal
-* of (140 uA)^2/2 = 9.8e-9 A^2: thermal SNR from res1 alone about 51 dB (hand count), 8 dB short of the
-* 58.5 dB target; the copies' hold noise and J now dominate.
+* Noise (R5), bench res1_noise at tt (.noise of the differential gate voltage of each writing cell, 100 kHz
+* to 50 GHz, everything that feeds it in the deck; sampled current per side gm^2 S / 4): A_P1 4.8e-13, B_P1
+* 1.0e-12, A_Q1 2.3e-13, B_Q1 5.9e-13 A^2 a write (gm 3.84 mS for P1, 2.56 mS for Q1). Referred to the input by
+* 1/a1 (P, x 25) and sqrt 2/(k2 a1) (Q, x 50), one hundredth in 200 kHz: 7.8e-13 A^2 against (140 uA)^2/2 =
+* 9.8e-9 A^2: thermal SNR from res1 alone 41.0 dB, 17.5 dB short of the 58.5 dB target. The switch's kT/C on
+* the small memory gates (about 0.15 to 0.3 pF with the copies) dominates: gm^2 kT / (2 C) alone is about
+* 2e-13 A^2 for P1. A hand count with C = 0.4 pF (X's junctions counted as if they were sampled) had given
+* 51 dB. The cure is more sampled capacitance at the same gm (longer or wider memory devices, or added gate
+* capacitance), against tau0 and power: open.
 *
 * Large-signal settling (R4), bench res_step at tt (real bias and sd_logic): writes of +-0.9 I_P (reached
 * +268.7 and -265.9 uA) differ from a 100 ns write by 0.061 % and 0.067 % of I_P, against 0.05 %: NOT MET.

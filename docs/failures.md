@@ -38,3 +38,41 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   half-width dummy on the complement of the delayed phase; 0.27 uA of common mode left.
 - **Short cascodes let X's swing reach the held gate.** L=0.15 cascodes (gm/gds 13) lost 1.8 % a write. Fix:
   L=0.5 cascodes, about 0.5 % a write.
+- **The first common-mode feedback latched up.** A 2 um sense device against 10 um memory fingers read 18 % low,
+  so the correction sinks went to zero and the common-mode loop diverged (res1_imp design runs, tt). Fix: memory
+  devices and copies on 2 um fingers and one finger as the sense device, an exact scaled copy.
+- **The common-mode loop rang at about 3 GHz.** X's impedance rises above the memory switch's Ron C corner.
+  Fix: a gate capacitor on the loop's high-impedance node (its dominant pole).
+- **res_step read 0.34 %** while the sense device misread the common mode at the extremes of the swing and drove
+  the loop to its rail. Fix: the exact-finger sense; 0.011 % at tt (res_step), still 0.3 to 0.8 % at the other
+  corners (open).
+- **res1's noise was overstated by its hand count.** The hand count put X's junctions into the sampled
+  capacitance and gave 51 dB of thermal SNR; .noise of each writing cell (res1_noise, tt) gives 41.0 dB, the
+  switch's kT/C on the memory gates dominating. Open: the cells need more sampled capacitance at the same gm.
+
+## fe_sh
+- **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against
+  0.4 V in the cell). Fix: the reference unit under its own cascode; the benches now use the bias block.
+- **Short NMOS cascodes cost 0.6 % of a1.** L = 0.15 cascodes let the X and Y steps at the start of the hold
+  reach the held gate through Cgd (fe_step, tt). Fix: L = 0.35.
+- **The output switch was nearly off at ss_cold.** A res1 replica at 0.84 V left the output switch VGS 0.85 V
+  against VT 0.81 V; J15 was starved and a1 fell 22 % (fe_step, ss_cold). Fix: the replica at res1's real bus
+  voltage (0.6 V tt, 0.69 V ss_cold); res1's bus must stay at or below about 0.7 V at ss_cold.
+- **HD2 under mismatch (open).** The 1/5 : 4/5 split depends on current when its parts differ in VT in moderate
+  inversion, so the sides' even terms stop cancelling; 3 of 8 samples above -55 dBc at tt (fe_hd, 8 samples).
+- **A breakpoint stopped fe_hd.** With the phi2 phases in the deck, the end of p2's fall at 75.36 ns ended the
+  transient on 'timestep too small' at any maximum step (fe_hd, tt). fe_sh uses no phi2 phase: its benches now
+  leave those sources out (benches/phases.inc without phases2.inc).
+
+## Benches and the whole modulator
+- **The top transient was too slow for the sign-off.** 1088 clocks at the configuration's reltol 1e-5 and a
+  0.1 ns step ran at about 5 s a clock (four-clock timing runs, tt). Fixes: the lean sd_logic, a 1 ns maximum
+  step and reltol 1e-4 in the top deck; the block benches drive their phases directly (benches/phases.inc)
+  instead of running sd_logic, whose kit cells cost more than the blocks.
+- **reltol 1e-3 read as a shallow notch.** With reltol 1e-3 the first-cut modulator showed a 24.2 dB notch and a
+  flat floor from 0.1 to 0.7 MHz off fs/4, the shape of a white error of about 0.01 IDAC a clock at P1 (loop
+  model); the same circuit at reltol 1e-4 gave 37.8 dB (top, tt, both runs with the first-cut resonators).
+  Fix: reltol 1e-4 in the top deck.
+- **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
+  delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
+  Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.

@@ -18,7 +18,14 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   windows by time (`td=`).
 - **The whole modulator's transient ran at about 17 s a clock.** The kit cells are flattened finger by finger
   (buf_16 is 44 transistors) and sd_logic held about 550 of the top's 950 transistors, with a distinct edge
-  instant for each delay stage (top, tt, 4-clock timing runs). Fix: see the lean sd_logic below.
+  instant for each delay stage (top, tt, 4-clock timing runs). Fix: sd_logic rebuilt from 166 transistors (one
+  delay cell and a set-reset stage a phase, inverters sized to the counted switch loads); 10 clocks of the top
+  went from 247 s to 55 s.
+- **p1db from p1 AND p1d rose after p1d fell** (-0.025 ns at tt): the and2_1 was weak and its rise slow.
+- **A matched-delay p1db failed at ss_cold:** p1db rose 0.14 ns after p1d fell, because the delay cell speeds up
+  at ss_cold while the gates slow down (logic_edges, ss_cold). Fix: a set-reset stage drives p1d and p1db, so
+  steering is make-before-break by the order of its gates at every corner.
+- **clkdlybuf4s50_1 as the delay cell** left the R6 margin at -0.003 ns at ss_cold (slow there); rejected.
 
 ## dac
 - **Both steering switches off at the crossing.** With rail-to-rail complementary drive both PMOS steering

@@ -8,7 +8,7 @@ the state of this repository at the stage-1 sign-off run recorded in the README.
 | id | finding | shown by | status |
 |---|---|---|---|
 | R1 | The front-end tau left out the capacitance on the tracking node (Cs, junctions, switch). | fe_sh header: tau_total = (C_mem + Cs + C_node)/gm + Ron C_mem from the operating point, 0.224 ns tt, 0.236 ns ss_hot, 0.203 ns ss_cold (schematic); Cs = 0.5 pF sits on the tracking node in fe_step, fe_hd and top. | pending: holds on the schematic; the budget is on the extracted cell, which is stage 2 (layout). |
-| R2 | The paper's HD3 kernel is several dB optimistic at gm/ID 12, Mi = 0.5. | fe_hd: hd3_dbc from the transistor-level cell with the bench's Rs and Cs, tt -67.4, ss_hot -65.6, ss_cold -68.1 dBc (dev_fe, schematic); floor_dbc below -120 dBc. The model's id(v) sampler is stage 3. | pending: fe_hd3 to be met extracted (stage 2); model_hd3 needs the model (stage 3). |
+| R2 | The paper's HD3 kernel is several dB optimistic at gm/ID 12, Mi = 0.5. | fe_hd: hd3_dbc of the transistor-level cell with the bench's Rs and Cs (the time-domain solution with the device's own id(v)): -62.7 tt, -60.6 ss_hot, -61.2 ss_cold, -63.2 ff_hot dBc on the schematic (corner runs of this stage), floor_dbc -116 dBc or lower. The model's id(v) sampler is stage 3. | pending: fe_hd3 is met on the schematic by 0.6 dB at ss_hot and must hold extracted (stage 2); model_hd3 needs the model (stage 3). |
 | R3 | Switches cannot turn on at 1.7 V ss_cold on the planned memory nodes. | Each cell file's header states every switch's overdrive at ss_cold 1.7 V with body effect: fe_sh 0.15 to 0.22 V, res1/res2 about 0.17 V on the memory and steering switches, dac 0.44 to 0.54 V, cmp bridge stated. | open: 0.25 V is not reached by lvt switches on 0.7 V nodes; listed in signoff/pending (R3 row). |
 | R4 | Resonator settling was budgeted at the bias point, but the cells swing to Mi 0.9. | res_step (writes of +-0.9 of I_P into res1's P cell, error at the end of the write against a 100 ns write): project row res_settle, max 0.05 %: 0.011 % at tt, 0.32 % ff_hot, 0.49 % ss_hot, 0.78 % ss_cold (corner runs of this stage). | open at the corners: the common-mode loop's tail and tau0; listed. |
 | R5 | Thermal noise was undercounted. | res1_noise: .noise of each writing cell of res1 with everything that feeds it, referred to the input: project row res1_snr (min 58.5 dB): 41.0 dB at tt. The model's noise at every corner is stage 3. | open, listed (res1_snr, mod_sndr): the memory gates are too small for kT/C. |

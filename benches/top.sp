@@ -33,7 +33,7 @@ set num_threads=1
 save dout vdd vdd#branch
 * Simulator settings for 1088 clocks of the whole modulator: reltol 1e-4 and a 1 ns maximum step. With the
 * configuration's reltol 1e-5 and a 0.1 ns step the run took about 5 s a clock; reltol 1e-3 gave a numerical
-* floor that read as a 24 dB notch where reltol 1e-4 gives 38 dB on the same first-cut circuit (tt).
+* floor that read as a 24 dB notch where reltol 1e-4 gives 37.8 dB on the same circuit (tt).
 option reltol=1e-4 abstol=1e-12 vntol=1e-6
 tran 1n 27.2u
 let pw = -v(vdd)*vdd#branch

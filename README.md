@@ -29,7 +29,8 @@ under `$PDK_ROOT`); each installs the pinned Python packages of `requirements.tx
     make signoff     # the main job: the sign-off of the modulator (signoff run signoff/sinbpsi.toml)
     make test        # the tests: the sign-off, the open list (signoff/pending) and the project's pytest cases
 
-`.ci/run` installs what it uses and calls `make test`. While designing, `make sim BENCH=top CORNER=tt` runs one
+`.ci/run` installs what it uses and calls `make test`; the whole run takes about 78 minutes on 8 cores (the
+top bench alone about 60 minutes a corner), over the 45 minutes aimed at (pending item `ci_time`). While designing, `make sim BENCH=top CORNER=tt` runs one
 bench at one corner, and `make gmid` regenerates the gm/ID table `docs/gmid.md`.
 
 The sign-off tool `signoff` (kind `models`, kit `sky130`) is a tool this project needs; it is not part of the
@@ -38,7 +39,45 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of this stage (`make test`, which runs
+`signoff run signoff/sinbpsi.toml`, kind `models`; 4695 s on 8 cores), except res1_snr, whose bench joined
+after it (`signoff sim signoff/sinbpsi.toml res1_noise --corner C`, each corner). All are on the schematic:
+kind `models` simulates the SPICE netlists, and no layout is drawn yet, so the rows the specification wants
+extracted are not yet signed off on an extracted netlist (pending item `layout`). Corners: tt 1.8 V 27 C,
+ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_hot 1.9 V 85 C.
+
+| row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| power | top.power_mw | <= 14 mW (tt) | 10.57 | | | | met |
+| top_notch (project) | top.notch_db | >= 30 dB (tt) | 37.8 | 31.1 | 37.1 | 37.5 | met (row at tt) |
+| top_sndr (stretch, indicative) | top.sndr_db | >= 56 dB | 55.3 | 48.8 | 54.2 | 55.1 | printed, not binding |
+| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0030 | 0.0037 | 0.0021 | 0.0041 | met (schematic) |
+| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.7 | -60.6 | -61.2 | -63.2 | met (schematic) |
+| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -46.5 | -47.2 | -45.0 | -47.7 | open |
+| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -137.7 | -132.6 | -116.2 | -139.9 | met |
+| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.205 | 0.335 | 0.258 | 0.386 | met (schematic) |
+| res1_radius | res1_imp.radius | >= 0.99 | 0.987 | 0.983 | 0.987 | 0.978 | open |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.009 | 0.004 | 0.095 | 0.191 | met |
+| res2_radius | res2_imp.radius | >= 0.99 | 0.981 | 0.976 | 0.979 | 0.969 | open |
+| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.011 | 0.487 | 0.779 | 0.319 | open |
+| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 41.0 | 41.6 | 41.7 | 41.1 | open |
+| r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.187 | 0.103 | 0.127 | 0.302 | met |
+| cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 0.41 | 0.48 | 0.43 | 0.37 | met |
+| dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 2.96 | 5.16 | 2.94 | 3.87 | open |
+| mod_sndr, mod_im3, model_hd3 | model.* | 56 dB, -56 dBc, 3 dB | | | | | not built (model, stage 3) |
+
+The top bench converts a -6 dBFS tone at fs/4 + 39 kHz in transistors (fe_sh, res1, res2, cmp, dac, bias and
+sd_logic's 166 kit-cell transistors) and its bitstream shows the notch at 10 MHz, close to the ideal loop's
+(model/loop.py on the same tone):
+
+![bitstream spectrum](docs/top_spectrum.png)
+
+(`python3 tools/plot_top.py build/signoff/sinbpsi/spec/top/tt`, from the sign-off run above.)
+
+Block currents at tt: res1 3.90 mA (res1_imp), res2 1.02 mA (res2_imp), fe_sh about 0.6 mA (its header),
+dac 0.19 mA (dac_check), bias 0.06 mA (bias_check), cmp 0.04 mA (cmp_check); the whole modulator, sd_logic
+and Iref included, draws 5.87 mA (top, tt).
+What is not met, with its reason, is in `signoff/pending`; the review table is `docs/review.md`.
 
 ## Repository
 

@@ -78,7 +78,7 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   instead of running sd_logic, whose kit cells cost more than the blocks.
 - **reltol 1e-3 read as a shallow notch.** With reltol 1e-3 the first-cut modulator showed a 24.2 dB notch and a
   flat floor from 0.1 to 0.7 MHz off fs/4, the shape of a white error of about 0.01 IDAC a clock at P1 (loop
-  model); the same circuit at reltol 1e-4 gave 37.8 dB (top, tt, both runs with the first-cut resonators).
+  model); the same circuit at reltol 1e-4 gave 37.8 dB (top, tt, both runs with the resonators' common-mode feedback and the lean sd_logic).
   Fix: reltol 1e-4 in the top deck.
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).

@@ -9,6 +9,10 @@
 *   p1 p2  memory switches; p1d p2d steering; p1db p2db dumps (design note, Phases).
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
+* Sign-off run of this stage (res1_imp, res_step on benches/phases.inc and the bias block; README): pole error
+* 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 / 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %
+* (tt / ss_hot / ss_cold / ff_hot); supply 3.90 mA at tt. The design runs below used sd_logic itself.
+*
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): Q1 <- Q1 + k2 P1        (A_Q1 writes; U_Q1 = k2 copy of A_P1, crossed)
 *   phi2(n): P1 <- P1 + u - k1 Q1    (A_P1 writes; U_P1 = ip/in + k1 copy of A_Q1)

@@ -10,6 +10,10 @@
 *   p1 p2  memory switches; p1d p2d steering; p1db p2db dumps (design note, Phases).
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
+* Sign-off run of this stage (res2_imp on benches/phases.inc and the bias block; README): pole error
+* 0.009 / 0.004 / 0.095 / 0.191 %, radius 0.981 / 0.976 / 0.979 / 0.969 (tt / ss_hot / ss_cold / ff_hot);
+* supply 1.02 mA at tt. The design runs below used sd_logic itself.
+*
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): P2 <- P2 + u - k1 Q2    (A_P2 writes; U_P2 = ip/in + k1 copy of A_Q2)
 *   phi2(n): Q2 <- Q2 + k2 P2        (A_Q2 writes; U_Q2 = k2 copy of A_P2, crossed)

@@ -7,7 +7,7 @@
 * output the post script subtracts: the start-up from reset is not over by clock 2 and would otherwise read as
 * a slow common-mode response. benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay. The block's
 * supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
-* op/on are loaded by voltage sources at 0.6 V, near the comparator's input.
+* op/on are loaded by voltage sources at 0.6 V; the comparator's inputs sit higher (about 0.85 V at tt, its header).
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/phases2.inc

@@ -58,3 +58,39 @@ def sndr_db(y, bin_, fs=FS, band=BAND):
     in_band = np.abs(k - n / 4) * fs / n <= band / 2
     tone = np.abs(k - bin_) <= 2
     return 10 * np.log10(power[tone].sum() / power[in_band & ~tone].sum())
+
+
+def input_weights(loop=Loop(), band=BAND, fs=FS, points=401):
+    """In-band weight of a white error written into each state, referred to the input.
+
+    A cell that writes adds an error n to the state it writes. With the comparator replaced by its linear
+    gain, the loop's closed-loop denominator is common to the input and to every error, so each error's
+    transfer to the output over the input's is its open-loop transfer to Q2 over the input's. From the
+    clock equations above (z^-1 one clock, errors nP1 nQ1 nP2 nQ2, input X):
+        (1 - z^-1) Q1 - k2 z^-1 P1            = nQ1
+        (1 - z^-1) P1 + k1 Q1                 = a1 X + nP1
+        (1 - z^-1) P2 - a2 z^-1 Q1 + k1 z^-1 Q2 = nP2
+        (1 - z^-1) Q2 - k2 P2                 = nQ2
+    The weight is the mean over the band of |Q2 per unit error / Q2 per unit input|^2 (1/a1^2 for P1,
+    2 / (k2 a1)^2 at fs/4 for Q1, small for res2 behind res1's gain). An error of variance s per write
+    puts s * weight * 2 band / fs in the band. Returns {"x", "P1", "Q1", "P2", "Q2"} -> weight.
+    """
+    k1, k2, a1, a2 = loop.k1, loop.k2, loop.a1, loop.a2
+    f = fs / 4 + np.linspace(-band / 2, band / 2, points)
+    f = f[np.abs(f - fs / 4) > band / points / 4]  # the poles sit at fs/4 itself
+    names = ["x", "P1", "Q1", "P2", "Q2"]
+    ratio = {name: [] for name in names}
+    for zi in np.exp(-2j * np.pi * f / fs):
+        d = 1 - zi
+        # unknowns P1 Q1 P2 Q2
+        a = np.array([[-k2 * zi, d, 0, 0],
+                      [d, k1, 0, 0],
+                      [0, -a2 * zi, d, k1 * zi],
+                      [0, 0, -k2, d]])
+        rhs = np.zeros((4, 5), complex)
+        rhs[1, 0] = a1                      # the input X
+        rhs[1, 1] = rhs[0, 2] = rhs[2, 3] = rhs[3, 4] = 1
+        q2 = np.linalg.solve(a, rhs)[3]
+        for j, name in enumerate(names):
+            ratio[name].append(abs(q2[j] / q2[0]) ** 2)
+    return {name: float(np.mean(r)) for name, r in ratio.items()}

@@ -1,0 +1,142 @@
+* noise: the whole loop's sampled thermal noise from .noise, referred to the modulator input (review C1, R5)
+* Every cell that writes samples the noise on its gate when its memory switch opens. The deck holds the loop's
+* analog blocks as the top joins them (bias, fe_sh, res1, res2, dac; the comparator's input as a voltage at
+* 0.85 V, where its inputs sit) with the bench's source (Rs = 50 kohm, Cs = 0.5 pF to 0.8 V, no signal), and
+* sets the phases as DC levels for each phase in turn:
+*   ph = 0, phi1: fe_sh tracks; res1's B_P1 and A_Q1 write; res2's A_P2 and B_Q2 write; DAC2 joins P2's bus.
+*   ph = 1, phi2: fe_sh holds onto res1's bus; res1's A_P1 and B_Q1 write; res2's B_P2 and A_Q2 write; DAC1
+*                 joins P1's bus.
+* For each writing cell .noise gives the differential gate voltage noise S from 100 kHz to 50 GHz (the
+* tracking bandwidths lie near 0.2 to 1 GHz) with everything that feeds the cell in the deck: J, the held cell,
+* the copies, the common-mode feedback, the switch, the front end's held output and the DAC on res1's bus, the
+* a2 copy and DAC2 on res2's bus, Rs on the front end, and the shared bias lines. The held cells' gates sit on
+* their node X through 1 Gohm for the operating point (that path's noise lies below 1 kHz, out of the range).
+* The sampled current per side is gm v_diff / 2, so its variance is gm^2 S / 4 (A^2 a write), gm the writing
+* memory device's (fe_sh: both parts of its split). benches/noise.py refers each to the input by the loop's
+* weights (model/loop.py, input_weights), takes 2 x 200 kHz / 40 MHz of it into the band, and prints each
+* block's part and thermal_snr_db against a -6 dBFS tone, (140 uA)^2 / 2 per side.
+* y1 = y2 = 1: DAC1 sinks on P1's p side, DAC2 sources into P2's p side (either code: the same devices run).
+.param ph=0
+Vdd vdd 0 {vdd}
+Iref vdd iref 20u
+Xbias iref vbp vbpc vbn vbnc vdd 0 bias
+Vp1   p1   0 {vdd*(1-ph)}
+Vp1d  p1d  0 {vdd*(1-ph)}
+Vp1db p1db 0 {vdd*ph}
+Vp2   p2   0 {vdd*ph}
+Vp2d  p2d  0 {vdd*ph}
+Vp2db p2db 0 {vdd*(1-ph)}
+Vy1   y1   0 {vdd}
+Vy1b  y1b  0 0
+Vy2   y2   0 {vdd}
+Vy2b  y2b  0 0
+* bench source per side, no signal
+Vs08 s08 0 0.8
+Rsp  iinp s08 50k
+Csp  iinp s08 0.5p
+Rsn  iinn s08 50k
+Csn  iinn s08 0.5p
+* the loop's blocks as cells/sinbpsi.sp joins them
+Xfe   iinp iinn u1n u1p p1 p1d p1db vbp vbpc vbn vbnc vdd 0 fe_sh
+Xres1 u1p u1n u2p u2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
+Xres2 u2p u2n c2p c2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res2
+Xdac  y1 y1b y2 y2b u1p u1n u2p u2n vbp vbpc vbn vbnc vdd 0 dac
+* the comparator's input nodes
+Vc2p c2p 0 0.85
+Vc2n c2n 0 0.85
+* held gates: operating point only
+Rf1 xfe.gp iinp 1G
+Rf2 xfe.gn iinn 1G
+Rh1 xres1.gap1p xres1.xp1p 1G
+Rh2 xres1.gap1n xres1.xp1n 1G
+Rh3 xres1.gbp1p xres1.xp1p 1G
+Rh4 xres1.gbp1n xres1.xp1n 1G
+Rh5 xres1.gaq1p xres1.xq1p 1G
+Rh6 xres1.gaq1n xres1.xq1n 1G
+Rh7 xres1.gbq1p xres1.xq1p 1G
+Rh8 xres1.gbq1n xres1.xq1n 1G
+Rk1 xres2.gap2p xres2.xp2p 1G
+Rk2 xres2.gap2n xres2.xp2n 1G
+Rk3 xres2.gbp2p xres2.xp2p 1G
+Rk4 xres2.gbp2n xres2.xp2n 1G
+Rk5 xres2.gaq2p xres2.xq2p 1G
+Rk6 xres2.gaq2n xres2.xq2n 1G
+Rk7 xres2.gbq2p xres2.xq2p 1G
+Rk8 xres2.gbq2n xres2.xq2n 1G
+* .noise needs an input source with an AC value; this one drives nothing
+Vac nac 0 dc 0 ac 1
+Rac nac 0 1k
+.option sparse
+.control
+set num_threads=1
+* Each figure is carried to the end as a string variable: vectors live in their own plots.
+* phi1: fe_sh, B_P1, A_Q1, A_P2, B_Q2 write
+op
+let gm = @m.xfe.xm15p.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfe.xm45p.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_fe = "$&gm"
+let gm = @m.xres1.xp1.xmbp.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_bp1 = "$&gm"
+let gm = @m.xres1.xq1.xmap.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_aq1 = "$&gm"
+let gm = @m.xres2.xp2.xmap.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_ap2 = "$&gm"
+let gm = @m.xres2.xq2.xmbp.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_bq2 = "$&gm"
+noise v(xfe.gp, xfe.gn) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_fe = "$&v2"
+noise v(xres1.gbp1p, xres1.gbp1n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_bp1 = "$&v2"
+noise v(xres1.gaq1p, xres1.gaq1n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_aq1 = "$&v2"
+noise v(xres2.gap2p, xres2.gap2n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_ap2 = "$&v2"
+noise v(xres2.gbq2p, xres2.gbq2n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_bq2 = "$&v2"
+* phi2: A_P1, B_Q1, B_P2, A_Q2 write
+alterparam ph=1
+reset
+op
+let gm = @m.xres1.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_ap1 = "$&gm"
+let gm = @m.xres1.xq1.xmbp.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_bq1 = "$&gm"
+let gm = @m.xres2.xp2.xmbp.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_bp2 = "$&gm"
+let gm = @m.xres2.xq2.xmap.msky130_fd_pr__nfet_01v8_lvt[gm]
+set gm_aq2 = "$&gm"
+noise v(xres1.gap1p, xres1.gap1n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_ap1 = "$&v2"
+noise v(xres1.gbq1p, xres1.gbq1n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_bq1 = "$&v2"
+noise v(xres2.gbp2p, xres2.gbp2n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_bp2 = "$&v2"
+noise v(xres2.gaq2p, xres2.gaq2n) Vac dec 20 1e5 5e10
+let v2 = onoise_total^2
+set v2_aq2 = "$&v2"
+* sampled current per side, A^2 a write
+let s_fe = $v2_fe * $gm_fe^2 / 4
+let s_ap1 = $v2_ap1 * $gm_ap1^2 / 4
+let s_bp1 = $v2_bp1 * $gm_bp1^2 / 4
+let s_aq1 = $v2_aq1 * $gm_aq1^2 / 4
+let s_bq1 = $v2_bq1 * $gm_bq1^2 / 4
+let s_ap2 = $v2_ap2 * $gm_ap2^2 / 4
+let s_bp2 = $v2_bp2 * $gm_bp2^2 / 4
+let s_aq2 = $v2_aq2 * $gm_aq2^2 / 4
+let s_bq2 = $v2_bq2 * $gm_bq2^2 / 4
+let gm_fe_ms = $gm_fe * 1e3
+let gm_p1_ms = $gm_ap1 * 1e3
+let gm_q1_ms = $gm_aq1 * 1e3
+let gm_p2_ms = $gm_ap2 * 1e3
+let gm_q2_ms = $gm_aq2 * 1e3
+print gm_fe_ms gm_p1_ms gm_q1_ms gm_p2_ms gm_q2_ms
+print s_fe s_ap1 s_bp1 s_aq1 s_bq1 s_ap2 s_bp2 s_aq2 s_bq2
+.endc
+.end

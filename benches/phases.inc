@@ -5,9 +5,9 @@
 * sd_logic itself runs in the top bench only: its kit cells cost a block bench more time than the block does.
 * Timing of sd_logic at tt (its header and bench logic_edges, 50 % points): the bench's phi1 rises at 1.0 ns and
 * is high 11.5 ns, phi2 rises at 13.5 ns, T = 25 ns; p1, p2 follow phi1, phi2 by 0.23 ns rising and 0.26 ns
-* falling; p1d, p2d follow p1, p2 by 0.49 ns rising and 0.66 ns falling; p1db falls 0.25 ns after p1d rises
-* and rises 0.17 ns before p1d falls (make-before-break), 0.49 ns after p1 has fallen; p2db likewise. Edges
-* 0.2 ns. rst is high for the first clock: as in sd_logic, p1 = p2 = 1 and p1d = p2d = 0 (p1db = p2db = 1).
+* falling; p1d, p2d follow p1, p2 by 0.23 ns rising and 0.42 ns falling; p1db falls 0.25 ns after p1d rises
+* and rises 0.17 ns before p1d falls (make-before-break), 0.25 ns after p1 has fallen; p2db likewise. Edges
+* 0.2 ns. The other corners' own edges sit up to 0.18 ns from these (sd_logic's header; docs/corners.md). rst is high for the first clock: as in sd_logic, p1 = p2 = 1 and p1d = p2d = 0 (p1db = p2db = 1).
 * frz (settling reference of res_step): from tfrz on, the phi2 phases stay on and the phi1 phases off, so
 * the phi2 write under way at tfrz runs on; tfrz defaults to 1 s (never). Set it while phi2 is high.
 * Bias: the bias block fed Iref = 20 uA from the bench's vdd.
@@ -17,8 +17,8 @@ Vfrz  frz  0 PWL(0 0 {tfrz} 0 {tfrz+0.1n} {vdd})
 * source and p1d = p2d = 0 (p1db = p2db = 1). The freeze enters as frz/vdd in 0..1, linearly.
 Vrst  rst  0 PWL(0 {vdd} 25n {vdd} 25.2n 0)
 Vq1   q1   0 PULSE(0 {vdd} 26.13n 0.2n 0.2n 11.33n 25n)
-Vq1d  q1d  0 PULSE(0 {vdd} 26.62n 0.2n 0.2n 11.5n 25n)
-Vq1db q1db 0 PULSE({vdd} 0 26.87n 0.2n 0.2n 11.08n 25n)
+Vq1d  q1d  0 PULSE(0 {vdd} 26.36n 0.2n 0.2n 11.52n 25n)
+Vq1db q1db 0 PULSE({vdd} 0 26.61n 0.2n 0.2n 11.10n 25n)
 Bp1   p1   0 V = (v(q1) + v(rst)) * (1 - v(frz) / {vdd})
 Bp1d  p1d  0 V = v(q1d) * (1 - v(frz) / {vdd})
 Bp1db p1db 0 V = v(q1db) + v(frz) / {vdd} * ({vdd} - v(q1db))

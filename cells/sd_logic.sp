@@ -24,27 +24,32 @@
 * (ss_cold) on 109 fF.
 *
 * Edge order of review finding R6, in one clock (50 % points), tt:
-*   p1 rises; p1d rises 0.49 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);
-*   p1 falls and the phi1 memory switches open; p1db rises 0.49 ns later and the dumps close; p1d falls 0.17 ns
+*   p1 rises; p1d rises 0.23 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);
+*   p1 falls and the phi1 memory switches open; p1db rises 0.25 ns later and the dumps close; p1d falls 0.17 ns
 *   after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after p1 falls (bench phases);
-*   the same for phase 2. The register takes d at the fall of p2d; y2 moves 0.40 ns later. The latch opens
-*   when phi1 rises and y1 follows (0.31 ns after p1 at tt, 0.70 ns at ss_cold, where y2 itself moves late),
-*   in phi1, where DAC1's current goes to res1's dump.
+*   the same for phase 2. The register takes d at the fall of p2d. The latch opens when phi1 rises and y1
+*   follows, in phi1, where DAC1's current goes to res1's dump.
+* Delay cell: dlygate4sd2_1. With dlygate4sd3_1 (about 0.25 ns longer) the crossed corners failed (issue 5,
+* bench logic_edges on signoff/crossed.toml): at sf_cold (slow NMOS, fast PMOS, -40 C, 1.7 V) p1d fell 0.87 ns
+* after p1, so p1d was still above 0.5 V when p2 rose past it (r6_margin_min -0.05 ns), and sf_hot kept 0.04 ns.
 * Margins (bench logic_edges; a switch counts as open below 0.5 V on its gate, a steering gate as moving once
 * it leaves 90 % of vdd; r6_margin_min is the least of: memory switch open to steering moving, memory switch
 * open to dump closing, each for both phases, and one phase's steering open to the other phase's memory
-* switches closing):
-*   corner    p1d delay    p2d delay    p1db MBB     p2db MBB     memory open to   r6_margin_min
-*             rise/fall    rise/fall    rise/fall    rise/fall    dump closing
-*   tt        0.49/0.66    0.50/0.64    0.25/0.17    0.18/0.17    0.38 ns          0.19 ns (p1d off to p2 on)
-*   ff_hot    0.38/0.53    0.39/0.51    0.18/0.12    0.13/0.12    0.30 ns          0.30 ns (p2 off to p2db)
-*   ss_cold   0.40/0.68    0.41/0.66    0.36/0.24    0.26/0.24    0.29 ns          0.13 ns (p1d off to p2 on)
-*   ss_hot    0.46/0.70    0.47/0.68    0.34/0.24    0.25/0.24    0.33 ns          0.10 ns (p1d off to p2 on)
+* switches closing). Locked corners (signoff sim signoff/sinbpsi.toml) and crossings (signoff/crossed.toml):
+*   corner         p1d delay    p2d delay    p1db MBB     p2db MBB     memory open to   r6_margin_min
+*                  rise/fall    rise/fall    rise/fall    rise/fall    dump closing
+*   tt             0.23/0.42    0.24/0.41    0.25/0.17    0.18/0.17    0.14 ns          0.14 ns (p2 off to p2db)
+*   ff_hot         0.18/0.34    0.19/0.32    0.18/0.12    0.13/0.12    0.12 ns          0.12 ns (p2 off to p2db)
+*   ss_cold        0.32/0.60    0.33/0.58    0.36/0.24    0.26/0.24    0.21 ns          0.21 ns (p1d off to p2 on)
+*   ss_hot         0.34/0.59    0.35/0.57    0.34/0.24    0.25/0.24    0.22 ns          0.22 ns (p2 off to p2db)
+*   ff_hot_lowv    0.22/0.40    0.22/0.38    0.22/0.15    0.16/0.15    0.14 ns          0.14 ns (p2 off to p2db)
+*   ss_cold_highv  0.24/0.46    0.25/0.44    0.27/0.18    0.19/0.18    0.15 ns          0.15 ns (p2 off to p2db)
+*   sf_cold        0.27/0.56    0.28/0.54    0.31/0.20    0.22/0.19    0.22 ns          0.22 ns (p2 off to p2db)
+*   sf_hot         0.26/0.50    0.27/0.48    0.27/0.19    0.20/0.18    0.20 ns          0.20 ns (p2 off to p2db)
+*   fs_cold        0.25/0.44    0.26/0.42    0.28/0.20    0.21/0.19    0.13 ns          0.13 ns (p2 off to p2db)
+*   fs_hot         0.28/0.46    0.28/0.43    0.28/0.21    0.22/0.20    0.14 ns          0.14 ns (p2 off to p2db)
 *   (MBB: p1db falls that long after p1d rises / rises that long before p1d falls.) The fall delay of p1d is
-*   0.15 to 0.28 ns longer than its rise (the latch's nor2 pulls up through two series PMOS), so the fall is
-*   later than the about 0.4 ns of the design note (sinbpsi: cell topology and block interfaces,
-*   Phases). The slow corners' 0.10 to 0.13 ns between one phase's steering opening and the other phase's
-*   memory switches closing is the short margin.
+*   0.15 to 0.29 ns longer than its rise (the latch's nor2 pulls up through two series PMOS).
 * Edges on the real loads (10 to 90 %, tt): p1 0.32 up / 0.15 down, p1d 0.31 / 0.18, p1db 0.30 / 0.20,
 * p2 0.26 / 0.13, p2d 0.27 / 0.17, p2db 0.29 / 0.18 ns; ss_cold up to 0.46 / 0.24 ns. The memory switches open
 * on the fast (falling) edge of p1, p2.
@@ -61,7 +66,7 @@
 *   y1, y1b, y2, y2b: one skewed inverter in dac each (1 + 0.42 um), 2.3 fF; dout: the output pin.
 *   The bench adds 20 fF of wiring on each phase and 5 fF on each y.
 *
-* Current drawn: 43 uA at tt, 46 uA at ff_hot, 40 uA at ss_cold with the switch loads (bench logic_edges,
+* Current drawn: 42 uA at tt, 45 uA at ff_hot, 39 uA at ss_cold with the switch loads (bench logic_edges,
 * figure idd_ua).
 * Switches: none (logic only; the switches driven from here state their own overdrive).
 * Size: 166 transistors (the kit cells flattened finger by finger), against 646 before; a 100 ns transient of
@@ -69,14 +74,14 @@
 * (p1 up, p1d up, p1db down, p1 down, p1db up, p1d down), the register's and the latch's outputs, and the
 * nodes of one delay cell and one set-reset stage a phase, against a four-tap delay chain a phase before.
 *
-* Kit cells used: inv_1, inv_2, inv_4, inv_6, nand2_1, nor2_1, dlygate4sd3_1, dfrtn_1, dlrtp_1.
+* Kit cells used: inv_1, inv_2, inv_4, inv_6, nand2_1, nor2_1, dlygate4sd2_1, dfrtn_1, dlrtp_1.
 *
 .subckt sd_logic phi1 phi2 d rst p1 p2 p1d p2d p1db p2db y1 y1b y2 y2b dout vdd vss
 Xrb   rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1            $ rstb = not rst: gates e1, e2 and clears register and latch
 * --- phase 1
 Xa1   phi1 rst vss vss vdd vdd a1 sky130_fd_sc_hd__nor2_1        $ a1 = not (phi1 or rst)
 Xp1   a1 vss vss vdd vdd p1 sky130_fd_sc_hd__inv_2               $ 20 fF of memory switch gates + wiring: 0.15 ns fall
-Xt1   phi1 vss vss vdd vdd t1 sky130_fd_sc_hd__dlygate4sd3_1     $ the one delay cell: about 0.4 ns at tt, set by measurement
+Xt1   phi1 vss vss vdd vdd t1 sky130_fd_sc_hd__dlygate4sd2_1     $ the one delay cell: p1d 0.23 ns after p1 at tt; sd3 failed at sf_cold (header)
 Xe1   t1 rstb vss vss vdd vdd e1 sky130_fd_sc_hd__nand2_1        $ e1 = not (t1 and not rst): rst holds p1d low, p1db high
 Xx1   e1 vss vss vdd vdd x1 sky130_fd_sc_hd__inv_1               $ x1 = t1 and not rst
 Xu1   x1 w1 vss vss vdd vdd u1 sky130_fd_sc_hd__nor2_1           $ set-reset latch: u1 = not p1d waits for w1 low
@@ -86,7 +91,7 @@ Xp1b  w1 vss vss vdd vdd p1db sky130_fd_sc_hd__inv_6             $ 89 fF + wirin
 * --- phase 2, the same
 Xa2   phi2 rst vss vss vdd vdd a2 sky130_fd_sc_hd__nor2_1
 Xp2   a2 vss vss vdd vdd p2 sky130_fd_sc_hd__inv_2               $ 13 fF + wiring
-Xt2   phi2 vss vss vdd vdd t2 sky130_fd_sc_hd__dlygate4sd3_1
+Xt2   phi2 vss vss vdd vdd t2 sky130_fd_sc_hd__dlygate4sd2_1
 Xe2   t2 rstb vss vss vdd vdd e2 sky130_fd_sc_hd__nand2_1
 Xx2   e2 vss vss vdd vdd x2 sky130_fd_sc_hd__inv_1
 Xu2   x2 w2 vss vss vdd vdd u2 sky130_fd_sc_hd__nor2_1

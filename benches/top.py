@@ -5,7 +5,10 @@ t = 12.5 ns + k T (mid-clock, long after the register has moved), for clocks 64 
 prints
   notch_db: mean bitstream noise power a bin 1 to 3 MHz from fs/4, over the mean in-band noise power a bin
             (|f - fs/4| <= 100 kHz, the tone's three bins left out);
-  sndr_db:  indicative SNDR: the tone's three bins over the in-band noise (mean a bin times the band's bins).
+  sndr_indicative_db: the tone's three bins over the in-band noise (mean a bin times the band's bins). It is
+            indicative only: in a 1024-point record the tone sits 39 kHz above fs/4, so its HD3 (3 x 10.039 MHz
+            = 30.117 MHz) folds to 9.883 MHz, 117 kHz below fs/4 and outside the 200 kHz band. Distortion
+            that folds in band is the model's row (mod_sndr, tone at fs/4 + 25 kHz over 2^15 clocks).
 Hann window; the tone sits on bin 257 of 1024. Exits non-zero if the file is missing or dout is not a bit stream.
 """
 import os
@@ -52,7 +55,7 @@ def main():
     notch_db, sndr_db = figures(y)
     print(f"ones = {(y > 0).mean():.4f}")
     print(f"notch_db = {notch_db:.2f}")
-    print(f"sndr_db = {sndr_db:.2f}")
+    print(f"sndr_indicative_db = {sndr_db:.2f}")
 
 
 if __name__ == "__main__":

@@ -35,6 +35,9 @@ save dout vdd vdd#branch
 * configuration's reltol 1e-5 and a 0.1 ns step the run took about 5 s a clock; reltol 1e-3 gave a numerical
 * floor that read as a 24 dB notch where reltol 1e-4 gives 37.8 dB on the same circuit (tt).
 option reltol=1e-4 abstol=1e-12 vntol=1e-6
+* KLU: the sparse solver that speeds transients of this size (kit notes: 20 clocks 1.5 times faster, same
+* power and bits); it would break .noise, which this deck does not run.
+option klu
 tran 1n 27.2u
 let pw = -v(vdd)*vdd#branch
 meas tran pavg avg pw from=1.6u to=9.1u

@@ -35,8 +35,11 @@ save dout vdd vdd#branch
 * configuration's reltol 1e-5 and a 0.1 ns step the run took about 5 s a clock; reltol 1e-3 gave a numerical
 * floor that read as a 24 dB notch where reltol 1e-4 gives 37.8 dB on the same circuit (tt).
 option reltol=1e-4 abstol=1e-12 vntol=1e-6
-* KLU: the sparse solver that speeds transients of this size (kit notes: 20 clocks 1.5 times faster, same
-* power and bits); it would break .noise, which this deck does not run.
+* KLU, the sparse solver: 40 clocks took 280 s against 338 s without it (tt, four runs side by side); the whole
+* 1088-clock run took 56 minutes at tt beside the other workers' runs. Power agrees to 4 digits. Over 1088 clocks
+* the bitstream differs from the default solver's, as any numerical difference makes it, and notch_db read 33.3
+* dB against 37.8: notch_db rests on the two in-band bins next to the tone, so it scatters by several dB
+* between runs that differ only numerically. KLU breaks .noise, which this deck does not run.
 option klu
 tran 1n 27.2u
 let pw = -v(vdd)*vdd#branch

@@ -26,6 +26,13 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   at ss_cold while the gates slow down (logic_edges, ss_cold). Fix: a set-reset stage drives p1d and p1db, so
   steering is make-before-break by the order of its gates at every corner.
 - **clkdlybuf4s50_1 as the delay cell** left the R6 margin at -0.003 ns at ss_cold (slow there); rejected.
+- **dlygate4sd3_1 failed the crossed corner sf_cold.** With slow NMOS and fast PMOS at -40 C and 1.7 V, p1d fell
+  0.87 ns after p1 (its fall runs through the set-reset stage's NMOS pull-downs and inv_4's NMOS), so p1d was still
+  above 0.5 V when p2 rose past it: r6_margin_min -0.053 ns at sf_cold and 0.041 ns at sf_hot (logic_edges on
+  signoff/crossed.toml, issue 5); the four locked corners kept 0.10 ns or more. Fix: dlygate4sd2_1, about
+  0.25 ns shorter; every locked and crossed corner now keeps 0.12 ns or more (ff_hot, memory switch open to dump
+  closing, the margin the shorter delay gives up). The block benches' phases (benches/phases.inc) took the new
+  tt edges.
 
 ## dac
 - **Both steering switches off at the crossing.** With rail-to-rail complementary drive both PMOS steering

@@ -1,7 +1,7 @@
 """Post script of the noise bench: each writing cell's sampled noise referred to the modulator input.
 
 Reads the sampled current per side of each cell (s_fe, s_ap1 ... s_bq2, A^2 a write) that benches/noise.sp
-printed into run.log in $SIGNOFF_DIR, weights each by the loop's in-band weight of the state it writes
+printed into run.log in $SIGNOFF_DIR for each DAC code (suffix _y1, _y0), takes their mean, weights each by the loop's in-band weight of the state it writes
 (model/loop.py, input_weights: 1 for the front end's sample, 25 for P1, 50 for Q1, about 0.5 and 1.1 for P2
 and Q2 behind res1's gain), takes 2 x 200 kHz / 40 MHz of it into the band, and prints each block's part as
 its own SNR (fe_snr_db, res1_snr_db, res2_snr_db) and thermal_snr_db of the whole loop against a -6 dBFS tone,
@@ -25,12 +25,17 @@ def main():
     log = open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")).read()
     s = {}
     for name in STATE:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
-        if not found:
-            sys.exit(f"noise.py: {name} not found in run.log")
-        s[name] = float(found[-1])
-        if not math.isfinite(s[name]) or s[name] <= 0:
-            sys.exit(f"noise.py: {name} = {s[name]} is not a positive number")
+        codes = []
+        for code in ("y1", "y0"):
+            found = re.findall(rf"^{name}_{code}\s*=\s*(\S+)\s*$", log, re.M)
+            if not found:
+                sys.exit(f"noise.py: {name}_{code} not found in run.log")
+            value = float(found[-1])
+            if not math.isfinite(value) or value <= 0:
+                sys.exit(f"noise.py: {name}_{code} = {value} is not a positive number")
+            codes.append(value)
+        s[name] = sum(codes) / len(codes)
+        print(f"{name} = {s[name]:.4g}")
     w = input_weights()
     frac = 2 * BAND / FS
     total = 0.0

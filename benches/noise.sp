@@ -15,8 +15,10 @@
 * memory device's (fe_sh: both parts of its split). benches/noise.py refers each to the input by the loop's
 * weights (model/loop.py, input_weights), takes 2 x 200 kHz / 40 MHz of it into the band, and prints each
 * block's part and thermal_snr_db against a -6 dBFS tone, (140 uA)^2 / 2 per side.
-* y1 = y2 = 1: DAC1 sinks on P1's p side, DAC2 sources into P2's p side (either code: the same devices run).
+* Both DAC codes run in turn (yc = 1, then 0) and benches/noise.py takes the mean of each cell's sampled noise
+* over them: a code sets which DAC branch feeds which side, and the figures differ by about 0.2 dB.
 .param ph=0
+.param yc=1
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Xbias iref vbp vbpc vbn vbnc vdd 0 bias
@@ -26,10 +28,10 @@ Vp1db p1db 0 {vdd*ph}
 Vp2   p2   0 {vdd*ph}
 Vp2d  p2d  0 {vdd*ph}
 Vp2db p2db 0 {vdd*(1-ph)}
-Vy1   y1   0 {vdd}
-Vy1b  y1b  0 0
-Vy2   y2   0 {vdd}
-Vy2b  y2b  0 0
+Vy1   y1   0 {vdd*yc}
+Vy1b  y1b  0 {vdd*(1-yc)}
+Vy2   y2   0 {vdd*yc}
+Vy2b  y2b  0 {vdd*(1-yc)}
 * bench source per side, no signal
 Vs08 s08 0 0.8
 Rsp  iinp s08 50k
@@ -69,8 +71,12 @@ Rac nac 0 1k
 .option sparse
 .control
 set num_threads=1
-* Each figure is carried to the end as a string variable: vectors live in their own plots.
+* Each figure is carried to the end of a code's pass as a string variable: vectors live in their own plots.
+foreach yc 1 0
+alterparam yc=$yc
 * phi1: fe_sh, B_P1, A_Q1, A_P2, B_Q2 write
+alterparam ph=0
+reset
 op
 let gm = @m.xfe.xm15p.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfe.xm45p.msky130_fd_pr__nfet_01v8_lvt[gm]
 set gm_fe = "$&gm"
@@ -121,22 +127,31 @@ set v2_bp2 = "$&v2"
 noise v(xres2.gaq2p, xres2.gaq2n) Vac dec 20 1e5 5e10
 let v2 = onoise_total^2
 set v2_aq2 = "$&v2"
-* sampled current per side, A^2 a write
-let s_fe = $v2_fe * $gm_fe^2 / 4
-let s_ap1 = $v2_ap1 * $gm_ap1^2 / 4
-let s_bp1 = $v2_bp1 * $gm_bp1^2 / 4
-let s_aq1 = $v2_aq1 * $gm_aq1^2 / 4
-let s_bq1 = $v2_bq1 * $gm_bq1^2 / 4
-let s_ap2 = $v2_ap2 * $gm_ap2^2 / 4
-let s_bp2 = $v2_bp2 * $gm_bp2^2 / 4
-let s_aq2 = $v2_aq2 * $gm_aq2^2 / 4
-let s_bq2 = $v2_bq2 * $gm_bq2^2 / 4
+* sampled current per side, A^2 a write, for this code
+let s = $v2_fe * $gm_fe^2 / 4
+echo "s_fe_y$yc = $&s"
+let s = $v2_ap1 * $gm_ap1^2 / 4
+echo "s_ap1_y$yc = $&s"
+let s = $v2_bp1 * $gm_bp1^2 / 4
+echo "s_bp1_y$yc = $&s"
+let s = $v2_aq1 * $gm_aq1^2 / 4
+echo "s_aq1_y$yc = $&s"
+let s = $v2_bq1 * $gm_bq1^2 / 4
+echo "s_bq1_y$yc = $&s"
+let s = $v2_ap2 * $gm_ap2^2 / 4
+echo "s_ap2_y$yc = $&s"
+let s = $v2_bp2 * $gm_bp2^2 / 4
+echo "s_bp2_y$yc = $&s"
+let s = $v2_aq2 * $gm_aq2^2 / 4
+echo "s_aq2_y$yc = $&s"
+let s = $v2_bq2 * $gm_bq2^2 / 4
+echo "s_bq2_y$yc = $&s"
+end
 let gm_fe_ms = $gm_fe * 1e3
 let gm_p1_ms = $gm_ap1 * 1e3
 let gm_q1_ms = $gm_aq1 * 1e3
 let gm_p2_ms = $gm_ap2 * 1e3
 let gm_q2_ms = $gm_aq2 * 1e3
 print gm_fe_ms gm_p1_ms gm_q1_ms gm_p2_ms gm_q2_ms
-print s_fe s_ap1 s_bp1 s_aq1 s_bq1 s_ap2 s_bp2 s_aq2 s_bq2
 .endc
 .end

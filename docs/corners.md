@@ -45,3 +45,38 @@ At sf_cold vbpc falls to 0.08 V and the PMOS unit keeps 0.22 V across it: it lea
 less current. Every J of the memory cells is made of PMOS units while IDAC comes from the NMOS unit (dac), so
 there the memory cells run 8 % under their bias against the same full scale (the front end's Mi rises from 0.5 to
 0.54). Listed (pending row bias_sf_cold); the locked corners keep the unit within 5 % (bias header).
+
+## Each corner's own edges against the block benches' tt edges (review C5)
+
+Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and
+phases2.inc): ideal 0.2 ns ramps placed at sd_logic's tt edges. sd_logic's own edges at each corner (bench
+logic_edges, 50 % points, ns; p1 after phi1, p1d after p1, p1db after p1d rises / before p1d falls; 10-90 %
+rise of p1):
+
+| edge | tt | ss_hot | ss_cold | ff_hot | largest shift from tt |
+|---|---|---|---|---|---|
+| p1 rise / fall after phi1 | 0.23 / 0.26 | 0.29 / 0.33 | 0.34 / 0.36 | 0.20 / 0.20 | 0.10 |
+| p1d rise / fall after p1 | 0.23 / 0.42 | 0.34 / 0.59 | 0.32 / 0.60 | 0.18 / 0.34 | 0.18 |
+| p1db fall after p1d rise / rise before p1d fall | 0.25 / 0.17 | 0.34 / 0.24 | 0.36 / 0.24 | 0.18 / 0.12 | 0.11 |
+| p1 rise time, 10-90 % | 0.32 | 0.40 | 0.46 | 0.28 | 0.14 |
+
+Whether that moves a row was run, not assumed: each timing-dependent block bench ran at ss_cold and ff_hot once
+with tt's edges and once with that corner's own (phases.inc rewritten from the corner's logic_edges figures, a
+copy outside the repository), and fe_hd also with sd_logic itself making the phases (benches/phases_logic.inc)
+at tt and ss_hot. All on the circuits before this stage's block changes (signoff sim, --samples 0):
+
+| bench, figure | corner | tt edges | corner's own edges | sd_logic itself |
+|---|---|---|---|---|
+| fe_hd, hd3_dbc | ss_cold | -61.15 | -61.16 | |
+| fe_hd, hd3_dbc | ff_hot | -63.16 | -63.17 | |
+| fe_hd, hd3_dbc | tt | -62.69 | | -62.68 |
+| fe_hd, hd3_dbc | ss_hot | -60.62 | | -60.71 |
+| res1_imp, radius | ss_cold / ff_hot | 0.98699 / 0.97847 | 0.98691 / 0.97848 | |
+| dac_check, settle_max_ns | ss_cold / ff_hot | 2.937 / 3.868 | 2.937 / 3.868 (no phases in the deck) | |
+| res_step, settle_err_pct | ss_cold | 0.724 | 0.522 | 1.020 |
+| res_step, settle_err_pct | ff_hot | 0.423 | 0.450 | |
+| res_step, settle_err_pct | tt | | | 0.045 |
+
+So fe_hd, res1_imp and dac_check keep the tt edges (0.1 dB at most), and res_step, whose error moves by a third
+with the edges and more with their real shape, drives its phases through sd_logic itself at every corner
+(benches/phases_logic.inc, with the other blocks' switch gates as loads).

@@ -5,6 +5,9 @@ dac_check: output currents and settling of the 1-bit SI DAC
 * Settling: error of the output current against its value at the end of the code (9.5 ns after the edge),
 * over the step of 2 I; settle_*_ns is the last time the error exceeds 0.01 %, and err_*_3ns_pct the error
 * 3 ns after the edge.
+* Time step: 1 ps at most. With 5 ps the trapezoidal rule rang in the capacitive currents into the ideal
+* output sources, a tail of 5 to 20 nA over 10 ns after the edge that read as 3.9 ns of settling at ff_hot
+* (stage-2 design runs: the same circuit read 0.60 ns with 1 ps steps and 0.60 ns with Gear integration).
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Xb iref vbp vbpc vbn vbnc vdd 0 bias
@@ -20,7 +23,7 @@ Vo2p o2p 0 pwl(0 0.8 50n 0.8 50.2n 0.6 60n 0.6 60.2n 1.0)
 Vo2n o2n 0 pwl(0 0.8 50n 0.8 50.2n 0.6 60n 0.6 60.2n 1.0)
 .control
 set num_threads=1
-tran 2p 70n 0 5p
+tran 1p 70n 0 1p
 let cur_o1p = i(vo1p)*1e6
 let cur_o1n = i(vo1n)*1e6
 let cur_o2p = i(vo2p)*1e6

@@ -7,15 +7,19 @@
 * output the post script subtracts: the start-up from reset is not over by clock 2 and would otherwise read as
 * a slow common-mode response. benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay. The block's
 * supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
-* op/on are loaded by voltage sources at 0.6 V; the comparator's inputs sit higher (about 0.85 V at tt, its header).
+* op/on are loaded by the comparator itself, as in the top (res2's op into cmp's in, on into ip), through
+* 0 V sources that read the currents: the copy's drains sit where the comparator's inputs sit at each corner
+* (about 0.85 V at tt, 0.92 V at ss_cold; cmp's header) and see its bridge and its kickback (review C5: the first
+* cut held them at 0.6 V).
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/phases2.inc
 * The block has its own supply branch (Vsup, 0 V), so its current is read apart from the bench's bias.
 Vsup vdd vddb 0
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vddb 0 res2
-Vop op 0 0.6
-Von on 0 0.6
+Vop op cn 0
+Von on cp 0
+Xcmp cp cn p1d q qb vbp vbpc vbn vbnc vdd 0 cmp
 * impulse shape: on from 50.5 ns to 63.5 ns, a steady current through the whole write of P2 in clock 2 (50 % points
 * of benches/phases.inc, sd_logic's timing at tt: p1d joins the bus to X at 51.72 ns, p1 opens the memory
 * switches at 62.76 ns, p1db takes the bus to the dump at 63.25 ns), off while the bus is on its dump and

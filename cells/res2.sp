@@ -10,9 +10,16 @@
 *   p1 p2  memory switches; p1d p2d steering; p1db p2db dumps (design note, Phases).
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
-* Sign-off run of this stage (res2_imp on benches/phases.inc and the bias block; README): pole error
-* 0.009 / 0.004 / 0.095 / 0.191 %, radius 0.981 / 0.976 / 0.979 / 0.969 (tt / ss_hot / ss_cold / ff_hot);
-* supply 1.02 mA at tt. The design runs below used sd_logic itself.
+* Figures of this schematic (stage 2; res2_imp on benches/phases.inc and the bias block, op/on loaded by the
+* comparator itself; tt / ss_hot / ss_cold / ff_hot): pole error 0.229 / 0.230 / 0.169 / 0.342 %, radius
+* 1.0006 / 0.9942 / 0.9973 / 0.9990, cm_decay 0.72 / 0.46 / 0.29 / 0.40; supply 1.024 / 0.990 / 0.950 / 1.054 mA.
+* First cut (sign-off run of stage 1, op/on at 0.6 V): pole error 0.009 / 0.004 / 0.095 / 0.191 %, radius
+* 0.981 / 0.976 / 0.979 / 0.969; with the comparator as load the first cut reads the same at ss_cold (0.97925).
+* Radius, stage-2 design runs (res2_imp's deck, differential run only, 100-clock fit; tt / ss_hot / ss_cold /
+* ff_hot): 200 fF MIM on every memory gate with half-W dummies: - / - / 0.989 / 0.986; the same with 0.6 W
+* dummies: 0.9972 / 0.9918 / 0.9945 / 0.9948; 288 fF with 0.62 W: - / 0.9921 / - / 0.9954; 200 fF with 0.65 W
+* (this schematic): not run at tt / 0.9942 / 0.9973 / 0.9990. The radius above 1 at tt
+* (1.0006, a gain of 0.06 % over 1 per clock) is the dummies' over-take of the switch charge there.
 *
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): P2 <- P2 + u - k1 Q2    (A_P2 writes; U_P2 = ip/in + k1 copy of A_Q2)
@@ -59,26 +66,34 @@ XJcp  xp   vbpc jp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMAp  dap  gap  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory A
 XCAp  xp   vbnc dap vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode A
 XSAp  xp   w    gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch A
-XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58} $ dummy of switch A: half W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step
+XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw*0.65} l=0.15 ad={0.29*wsw*0.65} as={0.29*wsw*0.65} pd={1.3*wsw+0.58} ps={1.3*wsw+0.58} $ dummy of switch A: 0.65 W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step; 0.65 rather than half W over-takes the signal-dependent part a little and cancels the cell's other leaks (stage-2 runs, header)
 XMBp  dbp  gbp  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory B
 XCBp  xp   vbnc dbp vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode B
 XSBp  xp   o    gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch B
-XUBp  gbp  odb  gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58} $ dummy of switch B: half W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step
+XUBp  gbp  odb  gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw*0.65} l=0.15 ad={0.29*wsw*0.65} as={0.29*wsw*0.65} pd={1.3*wsw+0.58} ps={1.3*wsw+0.58} $ dummy of switch B: as A's
 XTp   up   wd   xp  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto X
 XDp   up   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto the dump
+* --- memory gate capacitors (stage 2): MIM, 10 x 10 um, about 200 fF each, beside the devices' own 30 to 100 fF:
+* the memory switches' charge and overlap step, signal-dependent, was the largest leak (review C1 asks the
+* sampled gate to dominate its node, and it lowers kT/C). Tau grows; settling in the 10 ns write still
+* leaves the pole within 0.35 % (res2_imp, header).
+XCgap gap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ A+ gate
+XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ B+ gate
 * --- n side
 XJn   jn   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj}
 XJcn  xn   vbpc jn  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj}
 XMAn  dan  gan  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm}
 XCAn  xn   vbnc dan vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc}
 XSAn  xn   w    gan vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XUAn  gan  wdb  gan vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58}
+XUAn  gan  wdb  gan vss sky130_fd_pr__nfet_01v8_lvt w={wsw*0.65} l=0.15 ad={0.29*wsw*0.65} as={0.29*wsw*0.65} pd={1.3*wsw+0.58} ps={1.3*wsw+0.58}
 XMBn  dbn  gbn  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm}
 XCBn  xn   vbnc dbn vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc}
 XSBn  xn   o    gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XUBn  gbn  odb  gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58}
+XUBn  gbn  odb  gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw*0.65} l=0.15 ad={0.29*wsw*0.65} as={0.29*wsw*0.65} pd={1.3*wsw+0.58} ps={1.3*wsw+0.58}
 XTn   un   wd   xn  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
 XDn   un   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
+XCgan gan vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ A- gate
+XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ B- gate
 * --- common-mode feedback (R7), one per integrator. X is always the diode node of the cell that writes, so
 * two sense devices on X+ and X- (copies of the memory device at ratio ws/wm, cascoded like it) carry
 * (ws/wm) (id+ + id-), the written common mode and no differential current. A PMOS mirror returns it into

@@ -11,8 +11,9 @@
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
 * Figures of this schematic (stage 2; res2_imp on benches/phases.inc and the bias block, op/on loaded by the
-* comparator itself; tt / ss_hot / ss_cold / ff_hot): pole error 0.229 / 0.230 / 0.169 / 0.342 %, radius
-* 1.0006 / 0.9942 / 0.9973 / 0.9990, cm_decay 0.72 / 0.46 / 0.29 / 0.40; supply 1.024 / 0.990 / 0.950 / 1.054 mA.
+* comparator itself, cmp of stage 2; tt / ss_hot / ss_cold / ff_hot): pole error 0.228 / 0.224 / 0.169 /
+* 0.340 %, radius 1.0006 / 0.9942 / 0.9973 / 0.9989, cm_decay 0.44 / 0.60 / 0.85 / 0.11; supply 1.023 / 0.989 /
+* 0.949 / 1.053 mA. With the first cut's comparator as load: radius 1.0006 / 0.9942 / 0.9973 / 0.9990.
 * First cut (sign-off run of stage 1, op/on at 0.6 V): pole error 0.009 / 0.004 / 0.095 / 0.191 %, radius
 * 0.981 / 0.976 / 0.979 / 0.969; with the comparator as load the first cut reads the same at ss_cold (0.97925).
 * Radius, stage-2 design runs (res2_imp's deck, differential run only, 100-clock fit; tt / ss_hot / ss_cold /
@@ -38,22 +39,30 @@
 *   3 units), comparator copy of A_Q2 ratio 2/5 (W=4, 1 unit).
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 1 unit into one diode shared by both buses and both sides.
-* Supply current: 2 x (7 + 6 + 5 + 3 + 1) + 2 x 2 + 1 + 1 = 50 units = 1.03 mA nominal; 1.02 mA drawn
-* at tt (design run of the res2_imp deck with bias and sd_logic; the bench prints i_res2_ma). Budget 0.9 mA:
-* NOT MET. The memory cells and the copies alone take
-* 3 I_P + 4.4 I_Q per side, 0.82 mA at the peaks' Mi <= 0.9; the common-mode feedback (sense, mirror and the
+* Supply current: 2 x (7 + 6 + 5 + 3 + 1) + 2 x 2 + 1 + 1 = 50 units = 1.03 mA nominal; 1.024 mA drawn at tt
+* (res2_imp, stage 2; the MIM capacitors of stage 2 draw nothing). Budget 0.9 mA: NOT MET, and not cut in
+* stage 2: the memory cells and the copies alone take 3 I_P + 4.4 I_Q per side, 0.82 mA at the peaks'
+* Mi <= 0.9 (I_Q at 2 units would put Q2's peak at Mi 1.0); the common-mode feedback (sense, mirror and the
 * sinks' nominal unit) takes another 0.16 mA and the reference and dump 0.04 mA.
 *
 * Memory switch overdrive at ss_cold 1.7 V (R3): X at 1.9 I_b about 0.73 to 0.75 V (same density as res1),
 * lvt VT there 0.80 V: about 0.16 V (estimate from res1's operating point). NOT MET (R3 asks 0.25 V).
 *
-* Common-mode transfer (R7): as res1's loop; the res2_imp common-mode run is pending for this version.
-* Pole and radius, design run of the res2_imp deck at tt (bias and sd_logic, 45 clocks, fit over 43): pole
-* error 0.13 %, radius 0.979 (first cut 0.982): radius NOT MET (>= 0.99). Leak runs (one element ideal at a
-* time, 45 clocks): ideal memory switches 0.979 -> 0.988 (channel charge and overlap on gates of about 60 fF,
-* a fifth of res1's: the largest part); J as ideal current sources 0.979 -> 0.981.
+* Common-mode transfer (R7): res2_imp's common-mode run, cm_decay above (below 1 at every corner).
+* Leak runs of the first cut (45 clocks at tt): ideal memory switches 0.979 -> 0.988 (channel charge and
+* overlap on gates of about 60 fF, the largest part); J as ideal current sources 0.979 -> 0.981.
 *
-* Noise: res2 is referred to the input through res1's gain and is not counted here.
+* Sampled gates and noise: each memory gate now holds about 200 fF of MIM beside its devices' own gate
+* capacitance (estimates, 2/3 W L Cox with Cox 8.5 fF/um2): A_P2 about 270 fF (memory and k2 copy), B_P2 about
+* 235 fF, A_Q2 about 300 fF (memory, k1 copy, comparator copy), B_Q2 about 230 fF; first cut about 70 / 35 /
+* 95 / 30 fF. gm is unchanged (same devices and bias). The whole-loop noise bench probes the gates by the same
+* names (xdut.gap2p, gap2n, gbp2p, gbp2n, gaq2p, gaq2n, gbq2p, gbq2n). res2's noise is referred to the
+* input through res1's gain; it was not measured in stage 2.
+*
+* Crossed corners (signoff/crossed.toml, res2_imp once at each, this schematic; pole error %, radius):
+* ff_hot_lowv 0.464, 0.9957; ss_cold_highv 0.022, 1.0035; sf_cold 0.505, 0.9997; sf_hot 0.516, 0.9935;
+* fs_cold 0.085, 1.0004; fs_hot 0.166, 0.9958; ss_hot_rclow 0.250, 0.9952; ff_hot_rchigh 0.316, 0.9977.
+* The pole error misses 0.5 % at sf_cold and sf_hot (slow NMOS memory and switches, fast PMOS sources).
 *
 .subckt res2_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vbr vdd vss
 + wm=12 nfm=6 wc=12 nfc=6 nj=7 ws=2 wr=2 lq=0.25 wco=4 wsw=1 wst=4

@@ -62,7 +62,10 @@
 * Crossed corners (signoff/crossed.toml, res2_imp once at each, this schematic; pole error %, radius):
 * ff_hot_lowv 0.464, 0.9957; ss_cold_highv 0.022, 1.0035; sf_cold 0.505, 0.9997; sf_hot 0.516, 0.9935;
 * fs_cold 0.085, 1.0004; fs_hot 0.166, 0.9958; ss_hot_rclow 0.250, 0.9952; ff_hot_rchigh 0.316, 0.9977.
-* The pole error misses 0.5 % at sf_cold and sf_hot (slow NMOS memory and switches, fast PMOS sources).
+* The pole error misses 0.5 % at sf_cold and sf_hot (slow NMOS memory and switches, fast PMOS sources). The
+* first cut read 0.323 / 0.372 % there (radius 0.980 / 0.970): the dummies' over-take adds about 0.15 %.
+* Tried (res2_imp at sf_cold / sf_hot): memory switches W=1.5 0.531 / 0.524 % (so not the switches' Ron);
+* dummies 0.62 W 0.487 / 0.502 %, radius 0.9974 / 0.9916. Kept at 0.65 W for the locked rows' radius margin.
 *
 .subckt res2_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vbr vdd vss
 + wm=12 nfm=6 wc=12 nfc=6 nj=7 ws=2 wr=2 lq=0.25 wco=4 wsw=1 wst=4

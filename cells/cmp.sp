@@ -42,6 +42,10 @@
 * 1 ns after p1d rises (kickback of the larger input pair as the latch resets; the first cut's nodes stayed
 * within 0.62 to 1.14 V). OPEN: that kick
 * reaches res2's comparator copy; res2_imp, which loads res2 with this comparator, reads its radius with it (res2 header).
+* Crossed corners (signoff/crossed.toml, cmp_check once at each, this schematic): all 13 decisions right at
+* every crossing; decision time at 0.5 uA 1.11 ns at ff_hot_lowv, 1.27 ss_cold_highv, 1.23 sf_cold, 1.19 sf_hot,
+* 1.19 fs_cold, 1.24 fs_hot, 1.32 ss_hot_rclow, 1.12 ff_hot_rchigh; ip from 0.30 V (sf_hot, -50 uA) to 2.18 V
+* (ss_cold_highv, the kick). cmp_offset was not run at the crossings.
 *
 .subckt cmp ip in p1d q qb vbp vbpc vbn vbnc vdd vss
 * --- input: a bridge of two equal halves from ip and from in to a centre node c; the common mode is set at c

@@ -40,6 +40,9 @@
 *   the local unit runs high (XNy sits at vy, 0.45 V, against 0.33 V under the diode XNx);
 *   DAC1 / DAC2 = 3.998 / 3.987 / 3.993 / 3.999; supply 192 / 189 / 186 / 195 uA (budget 0.15 mA: NOT MET,
 *   the local 14 uA unit costs 48 uA).
+* Crossed corners (signoff/crossed.toml, dac_check once at each, this schematic): settling 0.61 ns at
+*   ff_hot_lowv, 0.49 ss_cold_highv, 0.69 sf_cold, 1.07 sf_hot, 0.38 fs_cold, 0.59 fs_hot, 1.08 ss_hot_rclow,
+*   0.38 ff_hot_rchigh; DAC1 / DAC2 3.986 to 3.999.
 *
 .subckt dac y1 y1b y2 y2b o1p o1n o2p o2n vbp vbpc vbn vbnc vdd vss
 * --- own cascode bias: the shared vbpc through a series MOS resistor onto a local node with a large gate

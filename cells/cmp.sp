@@ -21,7 +21,7 @@
 * Offset (bench cmp_offset: decision threshold after 50 uA of the other sign, both directions, 30 fixed-seed
 * mismatch samples; |offset| + hysteresis referred to Q2 through res2's copy ratio 0.4), this schematic:
 * worst 0.82 / 0.51 / 0.35 / 1.05 uA (tt / ss_hot / ss_cold / ff_hot; stage-2 runs) against 1.4 uA; the
-* offset at this input at most 0.33 / 0.20 / 0.14 uA (tt / ss_hot / ss_cold), hysteresis within the bench's
+* offset at this input at most 0.33 / 0.20 / 0.14 / 0.42 uA, hysteresis within the bench's
 * 31 nA step. Not counted: the mismatch of res2's own comparator copy (W=4 device and its one-unit bias).
 * Stage-2 design runs on the way (cmp_offset at tt, worst of 30): centre-tapped bridge of W=2 halves (5.5 kohm
 * small-signal) with the larger latch 2.62 uA; W=1 halves (L 0.5 and 0.35) and input pair W=16 L=1 1.21 uA at tt,

@@ -46,6 +46,24 @@ less current. Every J of the memory cells is made of PMOS units while IDAC comes
 there the memory cells run 8 % under their bias against the same full scale (the front end's Mi rises from 0.5 to
 0.54). Listed (pending row bias_sf_cold); the locked corners keep the unit within 5 % (bias header).
 
+### res2, dac, cmp (benches res2_imp, dac_check, cmp_check; rows res2_pole max 0.5 %, res2_radius min 0.99, dac_settle max 3 ns, cmp_decision max 2 ns)
+
+| crossing | res2 pole error % | res2 radius | DAC settling ns | comparator decision ns |
+|---|---|---|---|---|
+| ff_hot_lowv | 0.464 | 0.9957 | 0.61 | 1.11 |
+| ss_cold_highv | 0.022 | 1.0035 | 0.49 | 1.27 |
+| sf_cold | **0.505** | 0.9997 | 0.69 | 1.23 |
+| sf_hot | **0.516** | 0.9935 | 1.07 | 1.19 |
+| fs_cold | 0.085 | 1.0004 | 0.38 | 1.19 |
+| fs_hot | 0.166 | 0.9958 | 0.59 | 1.24 |
+| ss_hot_rclow | 0.250 | 0.9952 | 1.08 | 1.32 |
+| ff_hot_rchigh | 0.316 | 0.9977 | 0.38 | 1.12 |
+
+Each once, `signoff sim signoff/crossed.toml BENCH --corner NAME`, on this stage's res2, dac and cmp (their
+headers). All 13 decisions of cmp_check are right at every crossing. res2's pole misses 0.5 % at sf_cold and
+sf_hot (the first cut read 0.32 / 0.37 % there; the stronger switch dummies that lifted the radius add about
+0.15 %): listed as res2_pole_sf. The comparator's offset (cmp_offset, 30 samples) was not run at the crossings.
+
 ## Each corner's own edges against the block benches' tt edges (review C5)
 
 Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and

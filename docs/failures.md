@@ -41,6 +41,14 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **Numerical chatter read as settling error.** With ngspice's default reltol (1e-3) the output chattered by
   +-8 nA and the ff_hot settling figure was wrong. Fix: the modulator's simulator options (reltol 1e-5).
 
+- **Settling read ringing, not settling (stage 2).** With a 5 ps maximum step the trapezoidal rule rang by 5 to 20
+  nA in the currents into the bench's ideal output sources, and dac_check read 3.87 ns at ff_hot; with 1 ps steps,
+  or Gear integration, the first cut read 0.60 ns there and 4.52 ns at ss_hot. Fix: dac_check at 1 ps steps.
+- **Kicks on the shared cascode bias (stage 2).** vbpc comes from one 20 uA diode of least width and was kicked
+  through the steered cascodes' gate-drain capacitance (5.16 ns at ss_hot, dac_check). Fix: inside the DAC, its
+  cascodes sit on a copy of vbpc filtered by a MOS resistor (about 13 kohm) onto about 1 pF of gate capacitance
+  (hand estimates); 0.38 to 1.08 ns at the four corners. The other blocks still share the unfiltered line.
+
 ## res1, res2
 - **Common mode ran away.** The cells pinned (A_P1 near zero current, A_Q1 at 440 uA; res1_imp, tt). Cause:
   crossed copies give the common-mode loop z^2 - 4z + 1; with a per-write common-mode transfer t above about 0.52
@@ -64,6 +72,15 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   capacitance and gave 51 dB of thermal SNR; .noise of each writing cell (res1_noise, tt) gives 41.0 dB, the
   switch's kT/C on the memory gates dominating. Open: the cells need more sampled capacitance at the same gm.
 
+- **res2's leak was its memory switches' charge (stage 2).** Channel charge and overlap on gates of about 60 fF
+  gave radius 0.969 to 0.981 (res2_imp). Fix: a 200 fF MIM capacitor on every memory gate and dummies at 0.65 of the
+  switch's W; radius 0.994 to 1.0006 at the four corners. Dummies at 0.62 W gave 0.487 / 0.502 % of pole error at
+  sf_cold / sf_hot but cut sf_hot's radius to 0.9916, so 0.65 W stays and sf's pole error (0.505 / 0.516 %) is
+  listed.
+- **Hand-run decks without signoff's .spiceinit (stage 2).** A deck copied from a run folder and run by ngspice
+  alone lacks `ngbehavior=hsa` and read res2's radius 1.005 at ss_cold; its trailing `.param vdd` also overrode
+  the corner's supply. Probes run outside signoff sim carry both.
+
 ## fe_sh
 - **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against
   0.4 V in the cell). Fix: the reference unit under its own cascode; the benches now use the bias block.
@@ -77,6 +94,13 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **A breakpoint stopped fe_hd.** With the phi2 phases in the deck, the end of p2's fall at 75.36 ns ended the
   transient on 'timestep too small' at any maximum step (fe_hd, tt). fe_sh uses no phi2 phase: its benches now
   leave those sources out (benches/phases.inc without phases2.inc).
+
+## cmp
+- **Offset from per-side loads (stage 2).** A separate source and cross-coupled common-mode load on each side made
+  their mismatch a differential input current: 6.31 uA referred to Q2, worst of 19 samples at tt (cmp_offset).
+  Fix: one common-mode load at the bridge's centre tap, a longer bridge and larger latch devices; 0.35 to 1.05 uA,
+  worst of 30 samples at each corner, against 1.4 uA. A W=32 input pair with an L=1 latch took the decision to
+  2.09 ns at ss_cold and was dropped.
 
 ## Benches and the whole modulator
 - **The top transient was too slow for the sign-off.** 1088 clocks at the configuration's reltol 1e-5 and a

@@ -1,15 +1,19 @@
-* res_step: large-signal settling of res1's P1 write cell (writes of +-0.9 I_P)
+* res_step: large-signal settling of res1's P1 write cell (writes of +-270 uA, P1's peak at -3 dBFS)
 * An input sequence into ip/in (per side, +u into ip, -u into in; u set at 5 ns into each clock, while the
-* bus is on its dump) drives the loop so that A_P1 writes +-0.9 I_P (I_P = 300 uA, a = 270 uA) on alternate
-* clocks: u = -a/2, +a/2 in clocks 2 and 3 (P1 = -a/2, then +a with Q1 = -a/2), then -a, +a, ... so that
-* P1 = -a, +a, -a ... and Q1 = +-a/2. Every write from clock 4 on is a step of 1.8 I_P.
+* bus is on its dump) drives the loop so that A_P1 writes +-a (a = 270 uA: P1's peak at -3 dBFS, 0.96 IDAC =
+* 269 uA, the architecture's peak state) on alternate clocks: u = -a/2, +a/2 in clocks 2 and 3 (P1 = -a/2,
+* then +a with Q1 = -a/2), then -a, +a, ... so that P1 = -a, +a, -a ... and Q1 = +-a/2. Every write from
+* clock 4 on is a step of 2a. For the first cut's P1 (I_P = 300 uA) a was 0.9 I_P; stage 2 biases P1 at
+* I_P = 390 uA (res1's header), so the same writes are +-0.69 I_P: the bench writes P1's real peak, and its
+* error stays divided by 300 uA (0.05 % is 0.15 uA, tighter than 0.05 % of 390 uA).
 * The differential current of A_P1's memory devices is read at 199.9 ns and 224.9 ns, 0.1 ns before phi2's
-* 50 % fall and 0.36 ns before p2's (sd_logic at tt, benches/phases.inc), in clock 7 (write from -0.9 to +0.9 I_P) and clock 8 (from +0.9 to -0.9 I_P).
+* 50 % fall and 0.36 ns before p2's (sd_logic at tt, benches/phases.inc), in clock 7 (write from -a to +a) and
+* clock 8 (from +a to -a).
 * The settled values come from the same runs with that write held on for 100 ns (phi2 held high and phi1 low
 * from 14 ns into the clock, so p2, p2d stay high; input held).
-* settle_err_pct = 100 * max |written - settled| / I_P. The signed errors (written - settled, in the direction
-* of the step: positive is an overshoot, negative a write short of its value) and the clock-8 error left 2 and
-* 10 ns after the write window's end (from the held run) separate an overshoot from a slow tail.
+* settle_err_pct = 100 * max |written - settled| / 300 uA. The signed errors (written - settled, in the
+* direction of the step: positive is an overshoot, negative a write short of its value) and the clock-8 error
+* left 2 and 10 ns after the write window's end (from the held run) separate an overshoot from a slow tail.
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/phases2.inc

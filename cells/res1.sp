@@ -9,9 +9,16 @@
 *   p1 p2  memory switches; p1d p2d steering; p1db p2db dumps (design note, Phases).
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
-* Sign-off run of this stage (res1_imp, res_step on benches/phases.inc and the bias block; README): pole error
-* 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 / 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %
-* (tt / ss_hot / ss_cold / ff_hot); supply 3.90 mA at tt. The design runs below used sd_logic itself.
+* Figures of this circuit (stage 2), schematic, `signoff sim` runs at tt / ss_hot / ss_cold / ff_hot (benches on
+* benches/phases.inc and the bias block): res1_imp pole error 0.234 / 0.319 / 0.241 / 0.295 %, radius 0.9996 / 0.9957 / 0.9991 / 0.9936, cm_decay
+* 0.37 / 0.38 / 0.56 / 0.44, supply 4.63 / 4.44 / 4.28 / 4.76 mA; res_step 0.014 / 0.068 / 0.110 / 0.068 %; res1_noise thermal SNR
+* 48.9 / 49.7 / 50.2 / 48.4 dB. res_settle and res1_snr are NOT MET (below); the radius and pole are met.
+* First cut (sign-off run of stage 1): pole 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 /
+* 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %, res1_noise 41.0 / 41.6 / 41.7 / 41.1 dB, 3.90 mA at tt.
+* Stage 2 (docs/noise.md has the noise bound and the attempts): a MIM capacitor on every memory gate (2.1 pF on
+* P1's, 1.6 pF on Q1's) with W=8 memory switches, P1 and Q1 biased for a lower peak Mi (0.69 and 0.72 at -3 dBFS),
+* J's cascodes W=8 L=1, the switch dummies at 0.6 of the switch, the common-mode loop's compensation cut to
+* W=0.5.
 *
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): Q1 <- Q1 + k2 P1        (A_Q1 writes; U_Q1 = k2 copy of A_P1, crossed)
@@ -28,109 +35,120 @@
 * (vbr, a cascoded NMOS diode on one unit, so the memory bias follows the PMOS unit that J is made of); co
 * drives one cascoded correction sink per side (nfet_01v8 W=2 L=0.25, 2 units at balance). The loop holds
 * id+ + id- = 2 I_b in every write: the memory bias is set by the sense ratio (I_b = wm/4 units), J gives
-* 2 I_b + 2 units and the sinks take the 2 units. A gate capacitor on co (nfet_01v8 W=4 L=2, about 70 fF)
-* is the loop's dominant pole: without it the loop rang at about 3 GHz against the X node, whose impedance
-* rises above the memory switch's Ron C corner. The sinks' channel noise is differential (independent devices)
-* but their gm is about 0.1 of the memory's; the sense, mirror and reference noise is common mode.
+* 2 I_b + 2 units and the sinks take the 2 units. A gate capacitor on co (nfet_01v8 W=0.5 L=2, about 9 fF,
+* with co's junctions and the sinks' gates about 25 fF in all) is the loop's dominant pole: without any the
+* loop rang at about 3 GHz against the X node. Its size trades two errors (design runs, probe, stage 2): a
+* slower loop (W=4, the first cut's) recovers from the common-mode kick of a large write in 5 to 9 ns and
+* leaves res_step 0.3 to 0.5 % at the slow corners; a faster one (sense W=4 with a 2-unit mirror, or a mirror
+* gain of 2) settles res_step to 0.02 to 0.04 % but moves the pole (0.49 and 0.92 % at tt) and the radius
+* (0.987, 0.980). The sinks' channel noise is differential (independent devices) but their gm is about 0.1 of
+* the memory's; the sense, mirror and reference noise is common mode.
 *
-* Bias per side (units of 20.5 uA at tt from bias): P1 I_P = 15 units (308 uA; P1 peak 0.96 IDAC = 269 uA
-* at -3 dBFS: Mi 0.88), Q1 I_Q = 10 units (205 uA; Q1 peak 176 uA: Mi 0.86).
-*   P1: J = 32 units; two correction units; memory W=60 (30 fingers of 2 um).
-*   Q1: J = 22 units; two correction units; memory W=40 (20 fingers of 2 um).
-*   Copies, each on 2 um fingers like its memory: k1 of A_Q1 ratio 2 (20 units), k2 of A_P1 ratio 1
-*   (15 units), a2 of B_Q1 ratio 1/8 (W=5 in two 2.5 um fingers, its bias one PMOS pair of W=5: L=1 at vbp,
-*   L=0.5 at vbpc, 1.25 units; the 2.5 um fingers read about 2 % more per um than the memory's 2 um ones).
+* Bias per side (units of 20.5 uA at tt from bias): P1 I_P = 19 units (390 uA; P1 peak 0.96 IDAC = 269 uA
+* at -3 dBFS: Mi 0.69), Q1 I_Q = 12 units (246 uA; Q1 peak 176 uA: Mi 0.72). The first cut ran Mi 0.88 and
+* 0.86: at the write's trough (0.1 I_b) the memory device is in weak inversion with about a fifth of its gm,
+* so no gate capacitance could be added without breaking res_step (docs/noise.md, attempt 1). The lower Mi
+* buys the trough current that lets tau0 rise (review R4).
+*   P1: J = 40 units; two correction units; memory W=76 (38 fingers of 2 um).
+*   Q1: J = 26 units; two correction units; memory W=48 (24 fingers of 2 um).
+*   Copies, each on 2 um fingers like its memory: k1 of A_Q1 ratio 2 (W=96, 24 units), k2 of A_P1 ratio 1
+*   (W=76, 19 units), a2 of B_Q1 ratio 1/8 (W=6 in three 2 um fingers, its bias one PMOS pair of W=6: L=1 at
+*   vbp, L=0.5 at vbpc, 1.5 units).
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 5 units into one diode shared by both buses and both sides.
-* Supply current: 2 x (32 + 22 + 20 + 15 + 1.25) + 2 x 2 + 1 + 5 = 190.5 units = 3.91 mA nominal;
-* drawn at tt: 3.90 mA (the res1_imp deck with bias and sd_logic, the block's own supply branch, averaged
-* over clocks 20 to 40 of a design run; the bench prints it as i_res1_ma). Budget 4.4 mA: met.
+* Supply current: 2 x (40 + 26 + 24 + 19 + 1.5) + 2 x 2 + 1 + 5 = 231 units = 4.74 mA nominal; drawn at tt:
+* 4.63 mA (res1_imp, tt, the block's own supply branch averaged over clocks 40 to 80, i_res1_ma). Budget
+* 4.4 mA (architecture, Blocks): NOT MET by 0.3 mA; the design's power margin (about 1.9 mA at tt) pays it.
 *
 * Devices (reasons beside each):
 *   memory     nfet_01v8_lvt L=0.5: lvt keeps the memory gate, and so the switch source, low (R3);
 *              L=0.5 gives gm/gds about 60 for the copy ratios; W for about 5 uA/um (gm/ID near 13 at bias).
 *              2 um fingers so that a sense device of one finger is an exact scaled copy (a W=2 device reads
-*              18 % less per um than a 10 um finger at the same gate voltage).
+*              18 % less per um than a 10 um finger at the same gate voltage). Half the W (10 uA/um, gm/ID
+*              near 8.4) gave 3 dB less noise but could not write at ss_cold (docs/noise.md, attempt 3).
+*   gate MIM   sky130_fd_pr__cap_mim_m3_1 on every memory gate, 32 um square on P1 (2.1 pF), 28 on Q1
+*              (1.6 pF): the sampled gate dominates the tracking node (review C1). Q1's is smaller so that its
+*              tau, with its lower gm, stays within R4's 0.8 ns at ss_hot. Small-signal tau of the tracking
+*              loop (AC probe of the res1_noise deck, current into X, -3 dB of the gate's response):
+*              P1 0.48 / 0.57 / 0.46 / 0.48 ns, Q1 0.53 / 0.66 / 0.52 / 0.53 ns (tt / ss_hot / ss_cold /
+*              ff_hot; first cut 0.21 ns for P1 at ss_hot), within R4's tau0 <= 0.8 ns at ss_hot.
 *   cascodes   nfet_01v8_lvt L=0.5 at vbnc (1.02 V at tt): source near 0.33 V leaves the memory device above
 *              its saturation voltage at 1.9 I_b and the cascode saturated at X's trough. L=0.15 cascodes
 *              (gm/gds 13) let X's swing reach the held gate through the memory's Cgd and gds: 1.8 % lost per
-*              write; L=0.5 brings it to about 0.5 %.
-*   J          unit PMOS pairs of the design note (W=4 L=1 at vbp, W=4 L=0.5 at vbpc), m = units.
-*   switches   memory switches nfet_01v8_lvt W=1 L=0.15 with a half-W dummy (both ends on the gate, driven
-*              by the complement of the delayed phase): a W=4 switch without dummy dropped the held current
-*              by 5.6 uA in common mode at every opening. Steering switches W=10 L=0.15 (up to 0.5 mA).
+*              write; L=0.5 brings it to about 0.5 %. A local cascode bias 70 mV lower (probe, stage 2) made
+*              res_step worse (0.167 % ss_cold): not kept.
+*   J          unit PMOS of the design note (W=4 L=1 at vbp), m = units; its cascode W=8 L=1 at vbpc, the
+*              contract's W/L at twice the L: same VSG, half the gds. J's output conductance was the largest
+*              leak found (first cut); the radius rose from 0.9904 to 0.9922 at tt with it (probe).
+*   switches   memory switches nfet_01v8_lvt W=8 L=0.15 (Ron C of 2 pF inside tau: tau at ss_cold, where the
+*              switch has least drive, is below ss_hot's) with a dummy of 0.6 W (both ends on the gate,
+*              driven by the complement of the delayed phase). With the gate MIM most of the switch's channel
+*              charge goes to the gate, so a half-W dummy left a signal-dependent leak (radius 0.986 at ff_hot)
+*              and 0.8 W overcorrected (radius 1.012 at ff_hot); 0.6 W gives the radii above (probe runs of
+*              res1_imp at ff_hot). Steering switches W=10 L=0.15 (up to 0.5 mA).
 *
 * Memory switch overdrive at ss_cold 1.7 V (R3), VGS - VT with body effect at the node's peak: X at 1.9 I_b is
 * about 0.73 to 0.75 V (operating point of the first cut at ss_cold, lvt W=60 L=0.5 at 570 uA, plus about
-* 14 mV for the 2 um fingers, estimate), where the lvt switch's VT is 0.80 V: overdrive about 0.16 V for the
-* memory and steering switches of P1 and Q1. NOT MET (R3 asks 0.25 V). The dump switches have about 0.25 V.
+* 14 mV for the 2 um fingers, estimate; stage 2 keeps the same current density, so the same X), where the lvt
+* switch's VT is 0.80 V: overdrive about 0.16 V for the memory and steering switches of P1 and Q1. NOT MET
+* (R3 asks 0.25 V). The dump switches have about 0.25 V.
 *
-* Common-mode transfer (R7), design run of the res1_imp deck at tt (common-mode impulse of 28 uA per side, less
-* the run without impulse): 0.0094 uA reaches the output in the first clock (3.5 uA with no common-mode
-* removal), 0.0015 uA in the next (0.16 a clock), then the numerical floor (0.0007 uA); the bench's 20-clock
-* fit, dominated by that floor, gives 0.26.
+* Common-mode transfer (R7): res1_imp's cm_decay, the spectral radius of the common-mode response's fit over 20
+* clocks, 0.37 / 0.38 / 0.56 / 0.44 (tt / ss_hot / ss_cold / ff_hot, stage 2). First cut, design run at tt: 0.0094 uA of a
+* 28 uA common-mode impulse reached the output in the first clock (3.5 uA with no common-mode removal).
 *
-* Pole and radius (architecture, Budgets), design run of the res1_imp deck at tt (bias and sd_logic, 45 clocks,
-* fit over 42): pole error 0.20 %, radius 0.987 (first cut 0.984): radius NOT MET (>= 0.99). The same run at
-* ss_hot: 0.33 %, 0.983 (3.78 mA drawn); at ss_cold: 0.24 %, 0.986 (3.62 mA).
-* Leak budget, design runs of the res1_imp deck at tt (45 clocks) with one element made ideal at a time:
-* J as ideal current sources: radius 0.987 -> 0.990 (J's unit pairs, whose unit keeps only about 0.32 V of
-* source-drain voltage under the contract's vbpc, leak through their output conductance: the largest part
-* found); memory switches as ideal switches (no channel charge, no overlap): 0.987 -> 0.989. The remaining
-* 0.009 of radius (held cascoded branch, copies into the buses, correction sinks, X in the gaps) is not yet
-* separated. By estimate, X's swing (2 s / gm) between the two cells' writes reaches the held gate through
-* the off switch's overlap (about 0.25 fF against 0.3 pF): 0.17 % a write.
+* Pole and radius (architecture, Budgets), res1_imp (see the first lines): met at every corner. Leak budget of
+* the first cut (design runs at tt, one element made ideal at a time): J as ideal sources 0.987 -> 0.990;
+* ideal memory switches 0.987 -> 0.989. Stage 2 halves J's cascode gds, lowers Mi (larger gm against the same
+* conductances) and sets the switch dummy against the gate MIM (above).
 *
-* Noise (R5), bench res1_noise at tt (.noise of the differential gate voltage of each writing cell, 100 kHz
-* to 50 GHz, everything that feeds it in the deck; sampled current per side gm^2 S / 4): A_P1 4.8e-13, B_P1
-* 1.0e-12, A_Q1 2.3e-13, B_Q1 5.9e-13 A^2 a write (gm 3.84 mS for P1, 2.56 mS for Q1). Referred to the input by
-* 1/a1 (P, x 25) and sqrt 2/(k2 a1) (Q, x 50), one hundredth in 200 kHz: 7.8e-13 A^2 against (140 uA)^2/2 =
-* 9.8e-9 A^2: thermal SNR from res1 alone 41.0 dB, 17.5 dB short of the 58.5 dB target. The switch's kT/C on
-* the small memory gates (about 0.15 to 0.3 pF with the copies) dominates: gm^2 kT / (2 C) alone is about
-* 2e-13 A^2 for P1. A hand count with C = 0.4 pF (X's junctions counted as if they were sampled) had given
-* 51 dB. The cure is more sampled capacitance at the same gm (longer or wider memory devices, or added gate
-* capacitance), against tau0 and power: open.
+* Noise (R5), res1_noise (docs/noise.md): sampled current per side a write at tt A_P1 1.36e-13, B_P1 1.04e-13,
+* A_Q1 7.5e-14, B_Q1 5.6e-14 A^2 (gm 4.86 mS for P1, 3.07 mS for Q1); referred to the input by 1/a1 (P, x 25)
+* and sqrt 2/(k2 a1) (Q, x 50), one hundredth in 200 kHz: 1.25e-13 A^2 against (140 uA)^2/2 = 9.8e-9 A^2:
+* 48.9 dB at tt, 48.4 dB at ff_hot (the worst), against the 58.5 dB target: NOT MET, 10.1 dB short. The bound
+* F kT gm / tau with tau0 at R4's 0.8 ns asks gm/ID of 2 to 4 for 58.5 dB, which the memory switches cannot
+* drive at 1.7 V (docs/noise.md).
 *
-* Large-signal settling (R4), bench res_step at tt (real bias and sd_logic): writes of +-0.9 I_P (reached
-* +268.7 and -265.9 uA) differ from a 100 ns write by 0.061 % and 0.067 % of I_P, against 0.05 %: NOT MET.
-* Both are overshoots (the short write is the larger); of the clock-8 error, 0.062 % is left 2 ns after the
-* window and 0.015 % 10 ns after it: a slow tail of about 6 ns, the common-mode feedback recovering from the
-* common-mode kick of the step (the falling side's X settles slowly at the trough current), coupled to the
-* differential current at the trough (seen on co and on the cell's common-mode current in a held run). With a
-* 2.4 um sense device against 10 um memory fingers, whose reading of id+ + id- was wrong at the extremes of
-* the swing, co went to its rail in the step and the error was 0.34 %; the first cut read 0.58 %.
-* tau0 (C/gm + Ron C_gate of the writing cell at I_b), ESTIMATES: about 0.35 ns at tt and 0.45 ns at ss_hot
-* (gm about 15 % lower, Ron about 30 % higher); not yet measured by a run.
+* Large-signal settling (R4), res_step (writes of +-270 uA into P1, its peak at -3 dBFS; error against a
+* 100 ns write, divided by 300 uA): 0.014 / 0.068 / 0.110 / 0.068 % (tt / ss_hot / ss_cold / ff_hot): NOT
+* MET at ss_hot, ss_cold and ff_hot, met at tt. The errors are overshoots that follow the common-mode current:
+* the common-mode feedback, kicked by the step (the sense devices read the sum of two very unequal currents
+* while X+ and X- slew), recovers in about 2 ns and the trough side's X, at low gm, turns that common-mode error
+* into a differential one (about 0.1 of it, held runs at ff_hot). First cut: 0.011 / 0.49 / 0.78 / 0.32 %.
 *
 .subckt res1_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vbr vdd vss
-+ wm=60 nfm=30 wc=60 nfc=30 nj=32 ws=2 lq=0.25 wco=4 wsw=1 wst=10
++ wm=76 nfm=38 wc=76 nfc=38 nj=40 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=32 fd=0.6
 * One integrator, both sides. xp/xn: shared nodes X; gap/gan: A's memory gates, gbp/gbn: B's;
 * w: A's write phase (memory switch), o: B's; wd/wdb: steering of the bus U onto X / onto the dump;
 * wdb and odb (complements of the delayed w and o) also drive each memory switch's dummy.
 * --- p side
 XJp   jp   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj} $ J: nj unit sources
-XJcp  xp   vbpc jp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj} $ unit cascodes
+XJcp  xp   vbpc jp  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={nj} $ unit cascodes, W=8 L=1: same W/L (same VSG under vbpc) as the contract's W=4 L=0.5, half its gds: J's leak on X halved (radius)
 XMAp  dap  gap  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory A
 XCAp  xp   vbnc dap vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode A
 XSAp  xp   w    gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch A
-XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58} $ dummy of switch A: half W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step
+XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch A: fd W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step (fd 0.6, not 0.5: with the gate MIM most of the switch's channel charge goes to the gate; 0.5 left a leak, 0.8 a radius above 1)
+XGAp  gap  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ memory gate MIM (wcg um square, about 2 fF/um2 plus edge: 2.1 pF at 32, 1.6 pF at 28); top plate (c0) on the gate, bottom plate on vss: the sampled gate dominates its tracking node (noise), Ron C stays small with the W=8 switch
 XMBp  dbp  gbp  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory B
 XCBp  xp   vbnc dbp vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode B
 XSBp  xp   o    gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch B
-XUBp  gbp  odb  gbp vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58} $ dummy of switch B: half W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step
+XUBp  gbp  odb  gbp vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch B: as A's
+XGBp  gbp  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ as A+'s
 XTp   up   wd   xp  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto X
 XDp   up   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58} $ bus onto the dump
 * --- n side
 XJn   jn   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj}
-XJcn  xn   vbpc jn  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={nj}
+XJcn  xn   vbpc jn  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={nj}
 XMAn  dan  gan  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm}
 XCAn  xn   vbnc dan vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc}
 XSAn  xn   w    gan vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XUAn  gan  wdb  gan vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58}
+XUAn  gan  wdb  gan vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58}
+XGAn  gan  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ as A+'s
 XMBn  dbn  gbn  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm}
 XCBn  xn   vbnc dbn vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc}
 XSBn  xn   o    gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XUBn  gbn  odb  gbn vss sky130_fd_pr__nfet_01v8_lvt w={wsw/2} l=0.15 ad={0.29*wsw/2} as={0.29*wsw/2} pd={wsw+0.58} ps={wsw+0.58}
+XUBn  gbn  odb  gbn vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58}
+XGBn  gbn  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ as A+'s
 XTn   un   wd   xn  vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
 XDn   un   wdb  dmp vss sky130_fd_pr__nfet_01v8_lvt w={wst} l=0.15 ad={0.29*wst} as={0.29*wst} pd={2*wst+0.58} ps={2*wst+0.58}
 * --- common-mode feedback (R7), one per integrator. X is always the diode node of the cell that writes, so
@@ -152,7 +170,7 @@ XQp   qp   co   vss vss sky130_fd_pr__nfet_01v8 w=2 l={lq} ad=0.58 as=0.58 pd=4.
 XQcp  xp   vbnc qp  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded: no differential conductance on X
 XQn   qn   co   vss vss sky130_fd_pr__nfet_01v8 w=2 l={lq} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ correction sink X-
 XQcn  xn   vbnc qn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCo   vss  co   vss vss sky130_fd_pr__nfet_01v8 w={wco} l=2 ad=0 as=0 pd=0 ps=0 $ compensation: gate capacitance on co, the loop's dominant pole
+XCo   vss  co   vss vss sky130_fd_pr__nfet_01v8 w={wco} l=2 ad=0 as=0 pd=0 ps=0 $ compensation: gate capacitance on co, the loop's dominant pole (W=0.5, about 9 fF: see Common mode above)
 .ends res1_int
 
 .subckt res1_copy gp gn op on vbp vbpc vbnc vdd vss wk=60 nfk=6 wkc=60 nfkc=6 nk=15 wp=4
@@ -171,16 +189,16 @@ XNn   nn   gn   vss vss sky130_fd_pr__nfet_01v8_lvt w={wk} l=0.5 nf={nfk} ad={0.
 .subckt res1 ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 * P1: A writes in phi2, B in phi1; bus U_P1 = ip/in onto X in p2d, to the dump in p2db.
 XP1 xp1p xp1n ip in dmp p2 p1 p2d p2db p1db gap1p gap1n gbp1p gbp1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=60 nfm=30 wc=60 nfc=30 nj=32 ws=2 lq=0.25 wco=4 wsw=1 wst=10
++ wm=76 nfm=38 wc=76 nfc=38 nj=40 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=32 fd=0.6
 * Q1: A writes in phi1, B in phi2; bus U_Q1 onto X in p1d, to the dump in p1db.
 XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=40 nfm=20 wc=40 nfc=20 nj=22 ws=2 lq=0.25 wco=4 wsw=1 wst=10
++ wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=28 fd=0.6
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1.
-XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=80 nfk=40 wkc=80 nfkc=40 nk=20
+XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * k2 copy of A_P1 (holds P1 in phi1), ratio 1, into U_Q1 with p and n crossed: +k2 P1.
-XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=60 nfk=30 wkc=60 nfkc=30 nk=15
+XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=76 nfk=38 wkc=76 nfkc=38 nk=19
 * a2 copy of B_Q1 (holds -Q1(n-1) in phi1), ratio 1/8 (25 uA), to op/on: +a2 Q1(n-1).
-XA2 gbq1p gbq1n op on vbp vbpc vbnc vdd vss res1_copy wk=5 nfk=2 wkc=5 nfkc=2 nk=1 wp=5
+XA2 gbq1p gbq1n op on vbp vbpc vbnc vdd vss res1_copy wk=6 nfk=3 wkc=6 nfkc=3 nk=1 wp=6
 * Dump: both buses and both sides share one node, so the differential currents dumped cancel; a diode at
 * about the memory gate voltage takes what common mode is left.
 XDJ   dj   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ 100 uA

@@ -1,0 +1,121 @@
+# Thermal noise of res1
+
+res1's sampled thermal noise is the design's principal risk (design review, "Review of the first cut", C1). This
+note writes down the bound, where the design sits against it, and the attempts made in stage 2, each with the run
+that measured it. Every figure names its run; "schematic" means the hand-written netlists with the bias block, no
+extraction. Design runs were made in the clone's build/ folder: where a run says "probe", the bench deck's own text
+was run by ngspice with the same kit header as signoff's run at that corner and the candidate netlist in place of
+cells/res1.sp; a figure of the circuit kept comes from `signoff sim` itself.
+
+## What res1_noise counts
+
+benches/res1_noise.sp sets each phase as DC levels, so that each of the four memory cells (A_P1, B_P1, A_Q1, B_Q1)
+is in turn the writing cell with everything that feeds its node X: J, the held cell, the copies into its bus (k1
+into P1, k2 into Q1), the common-mode feedback, the memory switch and, since stage 2, its gate capacitor. .noise of
+the differential gate voltage from 100 kHz to 50 GHz, times gm^2 / 4, is the sampled current per side (A^2 a write).
+Referred to the modulator input (architecture, Budgets, Noise): P cells by 1/a1 (power x 25), Q cells by
+sqrt 2 / (k2 a1) (power x 50); white sampled noise puts 200 kHz / 20 MHz = 1/100 in band; the -6 dBFS tone is
+(140 uA)^2 / 2 = 9.8e-9 A^2 per side. The front end, the DAC, res2 and the bench's Rs are not in this count: the
+whole-loop bench (`noise`) is the lead's.
+
+## The bound
+
+Per cell and side, a diode-connected cell tracking with time constant tau = C_track / gm samples
+
+    N = F kT gm / tau        (A^2 a write)
+
+where F = gamma (1 + sum of gm_k / gm over every other device that puts channel noise into X, the held cell
+included) plus the switch's share. The weights give
+
+    in band = (25 (N_AP1 + N_BP1) + 50 (N_AQ1 + N_BQ1)) / 100 = 0.5 N_P + N_Q   (cells of an integrator alike)
+    SNR = 9.8e-9 A^2 / (0.5 N_P + N_Q)
+
+For 58.5 dB the in-band sum must be 1.39e-14 A^2, so
+
+    F (0.5 gm_P + gm_Q) / tau0 <= 1.39e-14 / kT = 3.4e6 S/s   (kT = 4.14e-21 J at 27 C)
+
+With tau0 at the large-signal limit of review R4 (0.8 ns at ss_hot) and F = 1.5 (the architecture's figure), that is
+0.5 gm_P + gm_Q <= 1.8 mS; with the design's currents (P 390, Q 246 uA per side, below) it asks gm/ID <= 4.1 for
+every memory device; with the F measured below (about 3) it asks gm/ID near 2. The design's memory devices run at
+gm/ID 12.5 (P) and 12.5 (Q) at tt: gm_P = 4.86 mS, gm_Q = 3.07 mS (res1_noise, tt). At gm/ID 12.5 the bound with
+F = 1.5 and tau0 = 0.8 ns is 53.6 dB; with F = 3, 50.6 dB. A device at gm/ID near 4 needs VGS - VT near 0.35 V:
+the memory gate (and X) would sit near 1.0 V at ss_cold 1.7 V, where the lvt memory switch has no overdrive left
+(review R3: 0.16 V of overdrive now at X's peak). So 58.5 dB from res1 alone is out of reach of this architecture's
+class-A cells without a boosted memory-switch drive, which is not in res1 (the phases come from sd_logic).
+
+Why F is about 3 and not 1.5: the held cell B of the same integrator is a full memory device on X (its channel
+noise counts as much as the writing cell's), J (40 or 26 PMOS units in strong inversion, VSG 1.37 V at 20 uA) adds
+about as much again, and the k1 copy into P1's bus (ratio 2 of A_Q1, with its PMOS bias) adds more. These are
+intrinsic to the two-cell integrator and the coefficient copies; J's share could only fall with a different J
+unit (the bias contract's), which is bias.sp's and the design note's, not res1's.
+
+## Where the design sits
+
+Circuit kept (cells/res1.sp, stage 2): res1_noise, schematic, `signoff sim signoff/sinbpsi.toml res1_noise --corner
+tt,ss_hot,ss_cold,ff_hot`:
+
+| corner | gm_P mS | gm_Q mS | A_P1 | B_P1 | A_Q1 | B_Q1 (A^2 a write) | in band A^2 | thermal_snr_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.86 | 3.07 | 1.36e-13 | 1.04e-13 | 7.46e-14 | 5.55e-14 | 1.25e-13 | 48.9 |
+| ss_hot | 4.32 | 2.73 | 1.13e-13 | 8.65e-14 | 6.24e-14 | 4.63e-14 | 1.04e-13 | 49.7 |
+| ss_cold | 5.32 | 3.38 | 1.02e-13 | 7.71e-14 | 5.72e-14 | 4.16e-14 | 9.42e-14 | 50.2 |
+| ff_hot | 4.59 | 2.84 | 1.58e-13 | 1.19e-13 | 8.24e-14 | 6.34e-14 | 1.42e-13 | 48.4 |
+
+First cut: 41.0 / 41.6 / 41.7 / 41.1 dB (same bench, tt / ss_hot / ss_cold / ff_hot, review C1). res1 alone is
+now 48.4 dB at the worst corner (ff_hot), 10.1 dB short of 58.5 dB: the row res1_snr stays unmet and no limit is
+eased.
+
+Small-signal tau of the tracking loop, kept circuit (AC probe of the res1_noise deck: differential current into X,
+-3 dB of gm times the gate's response, tau = 1 / (2 pi f)): P1 0.48 / 0.57 / 0.46 / 0.48 ns, Q1 0.53 / 0.66 / 0.52 /
+0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / tau is 4.19e-14 A^2 for a P1 cell and 2.38e-14 A^2 for
+a Q1 cell, so the measured cells have F = 3.25 (A_P1), 2.49 (B_P1), 3.13 (A_Q1), 2.33 (B_Q1). With F = 1.5 at the
+same gm and tau the count would read 51.6 dB; with F = 1.5 at R4's 0.8 ns, 53.6 dB: the design sits 2.7 dB below
+the bound at its own tau (its F) and 2 dB more below the bound at R4's tau (its tau0 is set by res_step, not by R4's
+0.8 ns: res_step is already unmet at three corners).
+
+## Attempts
+
+Each attempt changed res1 only; noise by res1_noise at tt (schematic), settling by res_step, pole and radius by
+res1_imp (both at the corners named). "1 pF" etc. is the MIM capacitor on every memory gate (sky130_fd_pr__cap_mim_m3_1,
+w = l = 22, 27, 32 um: about 1.0, 1.5, 2.1 pF).
+
+1. **Gate capacitance alone, first-cut bias** (P 308, Q 205 uA per side). MIM on every memory gate, memory switch
+   widened (W=1 to 8 or 16, half-W dummy) so that Ron C stays small.
+   - 1 pF, switch W=8: 48.4 dB (res1_noise, tt, `signoff sim`; switch W=1, 2, 4: 48.6, 48.5, 48.5 dB).
+   - 2.1 pF, switch W=16: 51.2 dB (res1_noise, tt, `signoff sim`); 2.6 pF on P and 1.8 pF on Q: 51.3 dB; 2.1 pF on
+     P and 1.5 pF on Q (switch W=12 on Q): 50.5 dB (both `signoff sim`, tt).
+   - Not kept: res_step broke at tt, where it had been met: 0.26 % (1 pF), 0.30 % (2 pF), and 0.28 % with only
+     0.5 pF and the W=1 switch (probe, tt). At the write's trough (0.1 I_P, 30 uA) the memory device is in weak
+     inversion, its gm about a fifth of the bias point's, and tau there is 5 times tau0; the common-mode feedback,
+     kicked by the step, then rang against the slower X node. Small-signal tau (AC probe of the tracking loop,
+     ss_hot): 0.21 ns (first cut), 0.38 ns (1 pF), 0.72 ns (2 pF) for P1.
+2. **Lower peak Mi plus gate capacitance.** P1 and Q1 bias raised to 19 and 12 units (390 and 246 uA per side;
+   peaks at -3 dBFS 269 and 176 uA: Mi 0.69 and 0.72 instead of 0.88 and 0.86), memory W 76 and 48 (same 5 uA/um),
+   copies and J scaled; res1 from 3.90 to about 4.7 mA.
+   - No capacitor: 40.1 dB (probe, tt): gm rises with the current (4.86 and 3.07 mS), so without added capacitance
+     the noise rises.
+   - 1 pF, switch W=8: 46.9 dB (probe, tt); res_step 0.047 % tt, 0.12 % ss_hot (probe), 0.011 % ss_hot with the
+     common-mode loop's compensation cut from W=4 to W=1 (probe), 0.083 % ss_cold.
+   - 1.5 pF, switch W=16: 48.3 dB (probe, tt); res_step 0.059 % ss_hot.
+   - 2 pF, switch W=16: 49.5 dB (probe, tt); with a faster common-mode loop (sense W=4, mirror x 2) res_step
+     0.0007 % ss_hot and 0.020 % ss_cold (1 pF) / 0.039 % ss_cold (2 pF), but pole error 0.49 % and radius 0.987 at
+     tt (res1_imp probe): a fast common-mode loop moved the pole; a mirror gain of 2 alone gave 0.92 %, 0.980.
+3. **Lower memory gm/ID.** As 2 with 2 pF, memory W halved (P W=38, Q W=24 in 1 um fingers, sense W=1): gm 3.29 and
+   2.07 mS (gm/ID about 8.4), 52.2 dB (probe, tt). Not kept: at ss_cold the cell could not write: res_step's writes
+   reached +163 / -200 uA of +-270 uA (settle_err 2.7 %, probe, ss_cold): the memory gate and X sit higher, and the
+   memory switches and cascodes run out of room at 1.7 V (review R3). This is the lever the bound asks for; it needs a
+   boosted memory-switch drive (sd_logic's), listed in the report.
+4. **Kept: attempt 2 at 2 pF on P1 and 1.6 pF on Q1**, switch W=8 with a dummy of 0.6 W, J's cascodes W=8 L=1, the
+   common-mode loop's compensation W=0.5 (its first-cut sense and mirror). Q1's capacitor is sized so that Q1's tau
+   matches P1's at ss_hot (AC probe at ss_hot: 0.57 ns for both with 2.1 and 1.37 pF; the 1.6 pF kept gives 0.66 ns), within the
+   0.8 ns of review R4, since no bench writes Q1 at its full swing. 48.9 dB at tt, 48.4 dB at ff_hot (table above).
+   With Q1 at 2 pF as well it read 49.4 dB (probe, tt), but Q1's tau at ss_hot was then 0.85 ns, past R4.
+
+Levers not taken here:
+- k1 = 1, k2 = 2 (Q's weight 50 -> 12.5 for twice Q's swing): from the kept circuit's figures at tt, P's share is
+  25 x 2.40e-13 = 6.0e-12 and Q's 50 x 1.30e-13 = 6.5e-12 A^2; halving Q's share gives about 1.3 dB. It changes
+  the loop's coefficients (the top, the model and res1_noise's weights), so it was not made; not measured.
+- A boosted memory-switch gate drive (R3): it would let the memory devices run at gm/ID near 6 to 8 (attempt 3),
+  worth about 2 to 4 dB at the same tau; the phases are sd_logic's.
+- More power: at fixed tau0 the noise scales with gm, so more current at the same Mi only helps through a lower Mi
+  (attempt 2) and costs as much as it gives; res1 now takes about 0.8 of the 1.9 mA margin.

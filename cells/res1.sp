@@ -10,15 +10,16 @@
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
 * Figures of this circuit (stage 2), schematic, `signoff sim` runs at tt / ss_hot / ss_cold / ff_hot (benches on
-* benches/phases.inc and the bias block): res1_imp pole error 0.234 / 0.319 / 0.241 / 0.295 %, radius 0.9996 / 0.9957 / 0.9991 / 0.9936, cm_decay
-* 0.37 / 0.38 / 0.56 / 0.44, supply 4.63 / 4.44 / 4.28 / 4.76 mA; res_step 0.014 / 0.068 / 0.110 / 0.068 %; res1_noise thermal SNR
-* 48.9 / 49.7 / 50.2 / 48.4 dB. res_settle and res1_snr are NOT MET (below); the radius and pole are met.
+* benches/phases.inc and the bias block): res1_imp pole error 0.256 / 0.380 / 0.309 / 0.319 %, radius
+* 0.9994 / 0.9956 / 0.9989 / 0.9936, cm_decay 0.51 / 0.69 / 0.72 / 0.24, supply 5.23 / 5.02 / 4.83 / 5.37 mA;
+* res_step 0.0026 / 0.024 / 0.041 / 0.0004 %; res1_noise thermal SNR 47.9 / 48.8 / 49.2 / 47.4 dB.
+* res_settle, res1_pole and res1_radius are met; res1_snr is NOT MET (below).
 * First cut (sign-off run of stage 1): pole 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 /
 * 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %, res1_noise 41.0 / 41.6 / 41.7 / 41.1 dB, 3.90 mA at tt.
 * Stage 2 (docs/noise.md has the noise bound and the attempts): a MIM capacitor on every memory gate (2.1 pF on
-* P1's, 1.6 pF on Q1's) with W=8 memory switches, P1 and Q1 biased for a lower peak Mi (0.69 and 0.72 at -3 dBFS),
+* P1's, 1.6 pF on Q1's) with W=8 memory switches, P1 and Q1 biased for a lower peak Mi (0.55 and 0.72 at -3 dBFS),
 * J's cascodes W=8 L=1, the switch dummies at 0.6 of the switch, the common-mode loop's compensation cut to
-* W=0.5.
+* W=0.42.
 *
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): Q1 <- Q1 + k2 P1        (A_Q1 writes; U_Q1 = k2 copy of A_P1, crossed)
@@ -35,30 +36,33 @@
 * (vbr, a cascoded NMOS diode on one unit, so the memory bias follows the PMOS unit that J is made of); co
 * drives one cascoded correction sink per side (nfet_01v8 W=2 L=0.25, 2 units at balance). The loop holds
 * id+ + id- = 2 I_b in every write: the memory bias is set by the sense ratio (I_b = wm/4 units), J gives
-* 2 I_b + 2 units and the sinks take the 2 units. A gate capacitor on co (nfet_01v8 W=0.5 L=2, about 9 fF,
+* 2 I_b + 2 units and the sinks take the 2 units. A gate capacitor on co (nfet_01v8 W=0.42 L=2, about 8 fF,
 * with co's junctions and the sinks' gates about 25 fF in all) is the loop's dominant pole: without any the
 * loop rang at about 3 GHz against the X node. Its size trades two errors (design runs, probe, stage 2): a
 * slower loop (W=4, the first cut's) recovers from the common-mode kick of a large write in 5 to 9 ns and
 * leaves res_step 0.3 to 0.5 % at the slow corners; a faster one (sense W=4 with a 2-unit mirror, or a mirror
 * gain of 2) settles res_step to 0.02 to 0.04 % but moves the pole (0.49 and 0.92 % at tt) and the radius
-* (0.987, 0.980). The sinks' channel noise is differential (independent devices) but their gm is about 0.1 of
+* (0.987, 0.980). W=0.42 (the least W) against W=0.5: res_step 0.048 against 0.050 % at ss_cold (probe, P1 at
+* 23 units). The sinks' channel noise is differential (independent devices) but their gm is about 0.1 of
 * the memory's; the sense, mirror and reference noise is common mode.
 *
-* Bias per side (units of 20.5 uA at tt from bias): P1 I_P = 19 units (390 uA; P1 peak 0.96 IDAC = 269 uA
-* at -3 dBFS: Mi 0.69), Q1 I_Q = 12 units (246 uA; Q1 peak 176 uA: Mi 0.72). The first cut ran Mi 0.88 and
-* 0.86: at the write's trough (0.1 I_b) the memory device is in weak inversion with about a fifth of its gm,
-* so no gate capacitance could be added without breaking res_step (docs/noise.md, attempt 1). The lower Mi
-* buys the trough current that lets tau0 rise (review R4).
-*   P1: J = 40 units; two correction units; memory W=76 (38 fingers of 2 um).
+* Bias per side (units of 20.5 uA at tt from bias): P1 I_P = 24 units (492 uA; P1 peak 0.96 IDAC = 269 uA
+* at -3 dBFS: Mi 0.55), Q1 I_Q = 12 units (246 uA; Q1 peak 176 uA: Mi 0.72). The first cut ran Mi 0.88 and
+* 0.86: at the write's trough the memory device is in weak inversion with a small part of its gm, so no gate
+* capacitance could be added without breaking res_step (docs/noise.md, attempt 1). The lower Mi buys the
+* trough current that lets tau0 rise (review R4); P1 at 19 units (Mi 0.69) left res_step at 0.068 / 0.110 /
+* 0.068 % at ss_hot / ss_cold / ff_hot (attempt 4), 24 units meet it. Q1 is not written at its full swing
+* by any bench; its capacitor keeps its tau within R4's 0.8 ns at ss_hot instead (gate MIM below).
+*   P1: J = 50 units; two correction units; memory W=96 (48 fingers of 2 um).
 *   Q1: J = 26 units; two correction units; memory W=48 (24 fingers of 2 um).
 *   Copies, each on 2 um fingers like its memory: k1 of A_Q1 ratio 2 (W=96, 24 units), k2 of A_P1 ratio 1
-*   (W=76, 19 units), a2 of B_Q1 ratio 1/8 (W=6 in three 2 um fingers, its bias one PMOS pair of W=6: L=1 at
+*   (W=96, 24 units), a2 of B_Q1 ratio 1/8 (W=6 in three 2 um fingers, its bias one PMOS pair of W=6: L=1 at
 *   vbp, L=0.5 at vbpc, 1.5 units).
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 5 units into one diode shared by both buses and both sides.
-* Supply current: 2 x (40 + 26 + 24 + 19 + 1.5) + 2 x 2 + 1 + 5 = 231 units = 4.74 mA nominal; drawn at tt:
-* 4.63 mA (res1_imp, tt, the block's own supply branch averaged over clocks 40 to 80, i_res1_ma). Budget
-* 4.4 mA (architecture, Blocks): NOT MET by 0.3 mA; the design's power margin (about 1.9 mA at tt) pays it.
+* Supply current: 2 x (50 + 26 + 24 + 24 + 1.5) + 2 x 2 + 1 + 5 = 261 units = 5.35 mA nominal; drawn at tt:
+* 5.23 mA (res1_imp, tt, the block's own supply branch averaged over clocks 40 to 80, i_res1_ma). Budget
+* 4.4 mA (architecture, Blocks): NOT MET; the design's power margin (about 1.9 mA at tt) pays it.
 *
 * Devices (reasons beside each):
 *   memory     nfet_01v8_lvt L=0.5: lvt keeps the memory gate, and so the switch source, low (R3);
@@ -68,9 +72,10 @@
 *              near 8.4) gave 3 dB less noise but could not write at ss_cold (docs/noise.md, attempt 3).
 *   gate MIM   sky130_fd_pr__cap_mim_m3_1 on every memory gate, 32 um square on P1 (2.1 pF), 28 on Q1
 *              (1.6 pF): the sampled gate dominates the tracking node (review C1). Q1's is smaller so that its
-*              tau, with its lower gm, stays within R4's 0.8 ns at ss_hot. Small-signal tau of the tracking
-*              loop (AC probe of the res1_noise deck, current into X, -3 dB of the gate's response):
-*              P1 0.48 / 0.57 / 0.46 / 0.48 ns, Q1 0.53 / 0.66 / 0.52 / 0.53 ns (tt / ss_hot / ss_cold /
+*              tau, with its lower gm, stays within R4's 0.8 ns at ss_hot (at 2.1 pF it was 0.85 ns).
+*              Small-signal tau of the tracking loop (AC probe of the res1_noise deck, current into X, -3 dB of
+*              the gate's response):
+*              P1 0.38 / 0.44 / 0.36 / 0.38 ns, Q1 0.53 / 0.66 / 0.52 / 0.53 ns (tt / ss_hot / ss_cold /
 *              ff_hot; first cut 0.21 ns for P1 at ss_hot), within R4's tau0 <= 0.8 ns at ss_hot.
 *   cascodes   nfet_01v8_lvt L=0.5 at vbnc (1.02 V at tt): source near 0.33 V leaves the memory device above
 *              its saturation voltage at 1.9 I_b and the cascode saturated at X's trough. L=0.15 cascodes
@@ -85,7 +90,7 @@
 *              driven by the complement of the delayed phase). With the gate MIM most of the switch's channel
 *              charge goes to the gate, so a half-W dummy left a signal-dependent leak (radius 0.986 at ff_hot)
 *              and 0.8 W overcorrected (radius 1.012 at ff_hot); 0.6 W gives the radii above (probe runs of
-*              res1_imp at ff_hot). Steering switches W=10 L=0.15 (up to 0.5 mA).
+*              res1_imp at ff_hot with P1 at 19 units). Steering switches W=10 L=0.15 (up to 0.5 mA).
 *
 * Memory switch overdrive at ss_cold 1.7 V (R3), VGS - VT with body effect at the node's peak: X at 1.9 I_b is
 * about 0.73 to 0.75 V (operating point of the first cut at ss_cold, lvt W=60 L=0.5 at 570 uA, plus about
@@ -94,30 +99,34 @@
 * (R3 asks 0.25 V). The dump switches have about 0.25 V.
 *
 * Common-mode transfer (R7): res1_imp's cm_decay, the spectral radius of the common-mode response's fit over 20
-* clocks, 0.37 / 0.38 / 0.56 / 0.44 (tt / ss_hot / ss_cold / ff_hot, stage 2). First cut, design run at tt: 0.0094 uA of a
-* 28 uA common-mode impulse reached the output in the first clock (3.5 uA with no common-mode removal).
+* clocks, 0.51 / 0.69 / 0.72 / 0.24 (tt / ss_hot / ss_cold / ff_hot, stage 2; first cut 0.70 at tt). First
+* cut, design run at tt: 0.0094 uA of a 28 uA common-mode impulse reached the output in the first clock (3.5 uA
+* with no common-mode removal).
 *
 * Pole and radius (architecture, Budgets), res1_imp (see the first lines): met at every corner. Leak budget of
 * the first cut (design runs at tt, one element made ideal at a time): J as ideal sources 0.987 -> 0.990;
 * ideal memory switches 0.987 -> 0.989. Stage 2 halves J's cascode gds, lowers Mi (larger gm against the same
 * conductances) and sets the switch dummy against the gate MIM (above).
 *
-* Noise (R5), res1_noise (docs/noise.md): sampled current per side a write at tt A_P1 1.36e-13, B_P1 1.04e-13,
-* A_Q1 7.5e-14, B_Q1 5.6e-14 A^2 (gm 4.86 mS for P1, 3.07 mS for Q1); referred to the input by 1/a1 (P, x 25)
-* and sqrt 2/(k2 a1) (Q, x 50), one hundredth in 200 kHz: 1.25e-13 A^2 against (140 uA)^2/2 = 9.8e-9 A^2:
-* 48.9 dB at tt, 48.4 dB at ff_hot (the worst), against the 58.5 dB target: NOT MET, 10.1 dB short. The bound
+* Noise (R5), res1_noise (docs/noise.md): sampled current per side a write at tt A_P1 1.93e-13, B_P1 1.63e-13,
+* A_Q1 8.1e-14, B_Q1 5.6e-14 A^2 (gm 6.14 mS for P1, 3.07 mS for Q1); referred to the input by 1/a1 (P, x 25)
+* and sqrt 2/(k2 a1) (Q, x 50), one hundredth in 200 kHz: 1.57e-13 A^2 against (140 uA)^2/2 = 9.8e-9 A^2:
+* 47.9 dB at tt, 47.4 dB at ff_hot (the worst), against the 58.5 dB target: NOT MET, 11.1 dB short. The bound
 * F kT gm / tau with tau0 at R4's 0.8 ns asks gm/ID of 2 to 4 for 58.5 dB, which the memory switches cannot
 * drive at 1.7 V (docs/noise.md).
 *
 * Large-signal settling (R4), res_step (writes of +-270 uA into P1, its peak at -3 dBFS; error against a
-* 100 ns write, divided by 300 uA): 0.014 / 0.068 / 0.110 / 0.068 % (tt / ss_hot / ss_cold / ff_hot): NOT
-* MET at ss_hot, ss_cold and ff_hot, met at tt. The errors are overshoots that follow the common-mode current:
-* the common-mode feedback, kicked by the step (the sense devices read the sum of two very unequal currents
-* while X+ and X- slew), recovers in about 2 ns and the trough side's X, at low gm, turns that common-mode error
-* into a differential one (about 0.1 of it, held runs at ff_hot). First cut: 0.011 / 0.49 / 0.78 / 0.32 %.
+* 100 ns write, divided by 300 uA): 0.0026 / 0.024 / 0.041 / 0.0004 % (tt / ss_hot / ss_cold / ff_hot): met.
+* What is left at ss_cold is an overshoot that follows the common-mode current: the common-mode feedback,
+* kicked by the step (the sense devices read the sum of two very unequal currents while X+ and X- slew),
+* recovers in about 2 ns, and while it does the gate capacitors at the two sides' unequal gm turn that
+* common-mode motion into a differential error (about 0.1 of it, held runs at ff_hot with P1 at 19 units).
+* With P1 at 19 units (attempt 4), writes of +-0.9 of that I_P (+-351 uA, error over 390 uA; probe runs, not
+* the bench) read 0.42 % at tt and 0.12 % at ss_hot: the bench writes P1's real peak (benches/res_step.sp).
+* First cut: 0.011 / 0.49 / 0.78 / 0.32 %.
 *
 .subckt res1_int xp xn up un dmp w o wd wdb odb gap gan gbp gbn vbp vbpc vbnc vbr vdd vss
-+ wm=76 nfm=38 wc=76 nfc=38 nj=40 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=32 fd=0.6
++ wm=96 nfm=48 wc=96 nfc=48 nj=50 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=32 fd=0.6
 * One integrator, both sides. xp/xn: shared nodes X; gap/gan: A's memory gates, gbp/gbn: B's;
 * w: A's write phase (memory switch), o: B's; wd/wdb: steering of the bus U onto X / onto the dump;
 * wdb and odb (complements of the delayed w and o) also drive each memory switch's dummy.
@@ -189,14 +198,14 @@ XNn   nn   gn   vss vss sky130_fd_pr__nfet_01v8_lvt w={wk} l=0.5 nf={nfk} ad={0.
 .subckt res1 ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 * P1: A writes in phi2, B in phi1; bus U_P1 = ip/in onto X in p2d, to the dump in p2db.
 XP1 xp1p xp1n ip in dmp p2 p1 p2d p2db p1db gap1p gap1n gbp1p gbp1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=76 nfm=38 wc=76 nfc=38 nj=40 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=32 fd=0.6
++ wm=96 nfm=48 wc=96 nfc=48 nj=50 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=32 fd=0.6
 * Q1: A writes in phi1, B in phi2; bus U_Q1 onto X in p1d, to the dump in p1db.
 XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.5 wsw=8 wst=10 wcg=28 fd=0.6
++ wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=28 fd=0.6
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1.
 XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * k2 copy of A_P1 (holds P1 in phi1), ratio 1, into U_Q1 with p and n crossed: +k2 P1.
-XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=76 nfk=38 wkc=76 nfkc=38 nk=19
+XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * a2 copy of B_Q1 (holds -Q1(n-1) in phi1), ratio 1/8 (25 uA), to op/on: +a2 Q1(n-1).
 XA2 gbq1p gbq1n op on vbp vbpc vbnc vdd vss res1_copy wk=6 nfk=3 wkc=6 nfkc=3 nk=1 wp=6
 * Dump: both buses and both sides share one node, so the differential currents dumped cancel; a diode at

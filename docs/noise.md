@@ -35,16 +35,16 @@ For 58.5 dB the in-band sum must be 1.39e-14 A^2, so
     F (0.5 gm_P + gm_Q) / tau0 <= 1.39e-14 / kT = 3.4e6 S/s   (kT = 4.14e-21 J at 27 C)
 
 With tau0 at the large-signal limit of review R4 (0.8 ns at ss_hot) and F = 1.5 (the architecture's figure), that is
-0.5 gm_P + gm_Q <= 1.8 mS; with the design's currents (P 390, Q 246 uA per side, below) it asks gm/ID <= 4.1 for
-every memory device; with the F measured below (about 3) it asks gm/ID near 2. The design's memory devices run at
-gm/ID 12.5 (P) and 12.5 (Q) at tt: gm_P = 4.86 mS, gm_Q = 3.07 mS (res1_noise, tt). At gm/ID 12.5 the bound with
-F = 1.5 and tau0 = 0.8 ns is 53.6 dB; with F = 3, 50.6 dB. A device at gm/ID near 4 needs VGS - VT near 0.35 V:
+0.5 gm_P + gm_Q <= 1.8 mS; with the design's currents (P 492, Q 246 uA per side, below) it asks gm/ID <= 3.6 for
+every memory device; with the F measured below (about 3) it asks gm/ID near 1.8. The design's memory devices run at
+gm/ID 12.5 (P and Q) at tt: gm_P = 6.14 mS, gm_Q = 3.07 mS (res1_noise, tt). At gm/ID 12.5 the bound with
+F = 1.5 and tau0 = 0.8 ns is 53.1 dB; with F = 3, 50.1 dB. A device at gm/ID near 4 needs VGS - VT near 0.35 V:
 the memory gate (and X) would sit near 1.0 V at ss_cold 1.7 V, where the lvt memory switch has no overdrive left
 (review R3: 0.16 V of overdrive now at X's peak). So 58.5 dB from res1 alone is out of reach of this architecture's
 class-A cells without a boosted memory-switch drive, which is not in res1 (the phases come from sd_logic).
 
 Why F is about 3 and not 1.5: the held cell B of the same integrator is a full memory device on X (its channel
-noise counts as much as the writing cell's), J (40 or 26 PMOS units in strong inversion, VSG 1.37 V at 20 uA) adds
+noise counts as much as the writing cell's), J (50 or 26 PMOS units in strong inversion, VSG 1.37 V at 20 uA) adds
 about as much again, and the k1 copy into P1's bus (ratio 2 of A_Q1, with its PMOS bias) adds more. These are
 intrinsic to the two-cell integrator and the coefficient copies; J's share could only fall with a different J
 unit (the bias contract's), which is bias.sp's and the design note's, not res1's.
@@ -56,22 +56,22 @@ tt,ss_hot,ss_cold,ff_hot`:
 
 | corner | gm_P mS | gm_Q mS | A_P1 | B_P1 | A_Q1 | B_Q1 (A^2 a write) | in band A^2 | thermal_snr_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.86 | 3.07 | 1.36e-13 | 1.04e-13 | 7.46e-14 | 5.55e-14 | 1.25e-13 | 48.9 |
-| ss_hot | 4.32 | 2.73 | 1.13e-13 | 8.65e-14 | 6.24e-14 | 4.63e-14 | 1.04e-13 | 49.7 |
-| ss_cold | 5.32 | 3.38 | 1.02e-13 | 7.71e-14 | 5.72e-14 | 4.16e-14 | 9.42e-14 | 50.2 |
-| ff_hot | 4.59 | 2.84 | 1.58e-13 | 1.19e-13 | 8.24e-14 | 6.34e-14 | 1.42e-13 | 48.4 |
+| tt | 6.14 | 3.07 | 1.93e-13 | 1.63e-13 | 8.12e-14 | 5.55e-14 | 1.57e-13 | 47.9 |
+| ss_hot | 5.46 | 2.73 | 1.61e-13 | 1.35e-13 | 6.74e-14 | 4.63e-14 | 1.31e-13 | 48.8 |
+| ss_cold | 6.68 | 3.39 | 1.44e-13 | 1.20e-13 | 6.26e-14 | 4.16e-14 | 1.18e-13 | 49.2 |
+| ff_hot | 5.80 | 2.88 | 2.24e-13 | 1.86e-13 | 9.14e-14 | 6.34e-14 | 1.80e-13 | 47.4 |
 
 First cut: 41.0 / 41.6 / 41.7 / 41.1 dB (same bench, tt / ss_hot / ss_cold / ff_hot, review C1). res1 alone is
-now 48.4 dB at the worst corner (ff_hot), 10.1 dB short of 58.5 dB: the row res1_snr stays unmet and no limit is
-eased.
+now 47.4 dB at the worst corner (ff_hot), 11.1 dB short of 58.5 dB: the row res1_snr stays unmet and no limit is
+eased. The best figure measured with res_step met at every corner is this one; the best at all (attempt 4, with
+res_step unmet at three corners) was 48.4 dB at ff_hot.
 
 Small-signal tau of the tracking loop, kept circuit (AC probe of the res1_noise deck: differential current into X,
--3 dB of gm times the gate's response, tau = 1 / (2 pi f)): P1 0.48 / 0.57 / 0.46 / 0.48 ns, Q1 0.53 / 0.66 / 0.52 /
-0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / tau is 4.19e-14 A^2 for a P1 cell and 2.38e-14 A^2 for
-a Q1 cell, so the measured cells have F = 3.25 (A_P1), 2.49 (B_P1), 3.13 (A_Q1), 2.33 (B_Q1). With F = 1.5 at the
-same gm and tau the count would read 51.6 dB; with F = 1.5 at R4's 0.8 ns, 53.6 dB: the design sits 2.7 dB below
-the bound at its own tau (its F) and 2 dB more below the bound at R4's tau (its tau0 is set by res_step, not by R4's
-0.8 ns: res_step is already unmet at three corners).
+-3 dB of gm times the gate's response, tau = 1 / (2 pi f)): P1 0.38 / 0.44 / 0.36 / 0.38 ns, Q1 0.53 / 0.66 / 0.52 /
+0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / tau is 6.71e-14 A^2 for a P1 cell and 2.38e-14 A^2 for
+a Q1 cell, so the measured cells have F = 2.88 (A_P1), 2.43 (B_P1), 3.41 (A_Q1), 2.33 (B_Q1). With F = 1.5 at the
+same gm and tau the count would read 50.6 dB; with F = 1.5 at R4's 0.8 ns, 53.1 dB: the design sits 2.7 dB below
+the bound at its own tau (its F), and P1's tau0 (0.44 ns at ss_hot) is set by res_step, not by R4's 0.8 ns.
 
 ## Attempts
 
@@ -105,17 +105,29 @@ w = l = 22, 27, 32 um: about 1.0, 1.5, 2.1 pF).
    reached +163 / -200 uA of +-270 uA (settle_err 2.7 %, probe, ss_cold): the memory gate and X sit higher, and the
    memory switches and cascodes run out of room at 1.7 V (review R3). This is the lever the bound asks for; it needs a
    boosted memory-switch drive (sd_logic's), listed in the report.
-4. **Kept: attempt 2 at 2 pF on P1 and 1.6 pF on Q1**, switch W=8 with a dummy of 0.6 W, J's cascodes W=8 L=1, the
-   common-mode loop's compensation W=0.5 (its first-cut sense and mirror). Q1's capacitor is sized so that Q1's tau
-   matches P1's at ss_hot (AC probe at ss_hot: 0.57 ns for both with 2.1 and 1.37 pF; the 1.6 pF kept gives 0.66 ns), within the
-   0.8 ns of review R4, since no bench writes Q1 at its full swing. 48.9 dB at tt, 48.4 dB at ff_hot (table above).
-   With Q1 at 2 pF as well it read 49.4 dB (probe, tt), but Q1's tau at ss_hot was then 0.85 ns, past R4.
+4. **Attempt 2 at 2.1 pF on P1 and 1.6 pF on Q1** (P1 at 19 units), switch W=8 with a dummy of 0.6 W, J's
+   cascodes W=8 L=1, the common-mode loop's compensation W=0.5 (its first-cut sense and mirror). Q1's capacitor is
+   sized so that Q1's tau stays near P1's (AC probe at ss_hot: 0.57 ns for both with 2.1 and 1.37 pF; 1.6 pF gives
+   0.66 ns), within the 0.8 ns of review R4, since no bench writes Q1 at its full swing. With Q1 at 2.1 pF as well it
+   read 49.4 dB (probe, tt), but Q1's tau at ss_hot was then 0.85 ns, past R4. `signoff sim` runs (schematic, tt /
+   ss_hot / ss_cold / ff_hot): res1_noise 48.9 / 49.7 / 50.2 / 48.4 dB; res1_imp pole 0.234 / 0.319 / 0.241 /
+   0.295 %, radius 0.9996 / 0.9957 / 0.9991 / 0.9936 (met); res_step 0.014 / 0.068 / 0.110 / 0.068 % (unmet at
+   three corners); 4.63 mA at tt. Not kept for res_step: its errors are overshoots that follow the common-mode
+   current after the step's common-mode kick, turned differential by the gate capacitance at the two sides' very
+   different gm (held runs at ff_hot: about 0.1 of the common-mode error).
+5. **Kept: attempt 4 with P1 at 24 units** (492 uA per side, Mi 0.55 at P1's peak; memory W=96, J 50 units, k2
+   copy W=96 and 24 units) and the common-mode compensation at W=0.42: the larger trough current makes the write's
+   two sides less unequal. res_step at ss_cold (probe): 0.0498 % with 23 units and W=0.5, 0.0479 % with 23 units and
+   W=0.42, 0.0407 % with 24 units and W=0.42; 0.042 % with 23 units and Q1 at 2.1 pF (past R4, not kept).
+   `signoff sim` runs (schematic, tt / ss_hot / ss_cold / ff_hot): res1_noise 47.9 / 48.8 / 49.2 / 47.4 dB (table
+   above); res_step 0.0026 / 0.024 / 0.041 / 0.0004 % (met); res1_imp pole 0.256 / 0.380 / 0.309 / 0.319 %, radius 0.9994 / 0.9956 / 0.9989 / 0.9936 (met), 5.23 mA at tt. It costs 1 dB of noise against attempt
+   4 (P's gm rises with its current at the same capacitance) and 0.6 mA.
 
 Levers not taken here:
 - k1 = 1, k2 = 2 (Q's weight 50 -> 12.5 for twice Q's swing): from the kept circuit's figures at tt, P's share is
-  25 x 2.40e-13 = 6.0e-12 and Q's 50 x 1.30e-13 = 6.5e-12 A^2; halving Q's share gives about 1.3 dB. It changes
+  25 x 3.56e-13 = 8.9e-12 and Q's 50 x 1.37e-13 = 6.8e-12 A^2; halving Q's share gives about 1.0 dB. It changes
   the loop's coefficients (the top, the model and res1_noise's weights), so it was not made; not measured.
 - A boosted memory-switch gate drive (R3): it would let the memory devices run at gm/ID near 6 to 8 (attempt 3),
   worth about 2 to 4 dB at the same tau; the phases are sd_logic's.
 - More power: at fixed tau0 the noise scales with gm, so more current at the same Mi only helps through a lower Mi
-  (attempt 2) and costs as much as it gives; res1 now takes about 0.8 of the 1.9 mA margin.
+  (attempts 2 and 5) and costs as much as it gives; res1 now takes 1.33 mA of the 1.9 mA margin.

@@ -10,16 +10,20 @@
 *   vbn    not used (no NMOS unit sink in this block); kept for the common port list.
 *
 * Figures of this circuit (stage 2), schematic, `signoff sim` runs at tt / ss_hot / ss_cold / ff_hot (benches on
-* benches/phases.inc and the bias block): res1_imp pole error 0.256 / 0.380 / 0.309 / 0.319 %, radius
-* 0.9994 / 0.9956 / 0.9989 / 0.9936, cm_decay 0.51 / 0.69 / 0.72 / 0.24, supply 5.23 / 5.02 / 4.83 / 5.37 mA;
-* res_step 0.0026 / 0.024 / 0.041 / 0.0004 %; res1_noise thermal SNR 47.9 / 48.8 / 49.2 / 47.4 dB.
+* benches/phases.inc and the bias block): res1_imp pole error 0.084 / 0.043 / 0.056 / 0.001 %, radius
+* 0.9994 / 0.9956 / 0.9991 / 0.9935, cm_decay 0.30 / 0.66 / 0.53 / 0.37, supply 5.23 / 5.01 / 4.83 / 5.37 mA;
+* res_step 0.0039 / 0.025 / 0.042 / 0.0003 %; res1_noise thermal SNR 47.9 / 48.7 / 49.2 / 47.4 dB.
+* Crossed corners (signoff/crossed.toml, res1_imp): pole error 0.134 / 0.280 / 0.016 / 0.153 / 0.052 / 0.035 /
+* 0.064 / 0.038 %, radius 0.9945 / 1.0018 / 0.9993 / 0.9942 / 1.0001 / 0.9962 / 0.9966 / 0.9938 (ff_hot_lowv /
+* ss_cold_highv / sf_cold / sf_hot / fs_cold / fs_hot / ss_hot_rclow / ff_hot_rchigh): met; the radius passes 1
+* at ss_cold_highv and fs_cold (the switch dummy's charge overcorrects when cold).
 * res_settle, res1_pole and res1_radius are met; res1_snr is NOT MET (below).
 * First cut (sign-off run of stage 1): pole 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 /
 * 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %, res1_noise 41.0 / 41.6 / 41.7 / 41.1 dB, 3.90 mA at tt.
 * Stage 2 (docs/noise.md has the noise bound and the attempts): a MIM capacitor on every memory gate (2.1 pF on
 * P1's, 1.6 pF on Q1's) with W=8 memory switches, P1 and Q1 biased for a lower peak Mi (0.55 and 0.72 at -3 dBFS),
 * J's cascodes W=8 L=1, the switch dummies at 0.6 of the switch, the common-mode loop's compensation cut to
-* W=0.42.
+* W=0.42, the k2 copy trimmed by +0.5 % (below).
 *
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
 *   phi1(n): Q1 <- Q1 + k2 P1        (A_Q1 writes; U_Q1 = k2 copy of A_P1, crossed)
@@ -56,7 +60,10 @@
 *   P1: J = 50 units; two correction units; memory W=96 (48 fingers of 2 um).
 *   Q1: J = 26 units; two correction units; memory W=48 (24 fingers of 2 um).
 *   Copies, each on 2 um fingers like its memory: k1 of A_Q1 ratio 2 (W=96, 24 units), k2 of A_P1 ratio 1
-*   (W=96, 24 units), a2 of B_Q1 ratio 1/8 (W=6 in three 2 um fingers, its bias one PMOS pair of W=6: L=1 at
+*   (W=96.48 in 48 fingers of 2.01 um, 24 units: a trim of +0.5 %; with W=96 every corner's pole sat low, by
+*   -0.26 to -0.38 % at the locked corners and to -0.48 % at sf_hot, a k1 k2 product about 0.5 % short from the
+*   copies' drain voltages and the switches; signed errors now +0.08 / -0.04 / +0.06 / -0.00 % locked, -0.15 to
+*   +0.28 % crossed), a2 of B_Q1 ratio 1/8 (W=6 in three 2 um fingers, its bias one PMOS pair of W=6: L=1 at
 *   vbp, L=0.5 at vbpc, 1.5 units).
 *   Common-mode feedback, each integrator: sense 1 unit, mirror 1 unit; reference 1 unit for the block.
 *   Dump: 5 units into one diode shared by both buses and both sides.
@@ -116,7 +123,7 @@
 * drive at 1.7 V (docs/noise.md).
 *
 * Large-signal settling (R4), res_step (writes of +-270 uA into P1, its peak at -3 dBFS; error against a
-* 100 ns write, divided by 300 uA): 0.0026 / 0.024 / 0.041 / 0.0004 % (tt / ss_hot / ss_cold / ff_hot): met.
+* 100 ns write, divided by 300 uA): 0.0039 / 0.025 / 0.042 / 0.0003 % (tt / ss_hot / ss_cold / ff_hot): met.
 * What is left at ss_cold is an overshoot that follows the common-mode current: the common-mode feedback,
 * kicked by the step (the sense devices read the sum of two very unequal currents while X+ and X- slew),
 * recovers in about 2 ns, and while it does the gate capacitors at the two sides' unequal gm turn that
@@ -205,7 +212,7 @@ XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n vbp vbpc
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1.
 XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * k2 copy of A_P1 (holds P1 in phi1), ratio 1, into U_Q1 with p and n crossed: +k2 P1.
-XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
+XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=96.48 nfk=48 wkc=96.48 nfkc=48 nk=24
 * a2 copy of B_Q1 (holds -Q1(n-1) in phi1), ratio 1/8 (25 uA), to op/on: +a2 Q1(n-1).
 XA2 gbq1p gbq1n op on vbp vbpc vbnc vdd vss res1_copy wk=6 nfk=3 wkc=6 nfkc=3 nk=1 wp=6
 * Dump: both buses and both sides share one node, so the differential currents dumped cancel; a diode at

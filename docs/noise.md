@@ -56,10 +56,10 @@ tt,ss_hot,ss_cold,ff_hot`:
 
 | corner | gm_P mS | gm_Q mS | A_P1 | B_P1 | A_Q1 | B_Q1 (A^2 a write) | in band A^2 | thermal_snr_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.14 | 3.07 | 1.93e-13 | 1.63e-13 | 8.12e-14 | 5.55e-14 | 1.57e-13 | 47.9 |
-| ss_hot | 5.46 | 2.73 | 1.61e-13 | 1.35e-13 | 6.74e-14 | 4.63e-14 | 1.31e-13 | 48.8 |
-| ss_cold | 6.68 | 3.39 | 1.44e-13 | 1.20e-13 | 6.26e-14 | 4.16e-14 | 1.18e-13 | 49.2 |
-| ff_hot | 5.80 | 2.88 | 2.24e-13 | 1.86e-13 | 9.14e-14 | 6.34e-14 | 1.80e-13 | 47.4 |
+| tt | 6.14 | 3.07 | 1.93e-13 | 1.63e-13 | 8.13e-14 | 5.55e-14 | 1.57e-13 | 47.9 |
+| ss_hot | 5.46 | 2.73 | 1.60e-13 | 1.35e-13 | 6.76e-14 | 4.63e-14 | 1.31e-13 | 48.7 |
+| ss_cold | 6.68 | 3.39 | 1.44e-13 | 1.20e-13 | 6.25e-14 | 4.16e-14 | 1.18e-13 | 49.2 |
+| ff_hot | 5.80 | 2.87 | 2.24e-13 | 1.86e-13 | 9.13e-14 | 6.34e-14 | 1.80e-13 | 47.4 |
 
 First cut: 41.0 / 41.6 / 41.7 / 41.1 dB (same bench, tt / ss_hot / ss_cold / ff_hot, review C1). res1 alone is
 now 47.4 dB at the worst corner (ff_hot), 11.1 dB short of 58.5 dB: the row res1_snr stays unmet and no limit is
@@ -119,8 +119,10 @@ w = l = 22, 27, 32 um: about 1.0, 1.5, 2.1 pF).
    copy W=96 and 24 units) and the common-mode compensation at W=0.42: the larger trough current makes the write's
    two sides less unequal. res_step at ss_cold (probe): 0.0498 % with 23 units and W=0.5, 0.0479 % with 23 units and
    W=0.42, 0.0407 % with 24 units and W=0.42; 0.042 % with 23 units and Q1 at 2.1 pF (past R4, not kept).
-   `signoff sim` runs (schematic, tt / ss_hot / ss_cold / ff_hot): res1_noise 47.9 / 48.8 / 49.2 / 47.4 dB (table
-   above); res_step 0.0026 / 0.024 / 0.041 / 0.0004 % (met); res1_imp pole 0.256 / 0.380 / 0.309 / 0.319 %, radius 0.9994 / 0.9956 / 0.9989 / 0.9936 (met), 5.23 mA at tt. It costs 1 dB of noise against attempt
+   The k2 copy is then trimmed by +0.5 % (W=96.48), since every corner's pole sat low. `signoff sim` runs
+   (schematic, tt / ss_hot / ss_cold / ff_hot): res1_noise 47.9 / 48.7 / 49.2 / 47.4 dB (table above); res_step
+   0.0039 / 0.025 / 0.042 / 0.0003 % (met); res1_imp pole 0.084 / 0.043 / 0.056 / 0.001 %, radius 0.9994 / 0.9956 /
+   0.9991 / 0.9935 (met), 5.23 mA at tt. It costs 1 dB of noise against attempt
    4 (P's gm rises with its current at the same capacitance) and 0.6 mA.
 
 Levers not taken here:

@@ -211,7 +211,7 @@ XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n vbp vbpc
 + wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=28 fd=0.6
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1.
 XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
-* k2 copy of A_P1 (holds P1 in phi1), ratio 1, into U_Q1 with p and n crossed: +k2 P1.
+* k2 copy of A_P1 (holds P1 in phi1), ratio 1 (trimmed +0.5 %, header), into U_Q1 with p and n crossed: +k2 P1.
 XK2 gap1p gap1n uq1n uq1p vbp vbpc vbnc vdd vss res1_copy wk=96.48 nfk=48 wkc=96.48 nfkc=48 nk=24
 * a2 copy of B_Q1 (holds -Q1(n-1) in phi1), ratio 1/8 (25 uA), to op/on: +a2 Q1(n-1).
 XA2 gbq1p gbq1n op on vbp vbpc vbnc vdd vss res1_copy wk=6 nfk=3 wkc=6 nfkc=3 nk=1 wp=6

@@ -66,7 +66,8 @@ now 47.4 dB at the worst corner (ff_hot), 11.1 dB short of 58.5 dB: the row res1
 eased. The best figure measured with res_step met at every corner is this one; the best at all (attempt 4, with
 res_step unmet at three corners) was 48.4 dB at ff_hot.
 
-Small-signal tau of the tracking loop, kept circuit (AC probe of the res1_noise deck: differential current into X,
+Small-signal tau of the tracking loop, kept circuit before the k2 copy's +0.5 % trim (AC probe of the res1_noise
+deck, design run: differential current into X,
 -3 dB of gm times the gate's response, tau = 1 / (2 pi f)): P1 0.38 / 0.44 / 0.36 / 0.38 ns, Q1 0.53 / 0.66 / 0.52 /
 0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / tau is 6.71e-14 A^2 for a P1 cell and 2.38e-14 A^2 for
 a Q1 cell, so the measured cells have F = 2.88 (A_P1), 2.43 (B_P1), 3.41 (A_Q1), 2.33 (B_Q1). With F = 1.5 at the

@@ -4,19 +4,22 @@
 * 269 uA, the architecture's peak state) on alternate clocks: u = -a/2, +a/2 in clocks 2 and 3 (P1 = -a/2,
 * then +a with Q1 = -a/2), then -a, +a, ... so that P1 = -a, +a, -a ... and Q1 = +-a/2. Every write from
 * clock 4 on is a step of 2a. For the first cut's P1 (I_P = 300 uA) a was 0.9 I_P; stage 2 biases P1 at
-* I_P = 390 uA (res1's header), so the same writes are +-0.69 I_P: the bench writes P1's real peak, and its
-* error stays divided by 300 uA (0.05 % is 0.15 uA, tighter than 0.05 % of 390 uA).
+* I_P = 24 units, 492 uA at tt (res1's header), so the same writes are +-0.55 I_P: the bench writes P1's real
+* peak, and its error stays divided by 300 uA (0.05 % is 0.15 uA, tighter than 0.05 % of 492 uA). Writes of
+* +-0.9 of the new I_P would exceed any state the loop reaches below overload (docs/noise.md has that probe).
+* Phases: sd_logic itself makes them from the bench's phi1 and phi2 (benches/phases_logic.inc), so each corner
+* drives its own edges: with tt's edges the first cut read 0.72 % at ss_cold and 0.52 % with ss_cold's own
+* (docs/corners.md).
 * The differential current of A_P1's memory devices is read at 199.9 ns and 224.9 ns, 0.1 ns before phi2's
-* 50 % fall and 0.36 ns before p2's (sd_logic at tt, benches/phases.inc), in clock 7 (write from -a to +a) and
-* clock 8 (from +a to -a).
+* 50 % fall (p2 falls 0.20 to 0.36 ns after phi2 over the corners, sd_logic's header), in clock 7 (write from
+* -a to +a) and clock 8 (from +a to -a).
 * The settled values come from the same runs with that write held on for 100 ns (phi2 held high and phi1 low
 * from 14 ns into the clock, so p2, p2d stay high; input held).
 * settle_err_pct = 100 * max |written - settled| / 300 uA. The signed errors (written - settled, in the
 * direction of the step: positive is an overshoot, negative a write short of its value) and the clock-8 error
 * left 2 and 10 ns after the write window's end (from the held run) separate an overshoot from a slow tail.
 Vdd vdd 0 {vdd}
-.include $ROOT/benches/phases.inc
-.include $ROOT/benches/phases2.inc
+.include $ROOT/benches/phases_logic.inc
 Xdut ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
 Vop op 0 0.6
 Von on 0 0.6

@@ -1,13 +1,20 @@
 * fe_bench.inc: what the front-end benches put around fe_sh besides phases and bias (benches/phases.inc):
 * the replica of res1's input bus that loads op/on, and the bench's source impedance.
 *
-* Replica of res1's input: per side an NMOS diode like res1's P1 memory device (nfet_01v8_lvt, W = 60,
-* L = 0.5) fed 300 uA, res1's P1 memory bias, so the node sits where res1's bus sits while it is joined
-* (about 0.6 V at tt, res1's header). The front end's output is joined to it through a 0 V ammeter in the
-* deck.
-.subckt fe_rep u vdd
-Ib vdd u 300u
-XR u u 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* Replica of res1's input, per side: res1's P1 as built (cells/res1.sp, integrator P1) while its cell A writes
+* and the front end's output is joined to its bus: the writing memory device (nfet_01v8_lvt W = 60, L = 0.5,
+* 30 fingers of 2 um) with its cascode (nfet_01v8_lvt W = 60, L = 0.5, 30 fingers, gate at vbnc), gate on
+* the cascode's drain (the memory switch closed), fed I_P = 15 cascoded unit PMOS pairs (W = 4, L = 1 at vbp;
+* W = 4, L = 0.5 at vbpc; about 308 uA at tt). That is J = 32 units less the held cell B (I_P = 15 units) less
+* the two correction units: the net current that the writing diode carries at zero signal. Left out: cell B,
+* the copies and the common-mode feedback (fixed currents at the bus), and the bus steering switch (W = 10).
+* The bus then sits near 0.65 V at tt, as res1's header states. The front end's output is joined to it
+* through a 0 V ammeter in the deck.
+.subckt fe_rep u vbp vbpc vbnc vdd
+XJ  ju vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
+XJc u  vbpc ju  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15
+XM  d  u    0   0   sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=30 ad=9 as=9 pd=60 ps=60
+XC  u  vbnc d   0   sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=30 ad=9 as=9 pd=60 ps=60
 .ends fe_rep
 *
 * Bench source per side (architecture, Conventions): Rs = 50 kohm and Cs = 0.5 pF to 0.8 V.

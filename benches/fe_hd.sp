@@ -18,8 +18,8 @@ Xdut inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss fe_sh
 Iip s08 inp SIN(0 140u {fin})
 Iin s08 inn SIN(0 -140u {fin})
 
-Xlp up vdd fe_rep
-Xln un vdd fe_rep
+Xlp up vbp vbpc vbnc vdd fe_rep
+Xln un vbp vbpc vbnc vdd fe_rep
 Vmp up op 0
 Vmn un on 0
 

@@ -15,15 +15,15 @@ Xdut inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss fe_sh
 Iip s08 inp PULSE(0 140u 97.95n 0.1n 0.1n 2u 4u)
 Iin s08 inn PULSE(0 -140u 97.95n 0.1n 0.1n 2u 4u)
 
-Xlp up vdd fe_rep
-Xln un vdd fe_rep
+Xlp up vbp vbpc vbnc vdd fe_rep
+Xln un vbp vbpc vbnc vdd fe_rep
 Vmp up op 0
 Vmn un on 0
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
 .control
 set num_threads=1
-save i(Vmp) i(Vmn) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.dmp) i(Vdd)
+save i(Vmp) i(Vmn) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.dmp) v(up) i(Vdd)
 tran 5p 1100n 0 10p
 meas tran ip0 find i(Vmp) at=99.9n
 meas tran in0 find i(Vmn) at=99.9n
@@ -34,6 +34,7 @@ meas tran in40 find i(Vmn) at=1099.9n
 meas tran vxq find v(inp) at=99.9n
 meas tran vgq find v(xdut.gp) at=99.9n
 meas tran vdmp find v(xdut.dmp) at=99.9n
+meas tran vup find v(up) at=99.9n
 
 let d0 = (ip0 - in0) / 2
 let d1 = (ip1 - in1) / 2
@@ -48,7 +49,8 @@ let held40_ua = 1e6 * d40
 let vg_q = vgq
 let vx_q = vxq
 let vdump = vdmp
+let vbus = vup
 
-print settle_err_pct a1_meas gain_err_pct cm_out_ua cm_out40_ua held1_ua held40_ua vg_q vx_q vdump
+print settle_err_pct a1_meas gain_err_pct cm_out_ua cm_out40_ua held1_ua held40_ua vg_q vx_q vdump vbus
 .endc
 .end

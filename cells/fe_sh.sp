@@ -80,11 +80,12 @@ XJC15p yp   vbpc jp15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.3
 * 4.5 mS with only 60 fF of gate, so Cs dominates tau; 5 equal 10 um parts, 1 for M15 and 4 for M45
 XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
 XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
-* NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, 0.29 V left across the memory at tt; L = 0.35 for
-* gm/gds near 50, so the X and Y steps at the start of the hold reach the held gate (through the memory's
-* Cgd and gds) 50 times attenuated; L = 0.15 (gm/gds 14) lost 0.6 % of a1 that way
-XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ ratio of the memory (1 part)
-XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ ratio of the memory (4 parts)
+* NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, W = 25 in 5 um fingers and L = 0.25: the cascode's
+* pole (its Cgs and the memory's drain on node A) sits inside the tracking loop, and its drain adds to X; HD3
+* at ss_hot read -60.6 dBc with W = 50, L = 0.35, -61.7 with W = 35, L = 0.25, -61.8 with W = 25, -61.3 with
+* W = 20 (fe_hd design runs, schematic); L = 0.5 read 1.8 dB worse at tt, L = 0.15 cost 2.5 % of a1
+XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
+XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
 * memory switch X-G (p1): W = 2 keeps Ron C_mem near 0.08 ns; W = 1 halves the charge but doubles Ron C_mem
 XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
 * dummy on G, half size, on p1db: takes back the main switch's released charge once G is isolated
@@ -101,8 +102,8 @@ XJ15n  jn15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.3
 XJC15n yn   vbpc jn15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascodes: Y moves between X and op
 XM15n  a15n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
 XM45n  a45n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
-XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ ratio of the memory (1 part)
-XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ ratio of the memory (4 parts)
+XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
+XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
 XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
 XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of SG: takes back SG's released channel charge
 XSYn   yn   p1d  inn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5 while tracking; Ron in series with a cascode only

@@ -76,20 +76,21 @@ XJC45p inp  vbpc jp45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.
 * bias J15 = 3 units on Y
 XJ15p  jp15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ J15 = 3 units (60 uA): the whole number nearest 56 uA
 XJC15p yp   vbpc jp15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascodes: Y moves between X and op
-* memory: lvt for a low gate voltage (switch overdrive, PMOS headroom); L = 0.25 and gm/ID 16 at 280 uA give
-* 4.5 mS with only 60 fF of gate, so Cs dominates tau; 5 equal 10 um parts, 1 for M15 and 4 for M45
-XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
-XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
-* NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, W = 25 in 5 um fingers and L = 0.25: the cascode's
-* pole (its Cgs and the memory's drain on node A) sits inside the tracking loop, and its drain adds to X; HD3
-* at ss_hot read -60.6 dBc with W = 50, L = 0.35, -61.7 with W = 35, L = 0.25, -61.8 with W = 25, -61.3 with
-* W = 20 (fe_hd design runs, schematic); L = 0.5 read 1.8 dB worse at tt, L = 0.15 cost 2.5 % of a1
-XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
-XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
-* memory switch X-G (p1): W = 2 keeps Ron C_mem near 0.08 ns; W = 1 halves the charge but doubles Ron C_mem
-XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
+* memory: lvt for a low gate voltage (switch overdrive, PMOS headroom). W = 300, L = 0.2 (gm/ID 21 at tt, 19 at
+* ss_hot): the 1/5 : 4/5 split's VT mismatch (sigma 5.456 mV um / sqrt(WL) each part) bends the ratio with
+* current only as far as gm/ID bends, so the split needs area and a flat gm/ID together (header, Mismatch);
+* 250 fF of gate against 500 fF of Cs keeps tau; 60 equal 5 um fingers, 12 for M15 and 48 for M45
+XM15p  a15p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 1 of 5 parts: a1 = 1/5; same 5 um finger as M45
+XM45p  a45p gp vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.2 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ 4 of 5 parts; its drain stays on X
+* NMOS cascodes on vbnc: lvt, ratio 1:4 as the memory, W = 25 in 5 um fingers, L = 0.2: the cascode's pole
+* (its Cgs and the memory's drains on node A) sits inside the tracking loop and its drain adds to X, so a
+* small, short cascode reads the least HD3 (header, Distortion); L = 0.15 cost 2.5 % of a1
+XC15p  yp   vbnc a15p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
+XC45p  inp  vbnc a45p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
+* memory switch X-G (p1): W = 8 keeps Ron C_mem near 0.08 ns on the 250 fF gate; HD3 read the same with W = 4
+XSGp   inp  p1   gp   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ memory switch, lvt for overdrive (R3)
 * dummy on G, half size, on p1db: takes back the main switch's released charge once G is isolated
-XDGp   gp   p1db gp   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of SG: takes back SG's released channel charge
+XDGp   gp   p1db gp   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of SG: takes back SG's released channel charge
 * steering: Y to X while tracking (p1d), Y to op while holding (p1db), X to the dump while holding (p1db)
 XSYp   yp   p1d  inp  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5 while tracking; Ron in series with a cascode only
 XSOp   yp   p1db op   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a1 x - 4 uA while holding; 1 kohm in series with a cascode only
@@ -100,12 +101,12 @@ XJ45n  jn45 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=44 l=1   nf=11 ad=6.96 as=6.
 XJC45n inn  vbpc jn45 vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit cascodes: output resistance on X against X's swing
 XJ15n  jn15 vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=1   nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ J15 = 3 units (60 uA): the whole number nearest 56 uA
 XJC15n yn   vbpc jn15 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascodes: Y moves between X and op
-XM15n  a15n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1 of 5 equal parts: a1 = 1/5; same finger (5 um) as M45
-XM45n  a45n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 4 of 5 parts; its drain stays on X
-XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
-XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
-XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ memory switch, lvt for overdrive (R3)
-XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of SG: takes back SG's released channel charge
+XM15n  a15n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 1 of 5 parts: a1 = 1/5; same 5 um finger as M45
+XM45n  a45n gn vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.2 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ 4 of 5 parts; its drain stays on X
+XC15n  yn   vbnc a15n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ratio of the memory (1 part)
+XC45n  inn  vbnc a45n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ratio of the memory (4 parts)
+XSGn   inn  p1   gn   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ memory switch, lvt for overdrive (R3)
+XDGn   gn   p1db gn   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of SG: takes back SG's released channel charge
 XSYn   yn   p1d  inn  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 56 uA + x/5 while tracking; Ron in series with a cascode only
 XSOn   yn   p1db on   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a1 x - 4 uA while holding; 1 kohm in series with a cascode only
 XSDn   inn  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries x(t) - 4/5 x(n), up to 250 uA: W = 8 keeps X within about 25 mV of the dump at 140 uA
@@ -113,6 +114,6 @@ XSDn   inn  p1db dmp  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as
 * ---- dump, shared by both sides: common mode only ----
 XJDd   jdd  vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=1   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, 40 uA
 XJCDd  dmp  vbpc jdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode
-* diode: the memory device scaled 40/280 (W 50/7), same flavour and L, so dmp sits at X's quiescent voltage
-XMDd   dmp  dmp  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.25 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ diode
+* diode: the memory device scaled 40/280 (W 300/7), same flavour and L, so dmp sits at X's quiescent voltage
+XMDd   dmp  dmp  vss  vss sky130_fd_pr__nfet_01v8_lvt w=43 l=0.2 nf=8 ad=6.235 as=7.79 pd=45.32 ps=56.65 $ diode
 .ends fe_sh

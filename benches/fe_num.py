@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Post script of the fe_num bench: HD3 of fe_sh's held output at two simulator settings, and their difference.
+
+Reads fe_num_a.dat (fe_hd's settings) and fe_num_b.dat (a tenth of the reltol, half the maximum step) from
+$SIGNOFF_DIR. Columns: (index, value) pairs for the current into op and into on (A). The same analysis as
+benches/fe_hd.py: differential output per side (i(op) - i(on)) / 2, 128 samples, 34 cycles, rectangular
+window, HD3 at its aliased bin. Prints name = number lines: hd3_a_dbc, hd3_b_dbc, hd3_diff_db = |a - b|.
+"""
+import os
+import sys
+
+import numpy as np
+
+N, K = 128, 34
+
+
+def hd3(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] != N or data.shape[1] < 4:
+        sys.exit(f"fe_num.py: {path} holds {data.shape}, not {N} rows of 2 (index, value) pairs")
+    d = (data[:, 1] - data[:, 3]) / 2
+    a = np.abs(np.fft.rfft(d - d.mean())) * 2 / N
+    k3 = (3 * K) % N
+    k3 = min(k3, N - k3)
+    return 20 * np.log10(max(a[k3], 1e-30) / a[K])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    a = hd3(os.path.join(folder, "fe_num_a.dat"))
+    b = hd3(os.path.join(folder, "fe_num_b.dat"))
+    print(f"hd3_a_dbc = {a:.3f}")
+    print(f"hd3_b_dbc = {b:.3f}")
+    print(f"hd3_diff_db = {abs(a - b):.3f}")
+
+
+if __name__ == "__main__":
+    main()

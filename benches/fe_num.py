@@ -20,6 +20,8 @@ def hd3(path):
         sys.exit(f"fe_num.py: {path} holds {data.shape}, not {N} rows of 2 (index, value) pairs")
     d = (data[:, 1] - data[:, 3]) / 2
     a = np.abs(np.fft.rfft(d - d.mean())) * 2 / N
+    if not a[K] > 1e-6 or not np.all(np.isfinite(d)):
+        sys.exit(f"fe_num.py: {path} holds no tone of the expected size (fundamental {a[K]:.3g} A): the run stopped")
     k3 = (3 * K) % N
     k3 = min(k3, N - k3)
     return 20 * np.log10(max(a[k3], 1e-30) / a[K])

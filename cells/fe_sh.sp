@@ -38,8 +38,8 @@
 *   ff_hot   5.51 mS 253 fF  116 ohm  0.147 + 0.029 = 0.176 ns                19.7    0.495 V
 * (first cut: 4.37 mS, 60 fF, 0.224 ns at tt; 3.80 mS, 59 fF, 0.236 ns at ss_hot.)
 * The budget (tau_total <= 0.25 ns at ss_hot, extracted) holds on the schematic, not yet extracted. The
-* memory is three times the first cut's gate (60 fF) at a third more gm: tau moved little, HD3 about 1 dB
-* (Distortion).
+* memory has about four times the first cut's gate (60 fF) at 20 to 50 % more gm: tau fell, yet HD3 rose
+* 1.3 dB at ss_hot against the same cell with the first cut's memory (Distortion).
 *
 * Gate capacitance and noise (architecture, Budgets, Noise). The sampled gate is C_mem above, about 250 fF
 * (60 fF in the first cut); what sets it is the split's area against its VT mismatch (Mismatch below), not
@@ -108,7 +108,7 @@
 * settings, reltol 1e-5 and 50 ps, then at reltol 1e-6 and 25 ps, in one deck; signoff sim, this cell,
 * schematic): hd3_dbc -63.197 / -63.198 at tt (difference 0.001 dB), -61.199 / -61.202 ss_hot (0.003),
 * -62.672 / -62.678 ff_hot (0.006). At ss_cold the fine run stopped on 'timestep too small' (node vbpc,
-* 12.79 ns into clock 90, during p1's falling edge), also with a 25 ps print step and with trtol 1: NOT
+* 12.79 ns into clock 90, during p1's falling edge), also with a 25 ps print step, with trtol 1, and with every tolerance a tenth: NOT
 * MEASURED there (row fe_num fails at ss_cold). The same deck's coarse run reads -62.40 at ss_cold against
 * fe_hd's -62.62: leaving out fe_hd's ideal sampler moves HD3 by 0.2 dB there.
 *

@@ -108,8 +108,8 @@
 * settings, reltol 1e-5 and 50 ps, then at reltol 1e-6 and 25 ps, in one deck; signoff sim, this cell,
 * schematic): hd3_dbc -63.197 / -63.198 at tt (difference 0.001 dB), -61.199 / -61.202 ss_hot (0.003),
 * -62.672 / -62.678 ff_hot (0.006). At ss_cold the fine run stopped on 'timestep too small' (node vbpc,
-* 12.79 ns into clock 90, during p1's falling edge), also with a 25 ps print step, with trtol 1, and with every tolerance a tenth: NOT
-* MEASURED there (row fe_num fails at ss_cold). The same deck's coarse run reads -62.40 at ss_cold against
+* 12.79 ns into clock 90, during p1's falling edge), also with a 25 ps print step, with trtol 1, and with
+* every tolerance a tenth (scratch reruns): NOT MEASURED there (row fe_num fails at ss_cold). The same deck's coarse run reads -62.40 at ss_cold against
 * fe_hd's -62.62: leaving out fe_hd's ideal sampler moves HD3 by 0.2 dB there.
 *
 * Crossed corners (signoff/crossed.toml, signoff sim, this cell, schematic): fe_step settle_err_pct 0.00013 %

@@ -81,6 +81,23 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   alone lacks `ngbehavior=hsa` and read res2's radius 1.005 at ss_cold; its trailing `.param vdd` also overrode
   the corner's supply. Probes run outside signoff sim carry both.
 
+- **Gate capacitors broke res1's settling (stage 2).** 1 to 2 pF of MIM on every memory gate at the first cut's
+  bias lifted res1's thermal SNR from 41.0 to 48.4 to 51.2 dB (res1_noise, tt) but res_step, met at tt before,
+  read 0.26 to 0.30 %: at the write's trough the memory device is in weak inversion and settles about five times
+  slower, and the common-mode loop, kicked by the step, rang against the slower X node. Fix: a lower peak Mi (P1
+  at 24 units, 492 uA, Mi 0.55 at P1's peak; Q1 at 12 units), the common-mode compensation at W=0.42; res_step met
+  at every corner, 1 dB of noise given back against the best capacitor-only figure.
+- **A faster common-mode loop moved res1's pole (stage 2).** Doubled sense devices or a mirror gain of 2 gave pole
+  errors of 0.49 and 0.92 % and radius 0.987 and 0.980 at tt (res1_imp probes); the cause was not separated. Fix:
+  the first cut's sense and mirror, with only the compensation made smaller.
+- **Half-width dummies left a leak under the large gate capacitor (stage 2).** Most of the switch's channel charge
+  then goes to the gate: radius 0.986 at ff_hot; a 0.8 W dummy overshot to 1.012. Fix: dummies at 0.6 W.
+- **res1's pole sat low at every corner (stage 2),** -0.26 to -0.48 %. Fix: the k2 copy trimmed +0.5 % (W=96.48).
+- **Lower memory gm/ID could not write at ss_cold (stage 2).** Memory widths halved (gm/ID about 8.4) gave 52.2 dB
+  of res1 thermal SNR (probe, tt) but the cell reached +163 / -200 uA of +-270 uA at ss_cold: the memory gate and X
+  sit higher and the switches and cascodes run out of room at 1.7 V (review R3). Not kept; it needs a boosted
+  memory-switch drive.
+
 ## fe_sh
 - **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against
   0.4 V in the cell). Fix: the reference unit under its own cascode; the benches now use the bias block.
@@ -89,8 +106,18 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **The output switch was nearly off at ss_cold.** A res1 replica at 0.84 V left the output switch VGS 0.85 V
   against VT 0.81 V; J15 was starved and a1 fell 22 % (fe_step, ss_cold). Fix: the replica at res1's real bus
   voltage (0.6 V tt, 0.69 V ss_cold); res1's bus must stay at or below about 0.7 V at ss_cold.
-- **HD2 under mismatch (open).** The 1/5 : 4/5 split depends on current when its parts differ in VT in moderate
-  inversion, so the sides' even terms stop cancelling; 3 of 8 samples above -55 dBc at tt (fe_hd, 8 samples).
+- **HD2 under mismatch (stage 2, mended).** The first cut's 1/5 : 4/5 split of W=50 L=0.25 bent its ratio with
+  current when its parts differed in VT in moderate inversion, so the sides' even terms stopped cancelling: worst
+  of 30 samples -45.0 dBc at ss_cold (fe_hd, first-cut sign-off). Fix: about 3.6 times the area, deeper into weak
+  inversion (W=300 L=0.2, 60 fingers of 5 um); -56.7 dBc at ss_cold, the worst corner (fe_hd, 30 samples, stage 2).
+  The kit's lvt mismatch is a VT term only (5.456 mV um / sqrt(WL)); W=300 is the smallest split that brings the
+  worst sample below -55 dBc.
+- **The first cut's memory cascode cost HD3 (stage 2).** W=50 L=0.35 put its pole and drain capacitance inside
+  the tracking loop; a bigger split raised HD3 further (W=300 L=0.2: +1.5 dB at ss_hot, scratch runs). Fix:
+  W=25 L=0.2 cascodes, about 2 dB back (ss_hot -61.2 dBc). C3's -61.5 dBc is still 0.3 dB away there (listed).
+- **The fine-settings run stops at ss_cold (stage 2, open).** fe_num's run at a tenth of the reltol (1e-6) and half
+  the step stops on 'timestep too small' at node vbpc during p1's falling edge, also with a 25 ps print step,
+  trtol=1 and every tolerance at a tenth: fe_num gives no value at ss_cold (listed).
 - **A breakpoint stopped fe_hd.** With the phi2 phases in the deck, the end of p2's fall at 75.36 ns ended the
   transient on 'timestep too small' at any maximum step (fe_hd, tt). fe_sh uses no phi2 phase: its benches now
   leave those sources out (benches/phases.inc without phases2.inc).

@@ -134,3 +134,47 @@ Levers not taken here:
   worth about 2 to 4 dB at the same tau; the phases are sd_logic's.
 - More power: at fixed tau0 the noise scales with gm, so more current at the same Mi only helps through a lower Mi
   (attempts 2 and 5) and costs as much as it gives; res1 now takes 1.33 mA of the 1.9 mA margin.
+
+## The whole loop (bench `noise`, row thermal_snr)
+
+benches/noise.sp holds the loop's analog blocks as the top joins them (bias, fe_sh, res1, res2, dac, the
+comparator's inputs as 0.85 V) with the bench's Rs and Cs, sets each phase as DC levels in turn, and runs .noise
+on the differential gate voltage of every writing cell: fe_sh in phi1; res1's B_P1, A_Q1 and res2's A_P2, B_Q2 in
+phi1; res1's A_P1, B_Q1 and res2's B_P2, A_Q2 in phi2. Everything that feeds a cell is in the deck: the front end's
+held output and DAC1 on P1's bus, res1's a2 copy and DAC2 on P2's bus, Rs on the front end, the shared bias lines.
+Both DAC codes run and each cell's sampled noise is their mean (a code moves a cell's figure by up to 25 %, the
+total by about 0.2 dB). Each cell is referred to the input by the loop's in-band weight of the state it writes
+(model/loop.py, input_weights, from the clock equations with the comparator linearised; tests/test_noise_weights.py):
+
+| state written | weight (mean over 200 kHz of |error-to-output / input-to-output|^2) |
+|---|---|
+| x (fe_sh's sample) | 1 |
+| P1 | 25 = 1/a1^2 |
+| Q1 | 50 = 2/(k2 a1)^2 at fs/4 |
+| P2 | 0.53 (behind res1's gain: |1 + z^-2|^2 / (k2 a1 a2)^2 over the band) |
+| Q2 | 1.06 |
+
+then 2 x 200 kHz / 40 MHz of each into the band, against (140 uA)^2 / 2 per side.
+
+This stage's circuits, `signoff sim signoff/sinbpsi.toml noise --corner tt,ss_hot,ss_cold,ff_hot` (schematic):
+
+| corner | fe_sh part | res1 part | res2 part | thermal_snr_db |
+|---|---|---|---|---|
+| tt | 65.2 | 47.7 | 71.0 | 47.6 |
+| ss_hot | 65.9 | 48.5 | 71.7 | 48.4 |
+| ss_cold | 65.6 | 49.0 | 72.1 | 48.8 |
+| ff_hot | 65.5 | 47.2 | 70.3 | 47.1 |
+
+(each part as the SNR it alone would give). The first cut, same bench, tt: fe_sh 62.7, res1 41.0, res2 64.2, whole
+loop 40.96 dB. res1 decides the row; fe_sh and res2 together would still allow about 64 dB, so the whole loop
+reaches 58.5 dB only if res1 alone gives about 60 dB, above the class-A bound written above (53 dB at F = 1.5 and
+tau0 = 0.8 ns at these currents). thermal_snr stays unmet, best 47.1 dB at ff_hot (worst corner), 11.4 dB short;
+no limit is eased. Where the noise comes from, by .noise's device contributions (scratch decks from the noise
+bench's run at tt, first cut): in fe_sh the memory switch's channel noise on the 60 fF gate was about two thirds;
+in res1's B_P1 the held cell A and the writing cell B each about 30 %, the switch 12 %, J 10 %; in res2's A_P2
+the k1 copy of Q2 on its bus about 25 %. This stage's gate capacitors (fe_sh's larger split, MIM on res1's and
+res2's gates) took the switch's share down.
+
+Levers left, each with its cost: a boosted memory-switch drive in sd_logic, so that the memory devices can run at
+gm/ID 6 to 8 (attempt 3 above, 2 to 4 dB); k1 = 1, k2 = 2 (about 1 dB, changes the loop's coefficients); class-AB
+or rescaled cells with a larger a1 (a new architecture). None is inside 14 mW and this stage.

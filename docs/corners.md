@@ -46,6 +46,40 @@ less current. Every J of the memory cells is made of PMOS units while IDAC comes
 there the memory cells run 8 % under their bias against the same full scale (the front end's Mi rises from 0.5 to
 0.54). Listed (pending row bias_sf_cold); the locked corners keep the unit within 5 % (bias header).
 
+### fe_sh (bench fe_step, settle_err_pct, row fe_settle max 0.1 %; fe_hd where fe_step's operating point moved most)
+
+| crossing | fe_step settle_err_pct | a1 | fe_hd hd3_dbc |
+|---|---|---|---|
+| ff_hot_lowv | 0.00013 | | -61.5 |
+| ss_cold_highv | 0.00095 | | |
+| sf_cold | 0.00066 | 0.1988 | |
+| sf_hot | 0.00071 | 0.1947 | **-60.6** |
+| fs_cold | 0.0010 | | -63.4 |
+| fs_hot | 0.00077 | | |
+| ss_hot_rclow | 0.00016 | | |
+| ff_hot_rchigh | 0.00064 | | |
+
+Each once on this stage's fe_sh before its replica took res1's stage-2 P1 (fe_sh header). X at rest lies between
+0.487 V (sf_hot) and 0.670 V (fs_cold). All meet the specification's rows; sf_hot misses review C3's -61.5 dBc by
+0.9 dB (listed with fe_hd3_margin).
+
+### res1 (bench res1_imp, rows res1_pole max 0.5 %, res1_radius min 0.99)
+
+| crossing | pole error % | radius |
+|---|---|---|
+| ff_hot_lowv | 0.134 | 0.9945 |
+| ss_cold_highv | 0.280 | 1.0018 |
+| sf_cold | 0.016 | 0.9993 |
+| sf_hot | 0.153 | 0.9942 |
+| fs_cold | 0.052 | 1.0001 |
+| fs_hot | 0.035 | 0.9962 |
+| ss_hot_rclow | 0.064 | 0.9966 |
+| ff_hot_rchigh | 0.038 | 0.9938 |
+
+Each once on this stage's res1. Before the k2 copy's +0.5 % trim sf_hot read 0.484 %: mended by the trim. The
+radius reads slightly above 1 at ss_cold_highv and fs_cold (the switch dummies over-correct there); it meets the
+row, and whether it matters to the loop is the model's question (stage 3).
+
 ### res2, dac, cmp (benches res2_imp, dac_check, cmp_check; rows res2_pole max 0.5 %, res2_radius min 0.99, dac_settle max 3 ns, cmp_decision max 2 ns)
 
 | crossing | res2 pole error % | res2 radius | DAC settling ns | comparator decision ns |

@@ -2,16 +2,17 @@
 """Post script of the fe_num bench: HD3 of fe_sh's held output at two simulator settings, and their difference.
 
 Reads fe_num_a.dat (fe_hd's settings) and fe_num_b.dat (a tenth of the reltol, half the maximum step) from
-$SIGNOFF_DIR. Columns: (index, value) pairs for the current into op and into on (A). The same analysis as
-benches/fe_hd.py: differential output per side (i(op) - i(on)) / 2, 128 samples, 34 cycles, rectangular
-window, HD3 at its aliased bin. Prints name = number lines: hd3_a_dbc, hd3_b_dbc, hd3_diff_db = |a - b|.
+$SIGNOFF_DIR. Columns: (index, value) pairs for the current into op and into on (A). The analysis is fe_hd's
+(benches/fe_hd.py: spectrum, dbc): differential output per side (i(op) - i(on)) / 2, 128 samples, 34 cycles,
+rectangular window, HD3 at its aliased bin. Prints name = number lines: hd3_a_dbc, hd3_b_dbc,
+hd3_diff_db = |a - b|.
 """
 import os
 import sys
 
 import numpy as np
 
-N, K = 128, 34
+from fe_hd import K, N, dbc, spectrum
 
 
 def hd3(path):
@@ -19,12 +20,10 @@ def hd3(path):
     if data.ndim != 2 or data.shape[0] != N or data.shape[1] < 4:
         sys.exit(f"fe_num.py: {path} holds {data.shape}, not {N} rows of 2 (index, value) pairs")
     d = (data[:, 1] - data[:, 3]) / 2
-    a = np.abs(np.fft.rfft(d - d.mean())) * 2 / N
+    a = spectrum(d)
     if not a[K] > 1e-6 or not np.all(np.isfinite(d)):
         sys.exit(f"fe_num.py: {path} holds no tone of the expected size (fundamental {a[K]:.3g} A): the run stopped")
-    k3 = (3 * K) % N
-    k3 = min(k3, N - k3)
-    return 20 * np.log10(max(a[k3], 1e-30) / a[K])
+    return dbc(a, 3 * K)
 
 
 def main():

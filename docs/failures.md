@@ -117,7 +117,9 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   W=25 L=0.2 cascodes, about 2 dB back (ss_hot -61.2 dBc). C3's -61.5 dBc is still 0.3 dB away there (listed).
 - **The fine-settings run stops at ss_cold (stage 2, open).** fe_num's run at a tenth of the reltol (1e-6) and half
   the step stops on 'timestep too small' at node vbpc during p1's falling edge, also with a 25 ps print step,
-  trtol=1 and every tolerance at a tenth: fe_num gives no value at ss_cold (listed).
+  trtol=1, every tolerance at a tenth, rshunt, a larger gmin, trap or maxord 2; it completes only with chgtol
+  1e-16, looser than the first run's 1e-17 (and then agrees within 0.004 dB), so the charge tolerance at reltol
+  1e-6 is what stalls on vbp. fe_num gives no value at ss_cold (listed).
 - **A breakpoint stopped fe_hd.** With the phi2 phases in the deck, the end of p2's fall at 75.36 ns ended the
   transient on 'timestep too small' at any maximum step (fe_hd, tt). fe_sh uses no phi2 phase: its benches now
   leave those sources out (benches/phases.inc without phases2.inc).

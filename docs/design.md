@@ -2,13 +2,17 @@
 
 This note fixes what every block file under `cells/` shares: the memory cell, the bias contract, the phases,
 the sign of each current and the ports. The loop, the budgets and the review findings are in the architecture
-and design-review notes of the specification; this note says how the first cut builds them.
+and design-review notes of the specification; this note says how the design builds them (stage 2).
 
 ## Memory cell (second-generation, fully differential, cascoded)
 Per side: an NMOS memory device M (source at vss) under an NMOS cascode (gate `vbnc`); a cascoded PMOS bias
 source J (gates `vbp`, `vbpc`) into the cell node X; the memory switch SG (nfet_01v8_lvt) from X to the gate
 of M, closed in the cell's write phase. While writing, M is a diode and takes J + (current into X). While
 holding, the gate is held and the current that leaves X is J - id = -(what was written), less the bias.
+Stage 2 gives the sampled gate capacitance of its own (review C1): fe_sh's split memory device is W=300 L=0.2
+(about 255 fF of gate), res1's and res2's memory gates each carry a MIM capacitor (sky130_fd_pr__cap_mim_m3_1:
+2.1 pF on P1, 1.6 pF on Q1, 200 fF on res2's), with wider memory switches and dummies sized to the gate's share
+of the switch charge (cell headers).
 
 ## Integrator (resonators)
 Two memory cells A and B share one node X per side. A's switch closes in the integrator's write phase, B's in the
@@ -32,8 +36,8 @@ print the common-mode decay.
 The bench drives `phi1`, `phi2` (T = 25 ns, each high 11.5 ns at the 50 % points, 1.0 ns gaps, 0.2 ns edges,
 through 100 ohm) into sd_logic only. sd_logic gives, from its own supply:
 - `p1`, `p2`: buffered phases; they drive memory switches only.
-- `p1d`, `p2d`: the same delayed by about 0.5 ns rising and 0.65 ns falling at tt (one delay cell and a
-  set-reset stage); input, output and DAC steering, comparator latch.
+- `p1d`, `p2d`: the same delayed by about 0.23 ns rising and 0.42 ns falling at tt (one delay cell,
+  dlygate4sd2_1, and a set-reset stage); input, output and DAC steering, comparator latch.
 - `p1db`, `p2db`: the complements of `p1d`, `p2d` from the same set-reset stage, for the dump switches. They
   are not plain inverters of `p1d`: the stage makes p1db fall only after p1d has risen and rise before p1d
   falls (make-before-break by construction), and the dump closes only after the memory switch has opened.
@@ -41,11 +45,13 @@ through 100 ohm) into sd_logic only. sd_logic gives, from its own supply:
 - `y2`, `y2b`, `dout`: a register that takes the comparator's `q` at the fall of `p2d`; DAC2 drive and output.
 - `rst` high forces p1 = p2 = 1 and p1d = p2d = 0: every memory cell is a diode on its own bias with every bus
   on its dump, so every state returns to zero; the register and latch clear.
-Order in a clock (tt, 50 % points): p1 rises 0.23 ns after phi1; p1d rises 0.49 ns later and p1db falls 0.25 ns
-after that; p1 falls (memory switches of phi1 cells open); p1db rises 0.49 ns later (dumps close) and p1d falls
+Order in a clock (tt, 50 % points): p1 rises 0.23 ns after phi1; p1d rises 0.23 ns later and p1db falls 0.25 ns
+after that; p1 falls (memory switches of phi1 cells open); p1db rises 0.25 ns later (dumps close) and p1d falls
 0.17 ns after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after phi1 falls. sd_logic's
-header gives the margins at every corner; the block benches drive these phases directly with this timing
-(`benches/phases.inc`, `benches/phases2.inc`), and only the top bench runs sd_logic itself.
+header gives the margins at every corner and at the crossings of the specification's ranges; most block benches
+drive these phases directly with this timing (`benches/phases.inc`, `benches/phases2.inc`), res_step runs
+sd_logic itself (`benches/phases_logic.inc`, since its row moves with each corner's own edges; docs/corners.md),
+and so does the top bench.
 
 ## Bias contract (`bias`)
 The bench pushes Iref = 20 uA into pin `iref`. `bias` gives four gate voltages; a block sets a current as a

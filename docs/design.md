@@ -58,7 +58,8 @@ The bench pushes Iref = 20 uA into pin `iref`. `bias` gives four gate voltages; 
 whole number of unit devices (separate instances, or nf/m where matching to each other does not matter). The
 unit PMOS needs about 1.37 V of VSG at 20 uA, so under 1.7 V its cascode leaves it only 0.23 V at ss_cold (bias
 header); 56 uA (a1 IDAC) and 14 uA (IDAC/20) are not whole units, so fe_sh's output part carries 3 units and
-the DAC makes its own 14 uA unit.
+the DAC makes its own 14 uA unit. vbpc is one weak line for every block: the DAC, whose steered cascodes kicked
+it, sets its cascodes on a copy filtered by a MOS resistor onto gate capacitance (dac header).
 
 | net | unit device | unit current |
 |---|---|---|

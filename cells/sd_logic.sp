@@ -14,7 +14,7 @@
 *   y1, y1b     latch (dlrtp_1) transparent while phi1 is high and shut in phi2, fed from the register; DAC1 drive.
 * Signs: y = 1 when the comparator saw the current into its ip larger than that into in.
 *
-* Delayed phase and complement, per phase: t = dlygate4sd3_1(phi), e = not (t and not rst), x = not e.
+* Delayed phase and complement, per phase: t = dlygate4sd2_1(phi), e = not (t and not rst), x = not e.
 * u = nor(x, w) and w = nor(e, u) are a set-reset latch; p1d = not u (inv_4), p1db = not w (inv_6; inv_4 for p2db).
 * u and w are never high together, so p1d and p1db are never low together: when t rises, u falls (p1d rises)
 * before w can rise (p1db falls); when t falls, w falls (p1db rises) before u can rise (p1d falls). Steering

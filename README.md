@@ -9,9 +9,10 @@ is the z^-1 -> -z^-2 image of a second-order lowpass loop: two LDI-loop resonato
 sample-and-hold (a1 = 1/5), a coupling a2 = 1/8, a current-mode comparator and a 1-bit SI DAC;
 NTF = (1 + z^-2)^2, STF = z^-3.
 
-This is the first cut (stage 1 of the architecture): every block in transistors, working at the typical corner,
-every transistor row of the specification benched and run at every corner, met or not. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`.
+This is stage 2 of the architecture: every block in transistors, every transistor row of the specification
+benched and run at the four locked corners and under mismatch, the whole loop's thermal noise counted by one
+bench, and the crossings of the specification's ranges run once outside CI (docs/corners.md). What is not met
+or not built yet (the layout, the model, the RTL) is listed, with its reason, in `signoff/pending`.
 
 ```
  iinp,iinn --> fe_sh --a1--> (+) --> res1 --a2--> (+) --> res2 --> cmp --> sd_logic --> dout
@@ -29,9 +30,11 @@ under `$PDK_ROOT`); each installs the pinned Python packages of `requirements.tx
     make signoff     # the main job: the sign-off of the modulator (signoff run signoff/sinbpsi.toml)
     make test        # the tests: the sign-off, the open list (signoff/pending) and the project's pytest cases
 
-`.ci/run` installs what it uses and calls `make test`; the whole run takes about 78 minutes on 8 cores (the
-top bench alone about 60 minutes a corner), over the 45 minutes aimed at (pending item `ci_time`). While designing, `make sim BENCH=top CORNER=tt` runs one
-bench at one corner, and `make gmid` regenerates the gm/ID table `docs/gmid.md`.
+`.ci/run` installs what it uses and calls `make test`; the whole run took 49 minutes on 8 cores (`make test` 2931 s,
+this stage's run below); the top bench, at tt only, is the longest part and starts after fe_hd's 124 runs,
+since signoff starts the runs in the order of the rows that need them. While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
+`signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges, and
+`make gmid` regenerates the gm/ID table `docs/gmid.md`.
 
 The sign-off tool `signoff` (kind `models`, kit `sky130`) is a tool this project needs; it is not part of the
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. At this stage it ends
@@ -39,44 +42,55 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of this stage (`make test`, which runs
-`signoff run signoff/sinbpsi.toml`, kind `models`; 4695 s on 8 cores), except res1_snr, whose bench joined
-after it (`signoff sim signoff/sinbpsi.toml res1_noise --corner C`, each corner). All are on the schematic:
-kind `models` simulates the SPICE netlists, and no layout is drawn yet, so the rows the specification wants
-extracted are not yet signed off on an extracted netlist (pending item `layout`). Corners: tt 1.8 V 27 C,
-ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_hot 1.9 V 85 C.
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of this stage with an
+empty HOME (`make test`, which runs `signoff run signoff/sinbpsi.toml`, kind `models`; 2931 s on 8 cores),
+which ended `SIGNOFF OPEN` with every miss on the pending list. All are on the schematic: kind `models` simulates
+the SPICE netlists and no layout is drawn yet, so the rows the specification wants extracted are not yet signed
+off on an extracted netlist (pending item `layout`). Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V
+-40 C, ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| power | top.power_mw | <= 14 mW (tt) | 10.57 | | | | met |
-| top_notch (project) | top.notch_db | >= 30 dB (tt) | 37.8 | 31.1 | 37.1 | 37.5 | met (row at tt) |
-| top_sndr (stretch, indicative) | top.sndr_db | >= 56 dB | 55.3 | 48.8 | 54.2 | 55.1 | printed, not binding |
-| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0030 | 0.0037 | 0.0021 | 0.0041 | met (schematic) |
-| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.7 | -60.6 | -61.2 | -63.2 | met (schematic) |
-| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -46.5 | -47.2 | -45.0 | -47.7 | open |
-| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -137.7 | -132.6 | -116.2 | -139.9 | met |
-| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.205 | 0.335 | 0.258 | 0.386 | met (schematic) |
-| res1_radius | res1_imp.radius | >= 0.99 | 0.987 | 0.983 | 0.987 | 0.978 | open |
-| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.009 | 0.004 | 0.095 | 0.191 | met |
-| res2_radius | res2_imp.radius | >= 0.99 | 0.981 | 0.976 | 0.979 | 0.969 | open |
-| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.011 | 0.487 | 0.779 | 0.319 | open |
-| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 41.0 | 41.6 | 41.7 | 41.1 | open |
-| r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.187 | 0.103 | 0.127 | 0.302 | met |
-| cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 0.41 | 0.48 | 0.43 | 0.37 | met |
-| dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 2.96 | 5.16 | 2.94 | 3.87 | open |
+| power | top.power_mw | <= 14 mW (tt) | 12.96 | | | | met |
+| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0043 | 0.0005 | 0.0029 | met (schematic) |
+| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -63.39 | -61.42 | -62.77 | -62.77 | met (schematic) |
+| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -60.82 | -62.98 | -56.76 | -64.68 | met |
+| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.089 | 0.053 | 0.038 | 0.013 | met (schematic) |
+| res1_radius | res1_imp.radius | >= 0.99 | 0.9994 | 0.9959 | 0.9995 | 0.9937 | met (schematic) |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.341 | met |
+| res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met |
 | mod_sndr, mod_im3, model_hd3 | model.* | 56 dB, -56 dBc, 3 dB | | | | | not built (model, stage 3) |
+| thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 47.61 | 48.44 | 48.84 | 47.06 | open |
+| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 47.94 | 48.75 | 49.19 | 47.36 | open |
+| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.0204 | 0.0342 | 0.0116 | 0.0139 | met |
+| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -130.2 | -129.1 | -132.2 | -129.9 | met |
+| fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | 0.000 | 0.003 | no value | 0.006 | open at ss_cold |
+| top_notch (project) | top.notch_db | >= 30 dB (tt) | 50.7 | | | | met |
+| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 64.6 | | | | printed, not binding |
+| r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.144 | 0.216 | 0.209 | 0.115 | met |
+| cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 1.18 | 1.32 | 1.30 | 1.12 | met |
+| cmp_offset (project) | cmp_offset.offset_hyst_q2_ua, worst of 30 samples | <= 1.4 uA | 0.82 | 0.51 | 0.35 | 1.05 | met |
+| dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |
+
+Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.1 dB at ff_hot, the worst
+corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (47.2 to 49.0 dB alone, the front end
+65 dB, res2 70 dB). docs/noise.md writes the bound and the recorded attempts; the row stays open with its best
+figure, and the model's SNDR (stage 3) will take its thermal part from this bench's cells, labelled an estimate.
+The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
+transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended.
 
 The top bench converts a -6 dBFS tone at fs/4 + 39 kHz in transistors (fe_sh, res1, res2, cmp, dac, bias and
-sd_logic's 166 kit-cell transistors) and its bitstream shows the notch at 10 MHz, close to the ideal loop's
+sd_logic's kit-cell transistors) and its bitstream shows the notch at 10 MHz, close to the ideal loop's
 (model/loop.py on the same tone):
 
 ![bitstream spectrum](docs/top_spectrum.png)
 
-(`python3 tools/plot_top.py build/signoff/sinbpsi/spec/top/tt`, from the sign-off run above.)
+(`python3 tools/plot_top.py build/signoff/sinbpsi/spec/top/tt`, from the run above.) Its notch and indicative
+SNDR rest on the two in-band bins beside the tone in a 1024-point record, so they scatter by several dB between
+runs that differ only numerically (benches/top.sp); the tone's HD3 folds outside the band there.
 
-Block currents at tt: res1 3.90 mA (res1_imp), res2 1.02 mA (res2_imp), fe_sh about 0.6 mA (its header),
-dac 0.19 mA (dac_check), bias 0.06 mA (bias_check), cmp 0.04 mA (cmp_check); the whole modulator, sd_logic
-and Iref included, draws 5.87 mA (top, tt).
+Block currents at tt (the run above): res1 5.23 mA (res1_imp), res2 1.02 mA (res2_imp), dac 0.19 mA and cmp
+0.03 mA (their headers); the whole modulator, sd_logic and Iref included, draws 7.20 mA (top).
 What is not met, with its reason, is in `signoff/pending`; the review table is `docs/review.md`.
 
 ## Repository
@@ -85,7 +99,7 @@ What is not met, with its reason, is in `signoff/pending`; the review table is `
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `fe_sh`, `res1`, `res2`, `cmp`, `dac`, `bias`, `sd_logic` (kit standard cells), and the top `sinbpsi.sp` |
 | `benches/` | plain ngspice decks, one a bench, with Python post scripts for the FFTs and fits; `phases.inc`, `phases2.inc` drive a block bench's phases with sd_logic's timing |
-| `signoff/` | `sinbpsi.toml` (cells, benches, the project's rows), the locked `sinbpsi.limits.toml`, the open list `pending` |
-| `model/`, `tests/` | the loop equations in numpy and the project's pytest cases (loop figures, the top bench's post script) |
+| `signoff/` | `sinbpsi.toml` (the project's rows; includes the locked `sinbpsi.limits.toml` and `design.toml`: cells, simulator settings, benches), `crossed.toml` (the crossings, outside CI), the open list `pending` |
+| `model/`, `tests/` | the loop equations in numpy with the in-band noise weights, and the project's pytest cases (loop figures, noise weights, the top bench's post script) |
 | `tools/` | the gm/ID sweep's table writer and the large-signal settling solution |
-| `docs/` | `design.md` (cell topology, interfaces, phases, bias contract), `review.md` (review table), `failures.md`, `gmid.md` |
+| `docs/` | `design.md` (cell topology, interfaces, phases, bias contract), `review.md` (review table), `failures.md`, `noise.md` (the noise bound, the attempts, the whole loop's count), `corners.md` (crossings and edges), `gmid.md` |

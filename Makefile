@@ -3,13 +3,19 @@
 #   make test                           the tests: signoff run, the open list, and the project's own pytest cases
 #   make sim BENCH=top CORNER=tt        one bench at one corner while designing
 #   make gmid                           regenerate docs/gmid.md from benches/gmid.sp
+#   make gds                            draw the core (fe_sh, res1) into build/gds with layout/core.py
+#   make extract                        extract the drawn cells (signoff extract), fingers merged
+#   make layout-png                     regenerate docs/layout_*.png from build/gds (KLayout's Python)
 PYTHON ?= python3
 CONFIG := signoff/sinbpsi.toml
+# the drawn blocks: drc, lvs, pex and one row each on the extracted block
+DRAWN := signoff/fe_sh.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= fe_step
 CORNER ?= tt
 STAMP := build/.python-packages
 
-.PHONY: signoff test sim gmid setup pytest pending
+.PHONY: signoff test sim gmid setup pytest pending gds extract layout-png
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,11 +23,26 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-signoff: $(STAMP)
-	signoff run $(CONFIG)
+gds: $(STAMP)
+	$(PYTHON) layout/core.py build/gds
 
-test: $(STAMP)
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# signoff's extraction of each drawn cell, parallel fingers merged into one device (layout/merge_fingers.py)
+extract: gds
+	@for c in $(DRAWN); do cell=$$(basename $$c .toml); \
+	  signoff extract $$c $$cell && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
+layout-png: gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds docs
+
+signoff: extract
+	@status=0; for c in $(DRAWN); do signoff run $$c || status=1; done; \
+	signoff run $(CONFIG) || status=1; exit $$status
+
+test: extract
+	@status=0; for c in $(DRAWN); do signoff run $$c || status=1; done; \
+	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	exit $$status
@@ -33,7 +54,7 @@ pending:
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-sim: $(STAMP)
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 gmid: $(STAMP)

@@ -95,10 +95,11 @@ def row_of(cell, layer, size, pitch, yc, x0, x1):
 class Device:
     """One diffusion: strips[i] are the source/drain nets, gates[i] the gate between strips i and i+1."""
 
-    def __init__(self, name, kind, w, l, strips, gates, lvt=False):
+    def __init__(self, name, kind, w, l, strips, gates, lvt=False, short=()):
         assert len(strips) == len(gates) + 1
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.strips, self.gates, self.lvt = strips, gates, lvt
+        self.short = set(short)   # nets whose strips meet metal 1 at their lower end only (less coupling)
 
     def width(self):
         n = len(self.gates)
@@ -161,7 +162,8 @@ class Builder:
             xs.append(xc)
             ys = column(c, LICON, 0.17, 0.35, xc, y + 0.06, y + wf - 0.06)
             box(c, LI, xc - 0.085, ys[0] - 0.085 - 0.08, xc + 0.085, ys[-1] + 0.085 + 0.08)
-            ms = column(c, MCON, 0.17, 0.37, xc, ys[0] - 0.085, ys[-1] + 0.085)
+            top = ys[-1] + 0.085 if net not in dev.short else min(ys[-1] + 0.085, ys[0] + 0.085 + 0.37)
+            ms = column(c, MCON, 0.17, 0.37, xc, ys[0] - 0.085, top)
             straps.append(("sd", net, xc, ms[-1] + 0.085 + 0.06))
         # gates and their bars: one bar per run of equal gate nets
         gx = [snap(x + END + i * (l + SD)) for i in range(len(dev.gates))]
@@ -282,13 +284,14 @@ class Builder:
                 if net == n and ya < y < yb and xa < xr:
                     square(c, VIA1, xr, y, 0.15)
         for n in spined:
-            ys = [y for m, y, *_ in self.tracks if m == n] or [0.5]
-            y0, y1 = min(ys + [0.0]) - 0.3, max(ys + [height]) + 0.3
-            box(c, M3, sx[n] - SPINE_W / 2, y0, sx[n] + SPINE_W / 2, y1)
+            ys = [y for m, y, *_ in self.tracks if m == n]
+            if n in self.ports:
+                ys.append(height)
+            box(c, M3, sx[n] - SPINE_W / 2, min(ys) - 0.3, sx[n] + SPINE_W / 2, max(ys) + 0.3)
         for n in self.ports:
             if n not in sx:
                 raise SystemExit(f"core.py: port {n} has no spine")
-            xl, yl = sx[n], snap(height + 0.1)
+            xl, yl = sx[n], snap(height)
             c.add(gdstk.Label(n, (xl, yl), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
             box(c, M3_PIN, xl - SPINE_W / 2, yl - 0.2, xl + SPINE_W / 2, yl + 0.2)
         return snap(0.5 + len(spined) * SPINE_P)
@@ -300,9 +303,9 @@ def layout_rows(name, ports, nrows, prows, spine_order):
     b.ring_taps = []
     spines = [n for n in spine_order]
     x = 0.5 + len(spines) * SPINE_P + 1.5
-    width = max(r.width() for r in nrows + prows)
     y = 1.0
     for rows, kind, net in ((nrows, "p", "vss"), (prows, "n", "vdd")):
+        width = max(r.width() for r in rows)
         y0, bars = y, []
         for k, r in enumerate(rows):
             if k:
@@ -330,6 +333,8 @@ def fe_sh():
     row1 = half + [swap[u] for u in reversed(half)]
     row2 = list(reversed(row1))
 
+    mem_sd = ["vss", "a15p", "a45p", "a45n", "a15n"]
+
     def mem_array(units, tag):
         strips, gates = ["vss", "vss", "vss"], ["vss", "vss"]
         for u in units:
@@ -337,9 +342,10 @@ def fe_sh():
             gates += ["g" + u[-1]] * 2
         strips += ["vss", "vss"]
         gates += ["vss", "vss"]
-        return Device("mem" + tag, n, 5.0, 0.2, strips, gates, lvt=True)
+        # the drains (node A, under the cascode) meet metal 1 at their lower end only: a strap over the whole
+        # finger beside the source straps on vss doubled A's wiring capacitance (extraction of a first draw)
+        return Device("mem" + tag, n, 5.0, 0.2, strips, gates, lvt=True, short=mem_sd[1:])
 
-    mem_sd = ["vss", "a15p", "a45p", "a45n", "a15n"]
     rows_n = [
         Row([mem_array(row1, "1")], sd_order=mem_sd, g_order=["gp", "gn", "vss"]),
         Row([mem_array(row2, "2")], sd_order=mem_sd, g_order=["gp", "gn", "vss"]),

@@ -264,45 +264,53 @@ class Builder:
         self.ring_taps.append((net, snap(x0 - t / 2), y0, y1))
 
     # ---- spines --------------------------------------------------------------------------------------
-    def finish(self, spine_order, height):
-        """Joins tracks to spines, draws spines, ring taps and port labels."""
+    def finish(self, spine_order, right, x_right):
+        """Joins tracks to spines, draws spines, ring taps and port labels. Spines of the nets in `right` (the
+        nearest first) stand at the right edge from x_right on, the rest at the left edge."""
         c = self.cell
         count = {}
         for n, *_ in self.tracks:
             count[n] = count.get(n, 0) + 1
-        spined = [n for n in spine_order if count.get(n, 0) > 1 or n in self.ports]
-        missing = [n for n in count if count[n] > 1 and n not in spine_order]
+        missing = [n for n in count if count[n] > 1 and n not in spine_order and n not in right]
         if missing:
             raise SystemExit(f"core.py: nets on several channels without a spine: {missing}")
-        sx = {n: snap(0.5 + k * SPINE_P + SPINE_W / 2) for k, n in enumerate(spined)}
+        needs = [n for n in spine_order if count.get(n, 0) > 1 or n in self.ports]
+        sx = {n: snap(0.5 + k * SPINE_P + SPINE_W / 2) for k, n in enumerate(needs)}
+        needs_r = [n for n in right if count.get(n, 0) > 1 or n in self.ports]
+        sx.update({n: snap(x_right + k * SPINE_P + SPINE_W / 2) for k, n in enumerate(needs_r)})
         for n, y, xa, xb in self.tracks:
             if n in sx:
-                xa = sx[n] - 0.2
+                if n in right:
+                    xb = sx[n] + 0.2
+                else:
+                    xa = sx[n] - 0.2
                 square(c, VIA2, sx[n], y, 0.2)
             box(c, M2, xa - 0.085 - 0.075, y - TRACK_W / 2, xb + 0.085 + 0.075, y + TRACK_W / 2)
             for net, xr, ya, yb in self.ring_taps:
                 if net == n and ya < y < yb and xa < xr:
                     square(c, VIA1, xr, y, 0.15)
-        for n in spined:
-            ys = [y for m, y, *_ in self.tracks if m == n]
-            if n in self.ports:
-                ys.append(height)
+        for n in sx:
+            ys = [y for m, y, *_ in self.tracks if m == n] or [1.0]
             box(c, M3, sx[n] - SPINE_W / 2, min(ys) - 0.3, sx[n] + SPINE_W / 2, max(ys) + 0.3)
-        for n in self.ports:
-            if n not in sx:
-                raise SystemExit(f"core.py: port {n} has no spine")
-            xl, yl = sx[n], snap(height)
-            c.add(gdstk.Label(n, (xl, yl), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
-            box(c, M3_PIN, xl - SPINE_W / 2, yl - 0.2, xl + SPINE_W / 2, yl + 0.2)
-        return snap(0.5 + len(spined) * SPINE_P)
+            if n in self.ports:   # labelled at the spine's upper end
+                yl = snap(max(ys) + 0.1)
+                c.add(gdstk.Label(n, (sx[n], yl), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+                box(c, M3_PIN, sx[n] - SPINE_W / 2, yl - 0.2, sx[n] + SPINE_W / 2, yl + 0.2)
+        absent = [n for n in self.ports if n not in sx]
+        if absent:
+            raise SystemExit(f"core.py: ports without a spine: {absent}")
 
 
-def layout_rows(name, ports, nrows, prows, spine_order):
-    """Spines at the left, the NMOS rows in a p-tap ring, above them the PMOS rows in an n-tap ring."""
+def layout_rows(name, ports, nrows, prows, spine_order, right=()):
+    """Spines at the left (and the nets in `right` at the right), the NMOS rows in a p-tap ring, above them
+    the PMOS rows in an n-tap ring; every row centred on one vertical axis, so a cell drawn p side left and
+    n side right, with each side's nets on its own edge, loads both sides alike."""
     b = Builder(name, ports)
     b.ring_taps = []
-    spines = [n for n in spine_order]
-    x = 0.5 + len(spines) * SPINE_P + 1.5
+    left = [n for n in spine_order if n not in right]
+    x = 0.5 + len(left) * SPINE_P + 1.5
+    wmax = max(r.width() for r in nrows + prows)
+    axis = x + 0.6 + wmax / 2
     y = 1.0
     for rows, kind, net in ((nrows, "p", "vss"), (prows, "n", "vdd")):
         width = max(r.width() for r in rows)
@@ -311,10 +319,10 @@ def layout_rows(name, ports, nrows, prows, spine_order):
             if k:
                 bars.append(y + 0.1)
                 y += 0.1 + 0.41 + 0.2
-            y += b.place_row(r, x + 0.6, y)
-        b.ring(x, y0, x + width + 1.2, y, kind, net, bars)
+            y += b.place_row(r, snap(axis - r.width() / 2), y)
+        b.ring(snap(axis - width / 2 - 0.6), y0, snap(axis + width / 2 + 0.6), y, kind, net, bars)
         y += 2.5
-    b.finish(spine_order, y + 1.0)
+    b.finish(left, list(right), snap(axis + wmax / 2 + 0.6 + 0.41 + 1.5))
     return b.cell
 
 
@@ -333,7 +341,8 @@ def fe_sh():
     row1 = half + [swap[u] for u in reversed(half)]
     row2 = list(reversed(row1))
 
-    mem_sd = ["vss", "a15p", "a45p", "a45n", "a15n"]
+    # each p net's track beside its n net's (docs/failures.md, Layout: the order of the tracks moved HD2)
+    mem_sd = ["vss", "a45p", "a45n", "a15p", "a15n"]
 
     def mem_array(units, tag):
         strips, gates = ["vss", "vss", "vss"], ["vss", "vss"]
@@ -344,7 +353,7 @@ def fe_sh():
         gates += ["vss", "vss"]
         # the drains (node A, under the cascode) meet metal 1 at their lower end only: a strap over the whole
         # finger beside the source straps on vss doubled A's wiring capacitance (extraction of a first draw)
-        return Device("mem" + tag, n, 5.0, 0.2, strips, gates, lvt=True, short=mem_sd[1:])
+        return Device("mem" + tag, n, 5.0, 0.2, strips, gates, lvt=True, short=["a15p", "a45p", "a15n", "a45n"])
 
     rows_n = [
         Row([mem_array(row1, "1")], sd_order=mem_sd, g_order=["gp", "gn", "vss"]),
@@ -355,7 +364,7 @@ def fe_sh():
              mos("MDd", n, 43, 0.2, 8, "dmp", "dmp", "vss", True),
              mos("C15n", n, 5, 0.2, 1, "yn", "vbnc", "a15n", True),
              mos("C45n", n, 20, 0.2, 4, "inn", "vbnc", "a45n", True)],
-            sd_order=["inp", "a45p", "yp", "a15p", "dmp", "vss", "yn", "a15n", "inn", "a45n"],
+            sd_order=["dmp", "vss", "inp", "inn", "a45p", "a45n", "yp", "yn", "a15p", "a15n"],
             g_order=["vbnc", "dmp"]),
         # switches
         Row([mos("SGp", n, 8, 0.15, 2, "inp", "p1", "gp", True),
@@ -368,31 +377,33 @@ def fe_sh():
              mos("SYn", n, 2, 0.15, 1, "yn", "p1d", "inn", True),
              mos("DGn", n, 4, 0.15, 1, "gn", "p1db", "gn", True),
              mos("SGn", n, 8, 0.15, 2, "inn", "p1", "gn", True)],
-            sd_order=["gp", "inp", "yp", "op", "dmp", "on", "yn", "inn", "gn"],
+            sd_order=["dmp", "gp", "gn", "inp", "inn", "yp", "yn", "op", "on"],
             g_order=["p1", "p1d", "p1db"]),
     ]
     rows_p = [
+        # cascodes at vbpc (W = 4, L = 0.5 a finger), next to the NMOS rows: X and Y run short
+        Row([mos("JC45p", p, 44, 0.5, 11, "inp", "vbpc", "jp45"),
+             mos("JC15p", p, 12, 0.5, 3, "yp", "vbpc", "jp15"),
+             mos("JCDd", p, 8, 0.5, 2, "dmp", "vbpc", "jdd"),
+             mos("JC15n", p, 12, 0.5, 3, "yn", "vbpc", "jn15"),
+             mos("JC45n", p, 44, 0.5, 11, "inn", "vbpc", "jn45")],
+            sd_order=["jdd", "dmp", "jp45", "jn45", "inp", "inn", "jp15", "jn15", "yp", "yn"],
+            g_order=["vbpc"]),
         # unit sources at vbp (W = 4, L = 1 a finger)
         Row([mos("J45p", p, 44, 1, 11, "jp45", "vbp", "vdd"),
              mos("J15p", p, 12, 1, 3, "jp15", "vbp", "vdd"),
              mos("JDd", p, 8, 1, 2, "jdd", "vbp", "vdd"),
              mos("J15n", p, 12, 1, 3, "jn15", "vbp", "vdd"),
              mos("J45n", p, 44, 1, 11, "jn45", "vbp", "vdd")],
-            sd_order=["vdd", "jp45", "jp15", "jdd", "jn15", "jn45"], g_order=["vbp"]),
-        # their cascodes at vbpc (W = 4, L = 0.5 a finger)
-        Row([mos("JC45p", p, 44, 0.5, 11, "inp", "vbpc", "jp45"),
-             mos("JC15p", p, 12, 0.5, 3, "yp", "vbpc", "jp15"),
-             mos("JCDd", p, 8, 0.5, 2, "dmp", "vbpc", "jdd"),
-             mos("JC15n", p, 12, 0.5, 3, "yn", "vbpc", "jn15"),
-             mos("JC45n", p, 44, 0.5, 11, "inn", "vbpc", "jn45")],
-            sd_order=["jp45", "inp", "jp15", "yp", "jdd", "dmp", "jn15", "yn", "jn45", "inn"],
-            g_order=["vbpc"]),
+            sd_order=["vdd", "jdd", "jp45", "jn45", "jp15", "jn15"], g_order=["vbp"]),
     ]
     ports = ["inp", "inn", "op", "on", "p1", "p1d", "p1db", "vbp", "vbpc", "vbn", "vbnc", "vdd", "vss"]
-    # spines, left to right: supplies and controls outside, the memory's own nets nearest the devices
-    spines = ["vdd", "vbn", "vbp", "vbpc", "p1", "p1d", "p1db", "op", "on", "jp45", "jp15", "jdd", "jn15",
-              "jn45", "dmp", "yp", "yn", "vbnc", "inp", "inn", "vss", "a15p", "a45p", "a45n", "a15n", "gp", "gn"]
-    return layout_rows("fe_sh", ports, rows_n, rows_p, spines)
+    # spines: shared nets and the p side's at the left, the n side's mirrored at the right; supplies and
+    # controls outside, the memory's own nets nearest the devices
+    spines = ["vdd", "vbn", "vbp", "vbpc", "p1", "p1d", "p1db", "jdd", "dmp", "vbnc", "vss",
+              "op", "jp45", "jp15", "yp", "inp", "a15p", "a45p", "gp"]
+    right = ["gn", "a45n", "a15n", "inn", "yn", "jn15", "jn45", "on"]
+    return layout_rows("fe_sh", ports, rows_n, rows_p, spines + right, right)
 
 
 def main():

@@ -143,3 +143,26 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
   Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.
+
+## Layout (stage 2: fe_sh drawn)
+- **Every finger an instance.** Magic extracts each finger as its own transistor: fe_sh's 31 devices became 220,
+  and fe_hd on that netlist ran about four to seven times longer than on the schematic (ss_hot, signoff sim), too
+  slow for fe_hd's 124 runs in CI. Fix: layout/merge_fingers.py merges parallel fingers of one device (same nets,
+  model, finger width and length) into one nf-finger device with summed junctions, as the schematic writes them;
+  the modulator's rows run on it (`extracted` key, which signoff holds to the schematic and the capacitance), and
+  fe_sh's own row in signoff/fe_sh.toml on signoff's finger-by-finger extraction.
+- **A drawn cell's own row needs the cell alone.** fe_settle in signoff/fe_sh.toml on fe_step failed with "bias has
+  no layout yet; met on the schematic": the bench held the bias block and res1's replica, kit devices in no layout.
+  Fix: fe_step_alone, fe_step's read-out on fe_sh alone with ideal bias lines at the bias block's voltages at
+  each corner (benches/bias_ideal.inc) and an ideal load at res1's input level.
+- **Drain straps on node A.** The first draw ran a metal-1 strap over the whole length of every memory drain,
+  beside the source straps on vss: 88 fF of wiring on a45p (extraction of that draw). Fix: the drains meet metal 1
+  at their lower end only (59 fF).
+- **One side's nets crossed the rows.** With every spine at the left edge the n side's tracks ran across each row:
+  inn 47 fF against inp 34 fF, gn 58 against 52 fF, and fe_hd read hd2_dbc -72 dBc at ss_hot with no mismatch
+  (extracted). Fix: the n side's spines mirrored at the right edge, each row centred on one axis, each p net's
+  track beside its n net's: -84 / -82 / -86 / -82 dBc (tt / ss_hot / ss_cold / ff_hot, extracted, no mismatch).
+- **The order of the tracks moves HD2.** vss between the gp and gn gate tracks (their coupling 19 fF to 5 fF),
+  with gp moved beside the row in the switch row's channel, read hd2_dbc -68 dBc at tt and ss_hot with no
+  mismatch, and HD3 within 0.25 dB; reversing the second memory row's drain tracks did not restore it, and
+  the cause was not isolated. Fix: the earlier order, which reads -84 dBc (fe_hd, extracted, design runs).

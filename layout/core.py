@@ -8,11 +8,17 @@ one for each net on the row's sources and drains; above it a channel for its gat
 drops a metal-1 strap to its net's track, every gate segment raises one to its gate track. Nets that reach more
 than one channel, and the ports, run on vertical metal-3 spines at the cell's left edge, each track joined to its
 net's spine by one via. The NMOS rows sit in one p-tap guard ring on vss, the PMOS rows in one n-tap ring in the
-n-well on vdd. Ports are labelled on their spines, in the top cell.
+n-well on vdd. A row holds one device kind (n or p) under one implant; lvt and regular-VT devices may share it,
+lvtn covering each run of lvt devices and ending 0.18 past their diffusion (0.42 or more from a regular
+device's diffusion, 0.7 from its gate). MIM gate capacitors (res1) stand in rows of two above the rings, on one
+metal-3 bottom plate fed on metal 2 from the vss spine; each top plate is reached on metal 4 from its net's
+spine. Ports are labelled on their spines, in the top cell.
 
 Rules used (sky130 periphery rules, um): poly 0.15 wide, 0.21 apart, 0.13 past diffusion; diffusion 0.25 past a
 gate; licon 0.17 with 0.055 to a gate; li1 0.17; mcon 0.17; met1 0.14 / 0.14; via 0.15 with met1 and met2 0.055
-around it (0.085 on one axis); via2 0.2 with 0.04 / 0.085 of met2 and 0.065 of met3; met3 0.3 / 0.3.
+around it (0.085 on one axis); via2 0.2 with 0.04 / 0.085 of met2 and 0.065 of met3; met3 0.3 / 0.3. MIM: capm
+0.84 apart, 0.14 inside met3, 1.34 from unrelated met3 (Magic), via2 0.1 clear of it; via3 0.2 at 0.4 pitch,
+0.2 or more inside capm, 0.065 inside met4.
 """
 import os
 import sys
@@ -54,6 +60,8 @@ TRACK_W = 0.30     # metal-2 track: takes via2 with 0.04 and via1 with 0.055
 TRACK_P = 0.50     # track pitch
 SPINE_W = 0.40     # metal-3 spine
 SPINE_P = 0.80
+CAP_GAP_X = 1.0    # capm to capm across (0.84 asked)
+CAP_GAP_Y = 2.0    # capm to capm up: room for a metal-4 line
 STRAP_W = 0.23     # metal-1 strap over an mcon column
 DIFF_GAP = 0.60    # between devices in a row
 CH_MARGIN = 0.45   # row edge (poly end or bar) to the nearest track's centre
@@ -73,23 +81,29 @@ def square(cell, layer, xc, yc, size):
     box(cell, layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
 
+def spread(size, pitch, a, b):
+    """Centres of cuts of one size at a pitch between edges a and b, as many as fit, centred."""
+    n = max(1, int((b - a - size) / pitch + 1e-9) + 1)
+    start = snap((a + b) / 2 - (size + (n - 1) * pitch) / 2 + size / 2)
+    return [snap(start + i * pitch) for i in range(n)]
+
+
 def column(cell, layer, size, pitch, xc, y0, y1):
     """Cuts of one size in a column from y0 to y1 (edges), as many as fit; returns their centres."""
-    n = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-    used = size + (n - 1) * pitch
-    start = snap((y0 + y1) / 2 - used / 2 + size / 2)
-    ys = [snap(start + i * pitch) for i in range(n)]
+    ys = spread(size, pitch, y0, y1)
     for y in ys:
         square(cell, layer, xc, y, size)
     return ys
 
 
 def row_of(cell, layer, size, pitch, yc, x0, x1):
-    n = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
-    used = size + (n - 1) * pitch
-    start = snap((x0 + x1) / 2 - used / 2 + size / 2)
-    for i in range(n):
-        square(cell, layer, snap(start + i * pitch), yc, size)
+    for x in spread(size, pitch, x0, x1):
+        square(cell, layer, x, yc, size)
+
+
+def array_of(cell, layer, size, pitch, x0, y0, x1, y1):
+    for x in spread(size, pitch, x0, x1):
+        column(cell, layer, size, pitch, x, y0, y1)
 
 
 class Device:
@@ -109,6 +123,16 @@ def mos(name, kind, w, l, nf, d, g, s, lvt=False):
     """A transistor of nf fingers of w/nf each, source on the outer strips."""
     strips = [s if i % 2 == 0 else d for i in range(nf + 1)]
     return Device(name, kind, snap(w / nf), l, strips, [g] * nf, lvt)
+
+
+def array_row(name, units, w, l):
+    """A matched array on one diffusion: units[i] = (drain, gate), two fingers on their drain between vss strips,
+    and two dummy fingers on vss at each end."""
+    strips, gates = ["vss", "vss", "vss"], ["vss", "vss"]
+    for d, g in units:
+        strips += [d, "vss"]
+        gates += [g, g]
+    return Device(name, "n", w, l, strips + ["vss", "vss"], gates + ["vss", "vss"], lvt=True)
 
 
 class Row:
@@ -138,6 +162,7 @@ class Builder:
         self.cell = gdstk.Cell(name)
         self.ports = ports
         self.tracks = []          # (net, y, x_min, x_max)
+        self.m4 = []              # (net, y, x_max, width): metal-4 lines from a spine to a capacitor's top plate
         self.x0 = None            # left edge of the device area
 
     # ---- devices -------------------------------------------------------------------------------------
@@ -261,12 +286,42 @@ class Builder:
         # the ring's left side joins its net's tracks that cross it
         self.ring_taps.append((net, snap(x0 - t / 2), y0, y1))
 
+    # ---- MIM capacitors -------------------------------------------------------------------------------
+    def caps(self, x, y, rows):
+        """MIM capacitors in rows of two over one metal-3 bottom plate on vss whose lower left corner is (x, y);
+        rows[i] lists (top plate net, side). The plate is fed on a metal-2 line from the vss spine along its lower
+        edge; each top plate rises through a via3 array to metal 4, which runs left to its net's spine: the left
+        capacitor's from its middle, the right one's through the gap above its row. Returns the height used."""
+        c = self.cell
+        side = max(s for r in rows for _, s in r)
+        cols = [x + 0.14, x + 0.14 + side + CAP_GAP_X]
+        yc = y + 0.6
+        for r in rows:
+            for k, (net, s) in enumerate(r):
+                x0 = cols[k]
+                box(c, CAPM, x0, yc, x0 + s, yc + s)
+                if k == 0:
+                    va, ym, wl = (x0 + 0.5, yc + s / 2 - 4, x0 + 2.5, yc + s / 2 + 4), yc + s / 2, 1.0
+                else:
+                    va, ym, wl = (x0 + s / 2 - 4, yc + s - 2.5, x0 + s / 2 + 4, yc + s - 0.5), yc + s + CAP_GAP_Y / 2, 0.6
+                array_of(c, VIA3, 0.2, 0.4, *va)
+                box(c, M4, va[0] - 0.1, va[1] - 0.1, va[2] + 0.1, max(va[3] + 0.1, ym + wl / 2))
+                self.m4.append((net, snap(ym), va[2] + 0.1, wl))
+            yc += max(s for _, s in r) + CAP_GAP_Y
+        top = yc - CAP_GAP_Y + 0.14
+        xr = cols[1] + side + 0.14
+        box(c, M3, x, y, xr, top)
+        # feed: via2 0.25 or more below the lowest capm (0.1 asked), 0.15 inside the plate
+        self.tracks.append(("vss", snap(y + 0.25), x, xr))
+        row_of(c, VIA2, 0.2, 0.4, snap(y + 0.25), x + 0.3, xr - 0.3)
+        return top - y + 1.0
+
     # ---- spines --------------------------------------------------------------------------------------
     def finish(self, spine_order, height):
         """Joins tracks to spines, draws spines, ring taps and port labels."""
         c = self.cell
         count = {}
-        for n, *_ in self.tracks:
+        for n, *_ in self.tracks + self.m4:
             count[n] = count.get(n, 0) + 1
         spined = [n for n in spine_order if count.get(n, 0) > 1 or n in self.ports]
         missing = [n for n in count if count[n] > 1 and n not in spine_order]
@@ -281,6 +336,9 @@ class Builder:
             for net, xr, ya, yb in self.ring_taps:
                 if net == n and ya < y < yb and xa < xr:
                     square(c, VIA1, xr, y, 0.15)
+        for n, y, xb, w in self.m4:
+            square(c, VIA3, sx[n], y, 0.2)
+            box(c, M4, sx[n] - 0.2, y - w / 2, xb, y + w / 2)
         for n in spined:
             ys = [y for m, y, *_ in self.tracks if m == n] or [0.5]
             y0, y1 = min(ys + [0.0]) - 0.3, max(ys + [height]) + 0.3
@@ -294,8 +352,9 @@ class Builder:
         return snap(0.5 + len(spined) * SPINE_P)
 
 
-def layout_rows(name, ports, nrows, prows, spine_order):
-    """Spines at the left, the NMOS rows in a p-tap ring, above them the PMOS rows in an n-tap ring."""
+def layout_rows(name, ports, nrows, prows, spine_order, caps=()):
+    """Spines at the left, the NMOS rows in a p-tap ring, above them the PMOS rows in an n-tap ring, above those
+    the MIM capacitors (Builder.caps)."""
     b = Builder(name, ports)
     b.ring_taps = []
     spines = [n for n in spine_order]
@@ -311,6 +370,8 @@ def layout_rows(name, ports, nrows, prows, spine_order):
             y += b.place_row(r, x + 0.6, y)
         b.ring(x, y0, x + width + 1.2, y, kind, net, bars)
         y += 2.5
+    if caps:
+        y += b.caps(x, y, caps)
     b.finish(spine_order, y + 1.0)
     return b.cell
 
@@ -389,10 +450,154 @@ def fe_sh():
     return layout_rows("fe_sh", ports, rows_n, rows_p, spines)
 
 
+# ---------------------------------------------------------------------------------------------------------
+# res1 (cells/res1.sp), flat: the integrators XP1 and XQ1 (res1_int), the copies XK1, XK2 and XA2 (res1_copy),
+# the dump and the common-mode reference. Nets carry the schematic's flat names (XP1's jp is xp1_jp).
+
+def res1():
+    n, p = "n", "p"
+    # integrator: tag (X nodes tag+p, tag+n), bus, A's and B's write phases, steering, dump phases, A's and B's gates
+    P1 = dict(t="xp1", u=["ip", "in"], w="p2", o="p1", wd="p2d", wdb="p2db", odb="p1db", a="gap1", b="gbp1")
+    Q1 = dict(t="xq1", u=["uq1p", "uq1n"], w="p1", o="p2", wd="p1d", wdb="p1db", odb="p2db", a="gaq1", b="gbq1")
+    # copies: tag, output pins (K2's crossed), the memory gate it copies
+    K1 = dict(t="xk1", o=["ip", "in"], g="gaq1")
+    K2 = dict(t="xk2", o=["uq1n", "uq1p"], g="gap1")
+    A2 = dict(t="xa2", o=["op", "on"], g="gbq1")
+    swap = {"Ap": "An", "An": "Ap", "Bp": "Bn", "Bn": "Bp", "Kp": "Kn", "Kn": "Kp"}
+
+    def units(tokens, I, K):
+        """Array units (drain, gate) from tokens: A or B memory of integrator I, K its copy, p or n side."""
+        out = []
+        for u in tokens:
+            if u[0] == "K":
+                out.append((f"{K['t']}_n{u[1]}", K["g"] + u[1]))
+            else:
+                out.append((f"{I['t']}_d{u[0].lower()}{u[1]}", I[u[0].lower()] + u[1]))
+        return out
+
+    # Memory arrays, 2 um fingers of L = 0.5 in pairs on one drain (cells/res1.sp), two dummy fingers on vss at
+    # each end of a row. P1: MAp MBp MAn MBn (24 pairs each) in two rows of 48 pairs, row 1 a half and its mirror
+    # with the sides exchanged, row 2 row 1 reversed, so each device's centroid is the array's centre. K2 (ratio 1,
+    # 2.01 um fingers: the schematic's +0.5 % trim) needs a diffusion of its own height, so it has the row between
+    # the two, a palindrome of its p and n pairs: its centroid is the array's centre too (the rows' channels are of
+    # equal height), and a linear gradient moves the copy and the memory alike. Q1: its memory (12 pairs a device)
+    # and K1 (ratio 2, 24 pairs a side, the same fingers) share two rows the same way, K1's pairs beside A's and
+    # B's. A2 (ratio 1/8, three fingers a side, odd, so no pair on the shared diffusion) stands on its own
+    # diffusion at the left end of Q1's first row (p) and the right end of its second (n): the two are point
+    # images about the array's centre, so a gradient moves A2p and A2n oppositely and leaves the differential
+    # copy; A2 is the gain into res2, not part of res1's pole.
+    half = ["Ap", "Bn", "An", "Bp"] * 6
+    p1_row = half + [swap[u] for u in reversed(half)]
+    half = ["Kp", "Ap", "Kp", "Bp", "Kn", "An", "Kn", "Bn"] * 3
+    q1_row = half + [swap[u] for u in reversed(half)]
+    mem = [
+        Row([array_row("memP1a", units(p1_row, P1, K2), 2.0, 0.5)]),
+        Row([array_row("copyK2", units(["Kp", "Kn", "Kn", "Kp"] * 12, P1, K2), 2.01, 0.5)]),
+        Row([array_row("memP1b", units(p1_row[::-1], P1, K2), 2.0, 0.5)]),
+        Row([mos("A2p", n, 6, 0.5, 3, "xa2_np", "gbq1p", "vss", True),
+             array_row("memQ1a", units(q1_row, Q1, K1), 2.0, 0.5)]),
+        Row([array_row("memQ1b", units(q1_row[::-1], Q1, K1), 2.0, 0.5),
+             mos("A2n", n, 6, 0.5, 3, "xa2_nn", "gbq1n", "vss", True)]),
+    ]
+
+    def cascodes(I, wc):
+        t = I["t"]
+        return [mos(f"{t}C{m}{s}", n, wc, 0.5, int(wc / 8), t + s, "vbnc", f"{t}_d{m}{s}", True)
+                for s in "pn" for m in "ab"]
+
+    def copy_cascodes(K, wk, nf):
+        return [mos(f"{K['t']}Nc{s}", n, wk, 0.5, nf, K["o"][i], "vbnc", f"{K['t']}_n{s}", True)
+                for i, s in enumerate("pn")]
+
+    def switches(I):
+        t, out = I["t"], []
+        for i, s in enumerate("pn"):
+            x, ga, gb, u = t + s, I["a"] + s, I["b"] + s, I["u"][i]
+            side = [mos(f"{t}UA{s}", n, 4.8, 0.15, 2, ga, I["wdb"], ga, True),
+                    mos(f"{t}SA{s}", n, 8, 0.15, 2, x, I["w"], ga, True),
+                    mos(f"{t}SB{s}", n, 8, 0.15, 2, x, I["o"], gb, True),
+                    mos(f"{t}UB{s}", n, 4.8, 0.15, 2, gb, I["odb"], gb, True),
+                    mos(f"{t}T{s}", n, 10, 0.15, 2, u, I["wd"], x, True),
+                    mos(f"{t}D{s}", n, 10, 0.15, 2, u, I["wdb"], "dmp", True)]
+            out += side if s == "p" else side[::-1]
+        return out
+
+    def cmfb_n(I):
+        """Sense pair on one diffusion (ca between the cascodes), reference sink, correction sinks, co's gate."""
+        t = I["t"]
+        return [Device(f"{t}S", n, 2, 0.5, ["vss", t + "_sp", t + "_ca", t + "_sn", "vss"],
+                       [t + "p", "vbnc", "vbnc", t + "n"], lvt=True),
+                mos(f"{t}Rc", n, 4, 0.5, 1, t + "_co", "vbnc", t + "_rs", True),
+                mos(f"{t}Qcp", n, 4, 0.5, 1, t + "p", "vbnc", t + "_qp", True),
+                mos(f"{t}Qcn", n, 4, 0.5, 1, t + "n", "vbnc", t + "_qn", True),
+                mos(f"{t}Rs", n, 2, 1, 1, t + "_rs", "vbr", "vss"),
+                Device(f"{t}Q", n, 2, 0.25, [t + "_qp", "vss", t + "_qn"], [t + "_co"] * 2),
+                Device(f"{t}Co", n, 0.42, 2, ["vss", "vss"], [t + "_co"])]
+
+    rows_n = mem + [
+        Row(cascodes(P1, 96) + copy_cascodes(K2, 96.48, 12)),
+        Row(cascodes(Q1, 48) + copy_cascodes(K1, 96, 12) + copy_cascodes(A2, 6, 1)
+            + [mos("DD", n, 20, 0.5, 4, "dmp", "dmp", "vss", True)]),
+        Row(switches(P1) + switches(Q1)),
+        Row(cmfb_n(P1) + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")]
+            + cmfb_n(Q1)),
+    ]
+
+    # PMOS: unit sources (W = 4, L = 1) and cascodes as fingers of W = 8, each row under 80 um
+    def J(I, nj, s):
+        t = I["t"]
+        return mos(f"{t}J{s}", p, 4 * nj, 1, nj // 2, f"{t}_j{s}", "vbp", "vdd")
+
+    def Jc(I, nj, s):
+        t = I["t"]
+        return mos(f"{t}Jc{s}", p, 8 * nj, 1, nj, t + s, "vbpc", f"{t}_j{s}")
+
+    def Pk(K, nk, s):
+        return mos(f"{K['t']}P{s}", p, 4 * nk, 1, max(1, nk // 2), f"{K['t']}_p{s}", "vbp", "vdd")
+
+    def Pkc(K, nk, s, i):
+        return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, max(1, nk // 2), K["o"][i], "vbpc", f"{K['t']}_p{s}")
+
+    def cmfb_p(I):
+        """Mirror pair on one diffusion (vdd between), and its two cascodes."""
+        t = I["t"]
+        return [Device(f"{t}P", p, 4, 0.5, [t + "_pa", "vdd", t + "_po"], [t + "_ca"] * 2, lvt=True),
+                mos(f"{t}Pac", p, 4, 0.5, 1, t + "_ca", "vbpc", t + "_pa"),
+                mos(f"{t}Poc", p, 4, 0.5, 1, t + "_co", "vbpc", t + "_po")]
+
+    rows_p = [
+        Row([J(P1, 50, "p"), J(P1, 50, "n")]),
+        Row([Jc(P1, 50, "p")]),
+        Row([Jc(P1, 50, "n")]),
+        Row([J(Q1, 26, "p"), Jc(Q1, 26, "p"), J(Q1, 26, "n")]),
+        Row([Jc(Q1, 26, "n"), Pk(K1, 24, "p"), Pk(K1, 24, "n")]),
+        Row([Pk(K2, 24, "p"), Pk(K2, 24, "n"), Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1),
+             Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
+        Row([mos("xa2Pp", p, 6, 1, 1, "xa2_pp", "vbp", "vdd"), mos("xa2Pcp", p, 6, 0.5, 1, "op", "vbpc", "xa2_pp"),
+             mos("xa2Pn", p, 6, 1, 1, "xa2_pn", "vbp", "vdd"), mos("xa2Pcn", p, 6, 0.5, 1, "on", "vbpc", "xa2_pn"),
+             mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj"),
+             mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")]
+            + cmfb_p(P1) + cmfb_p(Q1)),
+    ]
+    # gate MIMs (top plate on the gate, bottom plate on vss): P1's 32 um, Q1's 28 um, in rows of two
+    caps = [[("gap1p", 32), ("gap1n", 32)], [("gbp1p", 32), ("gbp1n", 32)],
+            [("gaq1p", 28), ("gaq1n", 28)], [("gbq1p", 28), ("gbq1n", 28)]]
+    ports = ["ip", "in", "op", "on", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "vbp", "vbpc", "vbn", "vbnc",
+             "vdd", "vss"]
+    # spines, left to right: supplies, biases and phases outside, the memory's gates and drains nearest the rows
+    spines = ["vdd", "vbn", "vbp", "vbpc", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "op", "on", "ip", "in",
+              "uq1p", "uq1n", "dmp", "vbr", "xp1_jp", "xp1_jn", "xq1_jp", "xq1_jn", "xk1_pp", "xk1_pn", "xk2_pp",
+              "xk2_pn", "xp1_ca", "xp1_co", "xq1_ca", "xq1_co", "vbnc", "xp1p", "xp1n", "xq1p", "xq1n", "vss",
+              "xp1_dap", "xp1_dbp", "xp1_dan", "xp1_dbn", "xk2_np", "xk2_nn", "xq1_dap", "xq1_dbp", "xq1_dan",
+              "xq1_dbn", "xk1_np", "xk1_nn", "xa2_np", "xa2_nn",
+              "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n"]
+    return layout_rows("res1", ports, rows_n, rows_p, spines, caps)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for make in (fe_sh,):
+    for make in (fe_sh, res1):
         cell = make()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(cell)

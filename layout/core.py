@@ -317,8 +317,12 @@ class Builder:
         return top - y + 1.0
 
     # ---- spines --------------------------------------------------------------------------------------
-    def finish(self, spine_order, height):
-        """Joins tracks to spines, draws spines, ring taps and port labels."""
+    def finish(self, spine_order, height, pack=False):
+        """Joins tracks to spines, draws spines, ring taps and port labels; returns the number of spine columns.
+        A spine runs the cell's height; with pack, only a port's does, any other spans its own tracks and shares a
+        column with spines whose spans it does not meet, the columns filled from the rows' side in the reverse of
+        spine_order (shorter spines and tracks: less capacitance on a net, such as a loop's compensated node, that
+        reaches only neighbouring rows)."""
         c = self.cell
         count = {}
         for n, *_ in self.tracks + self.m4:
@@ -327,7 +331,23 @@ class Builder:
         missing = [n for n in count if count[n] > 1 and n not in spine_order]
         if missing:
             raise SystemExit(f"core.py: nets on several channels without a spine: {missing}")
-        sx = {n: snap(0.5 + k * SPINE_P + SPINE_W / 2) for k, n in enumerate(spined)}
+        col, span, cols = {}, {}, []
+        for n in (spined[::-1] if pack else spined):
+            ys = [y for m, y, *_ in self.tracks + self.m4 if m == n] or [0.5]
+            if pack:
+                span[n] = (min(ys) - 0.3, height + 0.3 if n in self.ports else max(ys) + 0.3)
+            else:
+                span[n] = (min(ys + [0.0]) - 0.3, max(ys + [height]) + 0.3)
+            k = len(cols)
+            if pack:
+                k = next(i for i in range(len(cols) + 1)
+                         if i == len(cols) or all(span[n][1] + 0.5 < a or span[n][0] > b + 0.5 for a, b in cols[i]))
+            if k == len(cols):
+                cols.append([])
+            cols[k].append(span[n])
+            col[n] = k
+        # packed columns count from the rows, the last spines of the order nearest them
+        sx = {n: snap(0.5 + (len(cols) - 1 - k if pack else k) * SPINE_P + SPINE_W / 2) for n, k in col.items()}
         for n, y, xa, xb in self.tracks:
             if n in sx:
                 xa = sx[n] - 0.2
@@ -340,40 +360,42 @@ class Builder:
             square(c, VIA3, sx[n], y, 0.2)
             box(c, M4, sx[n] - 0.2, y - w / 2, xb, y + w / 2)
         for n in spined:
-            ys = [y for m, y, *_ in self.tracks if m == n] or [0.5]
-            y0, y1 = min(ys + [0.0]) - 0.3, max(ys + [height]) + 0.3
-            box(c, M3, sx[n] - SPINE_W / 2, y0, sx[n] + SPINE_W / 2, y1)
+            box(c, M3, sx[n] - SPINE_W / 2, span[n][0], sx[n] + SPINE_W / 2, span[n][1])
         for n in self.ports:
             if n not in sx:
                 raise SystemExit(f"core.py: port {n} has no spine")
             xl, yl = sx[n], snap(height + 0.1)
             c.add(gdstk.Label(n, (xl, yl), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
             box(c, M3_PIN, xl - SPINE_W / 2, yl - 0.2, xl + SPINE_W / 2, yl + 0.2)
-        return snap(0.5 + len(spined) * SPINE_P)
+        return len(cols)
 
 
-def layout_rows(name, ports, nrows, prows, spine_order, caps=()):
+def layout_rows(name, ports, nrows, prows, spine_order, caps=(), pack=False):
     """Spines at the left, the NMOS rows in a p-tap ring, above them the PMOS rows in an n-tap ring, above those
-    the MIM capacitors (Builder.caps)."""
-    b = Builder(name, ports)
-    b.ring_taps = []
-    spines = [n for n in spine_order]
-    x = 0.5 + len(spines) * SPINE_P + 1.5
-    width = max(r.width() for r in nrows + prows)
-    y = 1.0
-    for rows, kind, net in ((nrows, "p", "vss"), (prows, "n", "vdd")):
-        y0, bars = y, []
-        for k, r in enumerate(rows):
-            if k:
-                bars.append(y + 0.1)
-                y += 0.1 + 0.41 + 0.2
-            y += b.place_row(r, x + 0.6, y)
-        b.ring(x, y0, x + width + 1.2, y, kind, net, bars)
-        y += 2.5
-    if caps:
-        y += b.caps(x, y, caps)
-    b.finish(spine_order, y + 1.0)
-    return b.cell
+    the MIM capacitors (Builder.caps). With pack (Builder.finish), drawn twice: the second time with the rings
+    beside the columns that the first one used."""
+    ncols = len(spine_order)
+    while True:
+        b = Builder(name, ports)
+        b.ring_taps = []
+        x = 0.5 + ncols * SPINE_P + 1.5
+        width = max(r.width() for r in nrows + prows)
+        y = 1.0
+        for rows, kind, net in ((nrows, "p", "vss"), (prows, "n", "vdd")):
+            y0, bars = y, []
+            for k, r in enumerate(rows):
+                if k:
+                    bars.append(y + 0.1)
+                    y += 0.1 + 0.41 + 0.2
+                y += b.place_row(r, x + 0.6, y)
+            b.ring(x, y0, x + width + 1.2, y, kind, net, bars)
+            y += 2.5
+        if caps:
+            y += b.caps(x, y, caps)
+        used = b.finish(spine_order, y + 1.0, pack)
+        if not pack or used == ncols:
+            return b.cell
+        ncols = used
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -523,24 +545,26 @@ def res1():
         return out
 
     def cmfb_n(I):
-        """Sense pair on one diffusion (ca between the cascodes), reference sink, correction sinks, co's gate."""
+        """co's devices (its gate capacitor, the correction sinks, the reference cascode) first, so that co's
+        tracks stay short: co is the common-mode loop's dominant pole, drawn for about 25 fF in all (cells/res1.sp);
+        then the sense pair on one diffusion (ca between its cascodes), the sinks' cascodes and the reference."""
         t = I["t"]
-        return [Device(f"{t}S", n, 2, 0.5, ["vss", t + "_sp", t + "_ca", t + "_sn", "vss"],
-                       [t + "p", "vbnc", "vbnc", t + "n"], lvt=True),
-                mos(f"{t}Rc", n, 4, 0.5, 1, t + "_co", "vbnc", t + "_rs", True),
-                mos(f"{t}Qcp", n, 4, 0.5, 1, t + "p", "vbnc", t + "_qp", True),
-                mos(f"{t}Qcn", n, 4, 0.5, 1, t + "n", "vbnc", t + "_qn", True),
-                mos(f"{t}Rs", n, 2, 1, 1, t + "_rs", "vbr", "vss"),
-                Device(f"{t}Q", n, 2, 0.25, [t + "_qp", "vss", t + "_qn"], [t + "_co"] * 2),
-                Device(f"{t}Co", n, 0.42, 2, ["vss", "vss"], [t + "_co"])]
+        return [[Device(f"{t}Co", n, 0.42, 2, ["vss", "vss"], [t + "_co"]),
+                 Device(f"{t}Q", n, 2, 0.25, [t + "_qp", "vss", t + "_qn"], [t + "_co"] * 2),
+                 mos(f"{t}Rc", n, 4, 0.5, 1, t + "_co", "vbnc", t + "_rs", True)],
+                [Device(f"{t}S", n, 2, 0.5, ["vss", t + "_sp", t + "_ca", t + "_sn", "vss"],
+                        [t + "p", "vbnc", "vbnc", t + "n"], lvt=True),
+                 mos(f"{t}Qcp", n, 4, 0.5, 1, t + "p", "vbnc", t + "_qp", True),
+                 mos(f"{t}Qcn", n, 4, 0.5, 1, t + "n", "vbnc", t + "_qn", True),
+                 mos(f"{t}Rs", n, 2, 1, 1, t + "_rs", "vbr", "vss")]]
 
     rows_n = mem + [
         Row(cascodes(P1, 96) + copy_cascodes(K2, 96.48, 12)),
         Row(cascodes(Q1, 48) + copy_cascodes(K1, 96, 12) + copy_cascodes(A2, 6, 1)
             + [mos("DD", n, 20, 0.5, 4, "dmp", "dmp", "vss", True)]),
         Row(switches(P1) + switches(Q1)),
-        Row(cmfb_n(P1) + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")]
-            + cmfb_n(Q1)),
+        Row(cmfb_n(P1)[0] + cmfb_n(Q1)[0] + cmfb_n(P1)[1] + cmfb_n(Q1)[1]
+            + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")]),
     ]
 
     # PMOS: unit sources (W = 4, L = 1) and cascodes as fingers of W = 8, each row under 80 um
@@ -559,13 +583,18 @@ def res1():
         return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, max(1, nk // 2), K["o"][i], "vbpc", f"{K['t']}_p{s}")
 
     def cmfb_p(I):
-        """Mirror pair on one diffusion (vdd between), and its two cascodes."""
+        """Mirror pair on one diffusion (vdd between), and its two cascodes (first in their row: ca and co short)."""
         t = I["t"]
         return [Device(f"{t}P", p, 4, 0.5, [t + "_pa", "vdd", t + "_po"], [t + "_ca"] * 2, lvt=True),
                 mos(f"{t}Pac", p, 4, 0.5, 1, t + "_ca", "vbpc", t + "_pa"),
                 mos(f"{t}Poc", p, 4, 0.5, 1, t + "_co", "vbpc", t + "_po")]
 
     rows_p = [
+        Row(cmfb_p(P1) + cmfb_p(Q1)
+            + [mos("xa2Pp", p, 6, 1, 1, "xa2_pp", "vbp", "vdd"), mos("xa2Pcp", p, 6, 0.5, 1, "op", "vbpc", "xa2_pp"),
+               mos("xa2Pn", p, 6, 1, 1, "xa2_pn", "vbp", "vdd"), mos("xa2Pcn", p, 6, 0.5, 1, "on", "vbpc", "xa2_pn"),
+               mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj"),
+               mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")]),
         Row([J(P1, 50, "p"), J(P1, 50, "n")]),
         Row([Jc(P1, 50, "p")]),
         Row([Jc(P1, 50, "n")]),
@@ -573,25 +602,22 @@ def res1():
         Row([Jc(Q1, 26, "n"), Pk(K1, 24, "p"), Pk(K1, 24, "n")]),
         Row([Pk(K2, 24, "p"), Pk(K2, 24, "n"), Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1),
              Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
-        Row([mos("xa2Pp", p, 6, 1, 1, "xa2_pp", "vbp", "vdd"), mos("xa2Pcp", p, 6, 0.5, 1, "op", "vbpc", "xa2_pp"),
-             mos("xa2Pn", p, 6, 1, 1, "xa2_pn", "vbp", "vdd"), mos("xa2Pcn", p, 6, 0.5, 1, "on", "vbpc", "xa2_pn"),
-             mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj"),
-             mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")]
-            + cmfb_p(P1) + cmfb_p(Q1)),
     ]
     # gate MIMs (top plate on the gate, bottom plate on vss): P1's 32 um, Q1's 28 um, in rows of two
     caps = [[("gap1p", 32), ("gap1n", 32)], [("gbp1p", 32), ("gbp1n", 32)],
             [("gaq1p", 28), ("gaq1n", 28)], [("gbq1p", 28), ("gbq1n", 28)]]
     ports = ["ip", "in", "op", "on", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "vbp", "vbpc", "vbn", "vbnc",
              "vdd", "vss"]
-    # spines, left to right: supplies, biases and phases outside, the memory's gates and drains nearest the rows
+    # spines, left to right: supplies, biases and phases outside, the memory's gates and drains nearer the rows,
+    # the common-mode loop's nodes nearest
     spines = ["vdd", "vbn", "vbp", "vbpc", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "op", "on", "ip", "in",
               "uq1p", "uq1n", "dmp", "vbr", "xp1_jp", "xp1_jn", "xq1_jp", "xq1_jn", "xk1_pp", "xk1_pn", "xk2_pp",
-              "xk2_pn", "xp1_ca", "xp1_co", "xq1_ca", "xq1_co", "vbnc", "xp1p", "xp1n", "xq1p", "xq1n", "vss",
+              "xk2_pn", "vbnc", "xp1p", "xp1n", "xq1p", "xq1n", "vss",
               "xp1_dap", "xp1_dbp", "xp1_dan", "xp1_dbn", "xk2_np", "xk2_nn", "xq1_dap", "xq1_dbp", "xq1_dan",
               "xq1_dbn", "xk1_np", "xk1_nn", "xa2_np", "xa2_nn",
-              "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n"]
-    return layout_rows("res1", ports, rows_n, rows_p, spines, caps)
+              "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n",
+              "xp1_ca", "xq1_ca", "xp1_co", "xq1_co"]
+    return layout_rows("res1", ports, rows_n, rows_p, spines, caps, pack=True)
 
 
 def main():

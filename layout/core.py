@@ -300,10 +300,11 @@ class Builder:
             for k, (net, s) in enumerate(r):
                 x0 = cols[k]
                 box(c, CAPM, x0, yc, x0 + s, yc + s)
-                if k == 0:
+                if k == 0:      # via3 array by the left edge, the line from the middle
                     va, ym, wl = (x0 + 0.5, yc + s / 2 - 4, x0 + 2.5, yc + s / 2 + 4), yc + s / 2, 1.0
-                else:
-                    va, ym, wl = (x0 + s / 2 - 4, yc + s - 2.5, x0 + s / 2 + 4, yc + s - 0.5), yc + s + CAP_GAP_Y / 2, 0.6
+                else:           # by the top edge, the line in the gap above
+                    va = (x0 + s / 2 - 4, yc + s - 2.5, x0 + s / 2 + 4, yc + s - 0.5)
+                    ym, wl = yc + s + CAP_GAP_Y / 2, 0.6
                 array_of(c, VIA3, 0.2, 0.4, *va)
                 box(c, M4, va[0] - 0.1, va[1] - 0.1, va[2] + 0.1, max(va[3] + 0.1, ym + wl / 2))
                 self.m4.append((net, snap(ym), va[2] + 0.1, wl))
@@ -478,7 +479,7 @@ def fe_sh():
 
 def res1():
     n, p = "n", "p"
-    # integrator: tag (X nodes tag+p, tag+n), bus, A's and B's write phases, steering, dump phases, A's and B's gates
+    # integrator: tag (X nodes tag+p, tag+n), bus, A's and B's write phases, steering, dumps, A's and B's gates
     P1 = dict(t="xp1", u=["ip", "in"], w="p2", o="p1", wd="p2d", wdb="p2db", odb="p1db", a="gap1", b="gbp1")
     Q1 = dict(t="xq1", u=["uq1p", "uq1n"], w="p1", o="p2", wd="p1d", wdb="p1db", odb="p2db", a="gaq1", b="gbq1")
     # copies: tag, output pins (K2's crossed), the memory gate it copies
@@ -583,7 +584,7 @@ def res1():
         return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, max(1, nk // 2), K["o"][i], "vbpc", f"{K['t']}_p{s}")
 
     def cmfb_p(I):
-        """Mirror pair on one diffusion (vdd between), and its two cascodes (first in their row: ca and co short)."""
+        """Mirror pair on one diffusion (vdd between) and its two cascodes, first in their row: ca and co short."""
         t = I["t"]
         return [Device(f"{t}P", p, 4, 0.5, [t + "_pa", "vdd", t + "_po"], [t + "_ca"] * 2, lvt=True),
                 mos(f"{t}Pac", p, 4, 0.5, 1, t + "_ca", "vbpc", t + "_pa"),

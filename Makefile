@@ -9,7 +9,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sinbpsi.toml
 # the drawn blocks: drc, lvs, pex and one row each on the extracted block
-DRAWN := signoff/fe_sh.toml
+DRAWN := signoff/fe_sh.toml signoff/res1.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= fe_step
 CORNER ?= tt
@@ -28,8 +28,8 @@ gds: $(STAMP)
 
 # signoff's extraction of each drawn cell, parallel fingers merged into one device (layout/merge_fingers.py)
 extract: gds
-	@for c in $(DRAWN); do cell=$$(basename $$c .toml); \
-	  signoff extract $$c $$cell && \
+	signoff extract signoff/drawn.toml
+	@for cell in fe_sh res1; do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 

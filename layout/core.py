@@ -243,18 +243,24 @@ class Builder:
             box(self.cell, LVTN, spans[k][0] - 0.18, base - ENDCAP - 0.05, spans[m][1] + 0.18,
                 base + top + BAR_GAP + BAR_H + 0.05)
             k = m + 1
-        sd_y = {n: snap(base - ENDCAP - CH_MARGIN - k * TRACK_P) for k, n in enumerate(row.sd_nets)}
-        g_y = {n: snap(base + row.wmax + BAR_GAP + BAR_H + CH_MARGIN + k * TRACK_P)
-               for k, n in enumerate(row.g_nets)}
+        # track heights by position; a net listed again (vss) is a shield track over the row's whole width
+        sd_at = [snap(base - ENDCAP - CH_MARGIN - k * TRACK_P) for k in range(len(row.sd_nets))]
+        g_at = [snap(base + row.wmax + BAR_GAP + BAR_H + CH_MARGIN + k * TRACK_P) for k in range(len(row.g_nets))]
+        sd_y = {n: sd_at[k] for k, n in reversed(list(enumerate(row.sd_nets)))}
+        g_y = {n: g_at[k] for k, n in reversed(list(enumerate(row.g_nets)))}
         for kind, net, xc, yend in straps:
             yt = sd_y[net] if kind == "sd" else g_y[net]
             box(self.cell, M1, xc - STRAP_W / 2, yend, xc + STRAP_W / 2, yt)
             box(self.cell, M1, xc - 0.13, yt - 0.16, xc + 0.13, yt + 0.16)
             square(self.cell, VIA1, xc, yt, 0.15)
-        for nets, ys, kind in ((row.sd_nets, sd_y, "sd"), (row.g_nets, g_y, "g")):
-            for n in nets:
+        x_all = [s[2] for s in straps]
+        for nets, at, ys, kind in ((row.sd_nets, sd_at, sd_y, "sd"), (row.g_nets, g_at, g_y, "g")):
+            for k, n in enumerate(nets):
                 xs = [s[2] for s in straps if s[0] == kind and s[1] == n]
-                if xs:
+                if at[k] != ys[n]:
+                    assert n == "vss", "only vss is listed twice (shield tracks)"
+                    self.tracks.append((n, at[k], min(x_all), max(x_all)))
+                elif xs:
                     self.tracks.append((n, ys[n], min(xs), max(xs)))
         return sd_h + g_h
 
@@ -320,13 +326,15 @@ class Builder:
         return top - y + 1.0
 
     # ---- spines --------------------------------------------------------------------------------------
-    def finish(self, spine_order, right=(), x_right=0.0, pack=False):
+    def finish(self, spine_order, right=(), x_right=0.0, pack=False, shield=()):
         """Joins tracks to spines, draws spines, ring taps and port labels; returns the number of left columns.
         Spines of the nets in `right` (the nearest first) stand at the right edge from x_right on, one column
         each, the rest at the left edge. A spine spans its own tracks; a port is labelled at its spine's upper
         end. With pack, a left spine shares a column with spines whose spans it does not meet, the columns
         filled from the rows' side in the reverse of spine_order (shorter spines and tracks: less capacitance on
-        a net, such as a loop's compensated node, that reaches only neighbouring rows)."""
+        a net, such as a loop's compensated node, that reaches only neighbouring rows). The spines in shield (in
+        that order, nearest the rows) get columns of their own with a vss spine between each two and at both
+        ends, joined to every vss track that crosses it: no spine of one held gate beside another's."""
         c = self.cell
         count = {}
         for n, *_ in self.tracks + self.m4:
@@ -341,7 +349,20 @@ class Builder:
             ys = [y for m, y, *_ in self.tracks + self.m4 if m == n] or [1.0]
             span[n] = (min(ys) - 0.3, max(ys) + 0.3)
         col, cols = {}, []
+        full = [(-1e9, 1e9)]
+        shields = []      # (column, the shielded nets beside it)
+        if shield:
+            assert pack and not set(shield) & set(right)
+            for k, n in enumerate(shield):
+                shields.append((len(cols), [m for m in (shield[k - 1] if k else None, n) if m]))
+                cols.append(full)
+                col[n] = len(cols)
+                cols.append(full)
+            shields.append((len(cols), [shield[-1]]))
+            cols.append(full)
         for n in (spined[::-1] if pack else spined):
+            if n in col:
+                continue
             k = len(cols)
             if pack:
                 k = next(i for i in range(len(cols) + 1)
@@ -368,6 +389,16 @@ class Builder:
             assert n not in right, "metal-4 lines run to left spines only"
             square(c, VIA3, sx[n], y, 0.2)
             box(c, M4, sx[n] - 0.2, y - w / 2, xb, y + w / 2)
+        vss_tracks = [(y, min(xa, sx["vss"] - 0.2), xb) for m, y, xa, xb in self.tracks if m == "vss"]
+        for k, beside in shields:
+            xk = snap(0.5 + (len(cols) - 1 - k) * SPINE_P + SPINE_W / 2)
+            lo, hi = min(span[m][0] for m in beside), max(span[m][1] for m in beside)
+            hits = [y for y, xa, xb in vss_tracks if xa < xk - 0.3 and xb > xk + 0.3 and lo < y < hi]
+            if not hits or sx["vss"] > xk:
+                raise SystemExit(f"core.py: the shield beside {beside} meets no vss track")
+            box(c, M3, xk - SPINE_W / 2, lo, xk + SPINE_W / 2, hi)
+            for y in hits:
+                square(c, VIA2, xk, y, 0.2)
         for n in sx:
             box(c, M3, sx[n] - SPINE_W / 2, span[n][0], sx[n] + SPINE_W / 2, span[n][1])
             if n in self.ports:   # labelled at the spine's upper end
@@ -380,7 +411,7 @@ class Builder:
         return len(cols)
 
 
-def layout_rows(name, ports, nrows, prows, spine_order, right=(), caps=(), pack=False):
+def layout_rows(name, ports, nrows, prows, spine_order, right=(), caps=(), pack=False, shield=()):
     """Spines at the left (and the nets in `right` at the right), the NMOS rows in a p-tap ring, above them the
     PMOS rows in an n-tap ring, above those the MIM capacitors (Builder.caps); every row centred on one vertical
     axis, so a cell drawn p side left and n side right, with each side's nets on its own edge, loads both sides
@@ -407,7 +438,7 @@ def layout_rows(name, ports, nrows, prows, spine_order, right=(), caps=(), pack=
             y += 2.5
         if caps:
             y += b.caps(x, y, caps)
-        used = b.finish(spine_order, right, snap(axis + wmax / 2 + 0.6 + 0.41 + 1.5), pack)
+        used = b.finish(spine_order, right, snap(axis + wmax / 2 + 0.6 + 0.41 + 1.5), pack, shield)
         if not pack or used == ncols:
             return b.cell
         ncols = used
@@ -533,14 +564,22 @@ def res1():
     p1_row = half + [swap[u] for u in reversed(half)]
     half = ["Kp", "Ap", "Kp", "Bp", "Kn", "An", "Kn", "Bn"] * 3
     q1_row = half + [swap[u] for u in reversed(half)]
+    # A held gate (on its 2 pF MIM) must not see another cell's gate or node X: each coupling fF leaks about
+    # 0.05 % of that node's swing into the held state every clock. The first draw, gates on adjacent tracks and
+    # spines, coupled 27 to 34 fF between A and B gates and read a radius of 0.955 at tt (res1_imp, extracted).
+    # So each cell's two gates (p, n: one cell, benign) share a pair of tracks with vss tracks between cells, and
+    # the gates' spines stand in columns of their own between vss spines (shield in layout_rows).
+    gP1 = ["gap1p", "gap1n", "vss", "gbp1p", "gbp1n"]
+    gQ1 = ["gaq1p", "gaq1n", "vss", "gbq1p", "gbq1n"]
     mem = [
-        Row([array_row("memP1a", units(p1_row, P1, K2), 2.0, 0.5)]),
-        Row([array_row("copyK2", units(["Kp", "Kn", "Kn", "Kp"] * 12, P1, K2), 2.01, 0.5)]),
-        Row([array_row("memP1b", units(p1_row[::-1], P1, K2), 2.0, 0.5)]),
+        Row([array_row("memP1a", units(p1_row, P1, K2), 2.0, 0.5)], g_order=gP1),
+        Row([array_row("copyK2", units(["Kp", "Kn", "Kn", "Kp"] * 12, P1, K2), 2.01, 0.5)],
+            g_order=["gap1p", "gap1n", "vss"]),
+        Row([array_row("memP1b", units(p1_row[::-1], P1, K2), 2.0, 0.5)], g_order=gP1),
         Row([mos("A2p", n, 6, 0.5, 3, "xa2_np", "gbq1p", "vss", True),
-             array_row("memQ1a", units(q1_row, Q1, K1), 2.0, 0.5)]),
+             array_row("memQ1a", units(q1_row, Q1, K1), 2.0, 0.5)], g_order=gQ1),
         Row([array_row("memQ1b", units(q1_row[::-1], Q1, K1), 2.0, 0.5),
-             mos("A2n", n, 6, 0.5, 3, "xa2_nn", "gbq1n", "vss", True)]),
+             mos("A2n", n, 6, 0.5, 3, "xa2_nn", "gbq1n", "vss", True)], g_order=gQ1),
     ]
 
     def cascodes(I, wc):
@@ -583,7 +622,10 @@ def res1():
         Row(cascodes(P1, 96) + copy_cascodes(K2, 96.48, 12)),
         Row(cascodes(Q1, 48) + copy_cascodes(K1, 96, 12) + copy_cascodes(A2, 6, 1)
             + [mos("DD", n, 20, 0.5, 4, "dmp", "dmp", "vss", True)]),
-        Row(switches(P1) + switches(Q1)),
+        # switches: each cell's gates on their own pair of tracks, vss between them and the X nodes and buses
+        Row(switches(P1) + switches(Q1),
+            sd_order=["gap1p", "gap1n", "vss", "gbp1p", "gbp1n", "vss", "gaq1p", "gaq1n", "vss", "gbq1p", "gbq1n",
+                      "vss", "xp1p", "xp1n", "xq1p", "xq1n", "ip", "in", "uq1p", "uq1n", "dmp"]),
         Row(cmfb_n(P1)[0] + cmfb_n(Q1)[0] + cmfb_n(P1)[1] + cmfb_n(Q1)[1]
             + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")]),
     ]
@@ -638,7 +680,8 @@ def res1():
               "xq1_dbn", "xk1_np", "xk1_nn", "xa2_np", "xa2_nn",
               "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n",
               "xp1_ca", "xq1_ca", "xp1_co", "xq1_co"]
-    return layout_rows("res1", ports, rows_n, rows_p, spines, caps=caps, pack=True)
+    return layout_rows("res1", ports, rows_n, rows_p, spines, caps=caps, pack=True,
+                       shield=["gap1p", "gap1n", "gbp1p", "gbp1n", "gaq1p", "gaq1n", "gbq1p", "gbq1n"])
 
 
 def main():

@@ -6,6 +6,10 @@
 #   make gds                            draw the core (fe_sh, res1) into build/gds with layout/core.py
 #   make extract                        extract the drawn cells (signoff extract), fingers merged
 #   make layout-png                     regenerate docs/layout_*.png from build/gds (KLayout's Python)
+#   make logic-tb                       sd_logic's RTL in Verilator against its reference model (tb/)
+#   make logic-netlist                  sd_logic's OpenROAD flow on sky130hd (flow/sd_logic) into build/flow/sd_logic,
+#                                       and its routed netlist as SPICE, which the benches simulate as sd_logic
+#   make logic-gl                       the Verilator bench on that routed netlist
 PYTHON ?= python3
 CONFIG := signoff/sinbpsi.toml
 # the drawn blocks: drc, lvs, pex and one row each on the extracted block
@@ -59,3 +63,23 @@ sim: extract
 
 gmid: $(STAMP)
 	$(PYTHON) tools/gmid_table.py
+
+# sd_logic: RTL bench, flow and the routed netlist that signoff/design.toml's cell sd_logic points at
+LOGIC_NETLIST := build/flow/sd_logic/sd_logic.sp
+LOGIC_SOURCES := rtl/sd_logic.sv $(wildcard flow/sd_logic/*) tools/flow_bench.sh tools/v2spice.py
+
+.PHONY: logic-tb logic-netlist logic-gl
+
+logic-tb:
+	tools/logic_tb.sh build/logic_tb
+
+$(LOGIC_NETLIST): $(LOGIC_SOURCES)
+	tools/flow_bench.sh build/flow/sd_logic
+
+logic-netlist: $(LOGIC_NETLIST)
+
+logic-gl: $(LOGIC_NETLIST)
+	tools/logic_tb.sh build/logic_gl build/flow/sd_logic/results/sky130hd/sd_logic/base/6_final.v
+
+# every simulation of the design takes sd_logic from the flow's netlist
+signoff test sim: $(LOGIC_NETLIST)

@@ -243,7 +243,7 @@ class Builder:
             box(self.cell, LVTN, spans[k][0] - 0.18, base - ENDCAP - 0.05, spans[m][1] + 0.18,
                 base + top + BAR_GAP + BAR_H + 0.05)
             k = m + 1
-        # track heights by position; a net listed again (vss) is a shield track over the row's whole width
+        # track heights by position; a supply listed more than once gives shield tracks over the row's width
         sd_at = [snap(base - ENDCAP - CH_MARGIN - k * TRACK_P) for k in range(len(row.sd_nets))]
         g_at = [snap(base + row.wmax + BAR_GAP + BAR_H + CH_MARGIN + k * TRACK_P) for k in range(len(row.g_nets))]
         sd_y = {n: sd_at[k] for k, n in reversed(list(enumerate(row.sd_nets)))}
@@ -257,10 +257,10 @@ class Builder:
         for nets, at, ys, kind in ((row.sd_nets, sd_at, sd_y, "sd"), (row.g_nets, g_at, g_y, "g")):
             for k, n in enumerate(nets):
                 xs = [s[2] for s in straps if s[0] == kind and s[1] == n]
-                if at[k] != ys[n]:
-                    assert n == "vss", "only vss is listed twice (shield tracks)"
+                if n in ("vss", "vdd") and nets.count(n) > 1:   # a supply listed more than once: shields
                     self.tracks.append((n, at[k], min(x_all), max(x_all)))
                 elif xs:
+                    assert at[k] == ys[n], f"{n} is listed twice in a channel"
                     self.tracks.append((n, ys[n], min(xs), max(xs)))
         return sd_h + g_h
 
@@ -582,10 +582,12 @@ def res1():
              mos("A2n", n, 6, 0.5, 3, "xa2_nn", "gbq1n", "vss", True)], g_order=gQ1),
     ]
 
-    def cascodes(I, wc):
+    # Every device keeps the schematic's finger (lvs compares only the total W): the unit sources W = 4, L = 1
+    # as the bias block's unit, cascodes of 2 um fingers as the memory's. A first draw with 8 um fingers for J
+    # and the copies' sources drew 4 % less supply current (res1_imp, tt, extracted).
+    def cascodes(I, wc, m):
         t = I["t"]
-        return [mos(f"{t}C{m}{s}", n, wc, 0.5, int(wc / 8), t + s, "vbnc", f"{t}_d{m}{s}", True)
-                for s in "pn" for m in "ab"]
+        return [mos(f"{t}C{m}{s}", n, wc, 0.5, int(wc / 2), t + s, "vbnc", f"{t}_d{m}{s}", True) for s in "pn"]
 
     def copy_cascodes(K, wk, nf):
         return [mos(f"{K['t']}Nc{s}", n, wk, 0.5, nf, K["o"][i], "vbnc", f"{K['t']}_n{s}", True)
@@ -595,12 +597,12 @@ def res1():
         t, out = I["t"], []
         for i, s in enumerate("pn"):
             x, ga, gb, u = t + s, I["a"] + s, I["b"] + s, I["u"][i]
-            side = [mos(f"{t}UA{s}", n, 4.8, 0.15, 2, ga, I["wdb"], ga, True),
-                    mos(f"{t}SA{s}", n, 8, 0.15, 2, x, I["w"], ga, True),
-                    mos(f"{t}SB{s}", n, 8, 0.15, 2, x, I["o"], gb, True),
-                    mos(f"{t}UB{s}", n, 4.8, 0.15, 2, gb, I["odb"], gb, True),
-                    mos(f"{t}T{s}", n, 10, 0.15, 2, u, I["wd"], x, True),
-                    mos(f"{t}D{s}", n, 10, 0.15, 2, u, I["wdb"], "dmp", True)]
+            side = [mos(f"{t}UA{s}", n, 4.8, 0.15, 1, ga, I["wdb"], ga, True),
+                    mos(f"{t}SA{s}", n, 8, 0.15, 1, x, I["w"], ga, True),
+                    mos(f"{t}SB{s}", n, 8, 0.15, 1, x, I["o"], gb, True),
+                    mos(f"{t}UB{s}", n, 4.8, 0.15, 1, gb, I["odb"], gb, True),
+                    mos(f"{t}T{s}", n, 10, 0.15, 1, u, I["wd"], x, True),
+                    mos(f"{t}D{s}", n, 10, 0.15, 1, u, I["wdb"], "dmp", True)]
             out += side if s == "p" else side[::-1]
         return out
 
@@ -619,31 +621,41 @@ def res1():
                  mos(f"{t}Rs", n, 2, 1, 1, t + "_rs", "vbr", "vss")]]
 
     rows_n = mem + [
-        Row(cascodes(P1, 96) + copy_cascodes(K2, 96.48, 12)),
-        Row(cascodes(Q1, 48) + copy_cascodes(K1, 96, 12) + copy_cascodes(A2, 6, 1)
-            + [mos("DD", n, 20, 0.5, 4, "dmp", "dmp", "vss", True)]),
+        Row(cascodes(P1, 96, "a")),
+        Row(cascodes(P1, 96, "b")),
+        Row(copy_cascodes(K2, 96.48, 48)),
+        Row(cascodes(Q1, 48, "a") + cascodes(Q1, 48, "b")),
+        Row(copy_cascodes(K1, 96, 48)),
+        Row(copy_cascodes(A2, 6, 3) + [mos("DD", n, 20, 0.5, 2, "dmp", "dmp", "vss", True)]),
         # switches: each cell's gates on their own pair of tracks, vss between them and the X nodes and buses
         Row(switches(P1) + switches(Q1),
             sd_order=["gap1p", "gap1n", "vss", "gbp1p", "gbp1n", "vss", "gaq1p", "gaq1n", "vss", "gbq1p", "gbq1n",
                       "vss", "xp1p", "xp1n", "xq1p", "xq1n", "ip", "in", "uq1p", "uq1n", "dmp"]),
+        # the common-mode loops: co (the high-impedance node) and ca (the mirror's) of each integrator on tracks
+        # of their own with vss between them and the X nodes (the first draw coupled co to one X 5 fF, co to ca
+        # 9 fF and P1's ca to Q1's 7 fF: radius 0.95 at tt, res1_imp extracted)
         Row(cmfb_n(P1)[0] + cmfb_n(Q1)[0] + cmfb_n(P1)[1] + cmfb_n(Q1)[1]
-            + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")]),
+            + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")],
+            sd_order=["vss", "xp1_co", "vss", "xp1_ca", "vss", "xq1_co", "vss", "xq1_ca", "vss",
+                      "xp1_qp", "xp1_qn", "xp1_rs", "xp1_sp", "xp1_sn", "xq1_qp", "xq1_qn", "xq1_rs", "xq1_sp",
+                      "xq1_sn", "vbr", "rd", "vss", "xp1p", "xp1n", "vss", "xq1p", "xq1n"],
+            g_order=["xp1_co", "vss", "xq1_co", "vss", "vbnc", "vbr", "vss", "xp1p", "xp1n", "vss", "xq1p", "xq1n"]),
     ]
 
     # PMOS: unit sources (W = 4, L = 1) and cascodes as fingers of W = 8, each row under 80 um
     def J(I, nj, s):
         t = I["t"]
-        return mos(f"{t}J{s}", p, 4 * nj, 1, nj // 2, f"{t}_j{s}", "vbp", "vdd")
+        return mos(f"{t}J{s}", p, 4 * nj, 1, nj, f"{t}_j{s}", "vbp", "vdd")
 
     def Jc(I, nj, s):
         t = I["t"]
         return mos(f"{t}Jc{s}", p, 8 * nj, 1, nj, t + s, "vbpc", f"{t}_j{s}")
 
     def Pk(K, nk, s):
-        return mos(f"{K['t']}P{s}", p, 4 * nk, 1, max(1, nk // 2), f"{K['t']}_p{s}", "vbp", "vdd")
+        return mos(f"{K['t']}P{s}", p, 4 * nk, 1, nk, f"{K['t']}_p{s}", "vbp", "vdd")
 
     def Pkc(K, nk, s, i):
-        return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, max(1, nk // 2), K["o"][i], "vbpc", f"{K['t']}_p{s}")
+        return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, nk, K["o"][i], "vbpc", f"{K['t']}_p{s}")
 
     def cmfb_p(I):
         """Mirror pair on one diffusion (vdd between) and its two cascodes, first in their row: ca and co short."""
@@ -653,18 +665,25 @@ def res1():
                 mos(f"{t}Poc", p, 4, 0.5, 1, t + "_co", "vbpc", t + "_po")]
 
     rows_p = [
+        # the common-mode mirrors: co and ca as in the NMOS row, vdd between
         Row(cmfb_p(P1) + cmfb_p(Q1)
             + [mos("xa2Pp", p, 6, 1, 1, "xa2_pp", "vbp", "vdd"), mos("xa2Pcp", p, 6, 0.5, 1, "op", "vbpc", "xa2_pp"),
                mos("xa2Pn", p, 6, 1, 1, "xa2_pn", "vbp", "vdd"), mos("xa2Pcn", p, 6, 0.5, 1, "on", "vbpc", "xa2_pn"),
                mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj"),
-               mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")]),
-        Row([J(P1, 50, "p"), J(P1, 50, "n")]),
+               mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")],
+            sd_order=["vdd", "xp1_co", "vdd", "xp1_ca", "vdd", "xq1_co", "vdd", "xq1_ca", "vdd",
+                      "xp1_pa", "xp1_po", "xq1_pa", "xq1_po", "xa2_pp", "xa2_pn", "op", "on", "dj", "dmp", "rj",
+                      "vbr"],
+            g_order=["xp1_ca", "vdd", "xq1_ca", "vdd", "vbpc", "vbp"]),
+        Row([J(P1, 50, "p")]),
+        Row([J(P1, 50, "n")]),
         Row([Jc(P1, 50, "p")]),
         Row([Jc(P1, 50, "n")]),
-        Row([J(Q1, 26, "p"), Jc(Q1, 26, "p"), J(Q1, 26, "n")]),
-        Row([Jc(Q1, 26, "n"), Pk(K1, 24, "p"), Pk(K1, 24, "n")]),
-        Row([Pk(K2, 24, "p"), Pk(K2, 24, "n"), Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1),
-             Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
+        Row([J(Q1, 26, "p"), J(Q1, 26, "n")]),
+        Row([Jc(Q1, 26, "p"), Jc(Q1, 26, "n")]),
+        Row([Pk(K1, 24, "p"), Pk(K1, 24, "n")]),
+        Row([Pk(K2, 24, "p"), Pk(K2, 24, "n")]),
+        Row([Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1), Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
     ]
     # gate MIMs (top plate on the gate, bottom plate on vss): P1's 32 um, Q1's 28 um, in rows of two
     caps = [[("gap1p", 32), ("gap1n", 32)], [("gbp1p", 32), ("gbp1n", 32)],
@@ -681,7 +700,8 @@ def res1():
               "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n",
               "xp1_ca", "xq1_ca", "xp1_co", "xq1_co"]
     return layout_rows("res1", ports, rows_n, rows_p, spines, caps=caps, pack=True,
-                       shield=["gap1p", "gap1n", "gbp1p", "gbp1n", "gaq1p", "gaq1n", "gbq1p", "gbq1n"])
+                       shield=["xp1_co", "xp1_ca", "xq1_co", "xq1_ca",
+                               "gap1p", "gap1n", "gbp1p", "gbp1n", "gaq1p", "gaq1n", "gbq1p", "gbq1n"])
 
 
 def main():

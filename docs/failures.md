@@ -166,3 +166,21 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   with gp moved beside the row in the switch row's channel, read hd2_dbc -68 dBc at tt and ss_hot with no
   mismatch, and HD3 within 0.25 dB; reversing the second memory row's drain tracks did not restore it, and
   the cause was not isolated. Fix: the earlier order, which reads -84 dBc (fe_hd, extracted, design runs).
+
+## Layout (stage 2: res1 drawn)
+- **Held gates beside other cells' gates.** The first draw ran the eight memory gates on adjacent tracks in the
+  arrays' gate channels and on neighbouring spines from the arrays up to the MIM capacitors: 27 to 34 fF between
+  the gates of A and B and of P1 and Q1 (extraction of that draw). A held gate floats on its 2 pF MIM, so each fF
+  leaks about 0.05 % of the other gate's swing into the held state every clock: res1_imp read a pole error of
+  2.32 % and a radius of 0.955 at tt, and no fit at ss_hot and ss_cold (extracted, real bias). Moving every
+  coupling of that draw to ground (a diagnosis, not a netlist of the sign-off) gave 0.158 % and 0.9998: the
+  devices as drawn were sound. Fix: each cell's two gates (p and n, one cell) on their own pair of tracks with
+  vss tracks between cells, and their spines in columns of their own between vss spines (2 to 5 fF left).
+- **The common-mode loop's nodes beside X.** The same draw coupled P1's co (the common-mode loop's
+  high-impedance node) 5 fF to X-, co to ca 9 fF, and P1's ca to Q1's 7 fF. With the gates shielded alone res1_imp
+  read 3.19 % and 0.951 at tt. Fix: co and ca of each integrator on tracks and spines of their own between vss
+  (vdd in the PMOS row): under 1 fF to any signal net; 0.05 % and 0.969 at tt, still no fit at ss_hot.
+- **Unit devices drawn in wider fingers.** The first draw drew J and the copies' sources as 8 um fingers, the
+  cascodes as 8 um fingers and the switches in two fingers: lvs compares only the total W and L, so it passed,
+  while res1 drew 4 % less supply current (5.01 against 5.23 mA at tt, res1_imp). Fix: every device in the
+  schematic's finger (W = 4, L = 1 units as the bias block's; 2 um cascode fingers; single-finger switches).

@@ -161,8 +161,18 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
             leak = y / (gm - y)
         v2 = [echoed(log_cells, f"v2_{name}_y{code}") for code in (1, 0)]
         noise = float(np.mean(v2)) * gm ** 2 / 4
+        cap_v, cap = [float(np.interp(0.0, i, v))], [1.0]
+        if name == "fe":
+            # the p side's capacitance at each bias, placed at the gate voltage that carries it, over its value at 0
+            points = [tuple(map(float, x.split())) for x in re.findall(r"^cfe = (\S+ \S+)\s*$", log_cells, re.M)]
+            if len(points) < 5:
+                fail("cfe: the front end's capacitance against bias was not printed")
+            bias, c = np.array(points).T
+            c0 = float(np.interp(0.0, bias, c))
+            cap_v = [float(x) for x in np.interp(bias, i, v)]
+            cap = [float(x / c0) for x in c]
         cells[name] = {"v": [float(x) for x in v], "i": [float(x) for x in i], "gm": gm, "tau": tau,
-                       "window": WINDOW, "leak": leak, "noise": noise}
+                       "window": WINDOW, "leak": leak, "noise": noise, "cap_v": cap_v, "cap": cap}
     # cells as the model reads them, to turn downstream gate voltages into currents
     draft = {"cells": {n: dict(c) for n, c in cells.items()}}
     for c in draft["cells"].values():

@@ -17,6 +17,7 @@ model_cells: the model bench's sweeps of every writing cell of the loop (id(v), 
 *     end's response peaks near 1 GHz, so its -3 dB point would not measure it); with gap = 1 the conductance
 *     X sees with no cell writing, Re(2 / v(X)) at 100 kHz (the real part: a held gate follows X through
 *     its 1 Gohm path by about 1 % at 100 kHz, but in quadrature), the leak per write over gm.
+*   ac of the front end's p side alone at biases of +-210 uA: its capacitance against its gate voltage.
 *   op at both DAC codes: DAC1 on P1's gates (ph = 1) and DAC2 on P2's (ph = 0).
 *   noise of the writing gate's differential voltage, 100 kHz to 50 GHz, for both DAC codes (as benches/noise.sp).
 .include $ROOT/benches/model_loop.inc
@@ -71,6 +72,18 @@ ac dec 20 1e5 1e10
 let h = v(xres2.gbq2p) - v(xres2.gbq2n)
 wrdata ac_bq2.txt real(h) imag(h)
 alter @ixq2[acmag]=0
+* the front end's capacitance against its bias: Ixfe sets +I on the p side, and the p side's own gate admittance
+* at 10 MHz, Im(i / v(G+)) / omega, is the capacitance the tracking node charges at that bias (one side alone:
+* the front end takes common mode in its diodes while tracking)
+alter @ixfp[acmag]=1
+foreach idc -210e-6 -175e-6 -140e-6 -105e-6 -70e-6 -35e-6 0 35e-6 70e-6 105e-6 140e-6 175e-6 210e-6
+alter @ixfe[dc]=$idc
+ac lin 1 1e7 1e7
+let c = imag(1 / v(xfe.gp)) / (2 * pi * 1e7)
+echo "cfe = $idc $&c"
+end
+alter @ixfe[dc]=0
+alter @ixfp[acmag]=0
 * ================= phi2 (ph = 1), code 1
 alterparam ph=1
 reset

@@ -54,4 +54,6 @@ Ixp1 xres1.xp1n  xres1.xp1p  dc 0 ac 0
 Ixq1 xres1.xq1n  xres1.xq1p  dc 0 ac 0
 Ixp2 xres2.xp2n  xres2.xp2p  dc 0 ac 0
 Ixq2 xres2.xq2n  xres2.xq2p  dc 0 ac 0
+* the front end's p side alone (AC only): its own gate's admittance at a bias set by Ixfe
+Ixfp 0           iinp        dc 0 ac 0
 .option sparse

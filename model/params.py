@@ -14,6 +14,8 @@ ParameterError that names the file and the key. Units are SI (A, V, s, S, A^2).
       window        write (tracking) window, s: the memory switch closed
       leak          relative loss of the held current per write (conductance on X over gm), 0 <= leak < 0.1
       noise         sampled thermal noise, current per side a write, A^2 (an estimate from .noise)
+      cap_v, cap    the tracking node's capacitance against the gate voltage, relative to gm tau (AC at several
+                    biases; the front end); one point (cap = [1]) for a capacitance that does not vary
     gains           k1_res1 k2_res1 a2 k1_res2 k2_res2 (copy ratios), a1 (front end, from its transient),
                     dac1 dac2 (DAC currents over idac)
     cmp_offset      comparator offset referred to Q2, A
@@ -23,7 +25,7 @@ import json
 import math
 
 CELL_NAMES = ("fe", "ap1", "bp1", "aq1", "bq1", "ap2", "bp2", "aq2", "bq2")
-CELL_KEYS = ("v", "i", "gm", "tau", "window", "leak", "noise")
+CELL_KEYS = ("v", "i", "gm", "tau", "window", "leak", "noise", "cap_v", "cap")
 GAIN_KEYS = ("k1_res1", "k2_res1", "a2", "k1_res2", "k2_res2", "a1", "dac1", "dac2")
 TOP_KEYS = ("corner", "source", "idac", "cells", "gains", "cmp_offset", "fe_hd_hd3_dbc")
 
@@ -58,9 +60,9 @@ def _keys(where, table, expected):
         raise ParameterError(f"{where}: unexpected {', '.join(extra)}")
 
 
-def _series(where, values):
-    if not isinstance(values, list) or len(values) < 8:
-        raise ParameterError(f"{where}: expected a list of at least 8 numbers")
+def _series(where, values, least=8):
+    if not isinstance(values, list) or len(values) < least:
+        raise ParameterError(f"{where}: expected a list of at least {least} numbers")
     return [_number(f"{where}[{k}]", x) for k, x in enumerate(values)]
 
 
@@ -89,8 +91,16 @@ def validate(data, name="parameters"):
             raise ParameterError(f"{where}.v: not increasing")
         if any(b <= a for a, b in zip(i, i[1:])):
             raise ParameterError(f"{where}.i: id(v) not increasing with v")
+        cap_v = _series(f"{where}.cap_v", c["cap_v"], 1)
+        cap = _series(f"{where}.cap", c["cap"], 1)
+        if len(cap_v) != len(cap):
+            raise ParameterError(f"{where}: cap_v has {len(cap_v)} points, cap has {len(cap)}")
+        if any(b <= a for a, b in zip(cap_v, cap_v[1:])):
+            raise ParameterError(f"{where}.cap_v: not increasing")
+        if any(x <= 0 for x in cap):
+            raise ParameterError(f"{where}.cap: not positive")
         out["cells"][cell] = {
-            "v": v, "i": i,
+            "v": v, "i": i, "cap_v": cap_v, "cap": cap,
             "gm": _number(f"{where}.gm", c["gm"], positive=True),
             "tau": _number(f"{where}.tau", c["tau"], positive=True, high=1e-8),
             "window": _number(f"{where}.window", c["window"], positive=True, high=25e-9),

@@ -49,7 +49,7 @@ T = 1 / FS
 class Cell:
     """One memory cell: the sampler C dv/dt = i_in - f(v) with f from its swept id(v)."""
 
-    def __init__(self, v, i, gm, tau, window, leak=0.0, noise=0.0, degree=9):
+    def __init__(self, v, i, gm, tau, window, leak=0.0, noise=0.0, cap_v=None, cap=None, degree=9):
         v, i = np.asarray(v, float), np.asarray(i, float)
         self.vlo, self.vhi = float(v[0]), float(v[-1])
         self.vmid, self.vspan = (self.vlo + self.vhi) / 2, (self.vhi - self.vlo) / 2
@@ -63,6 +63,14 @@ class Cell:
         self.slo, self.shi = float(self.dpoly(-1)) / self.vspan, float(self.dpoly(1)) / self.vspan
         self.gm, self.tau, self.window, self.leak, self.noise = gm, tau, window, leak, noise
         self.C = gm * tau
+        # C(v) = C cap(v): the tracking node's capacitance against the gate voltage (a cubic through the AC
+        # points), constant outside them; one point or none: constant
+        if cap_v is not None and len(cap_v) > 1:
+            deg = min(3, len(cap_v) - 1)
+            self.cap_lo, self.cap_hi = float(cap_v[0]), float(cap_v[-1])
+            self.cap_coef = np.polyfit(np.asarray(cap_v) - self.vmid, cap, deg).tolist()
+        else:
+            self.cap_coef = None
         grid = np.linspace(self.vlo, self.vhi, 4001)
         self._inv = (self.f(grid), grid)
         self.vq = self.v_of(0.0)
@@ -87,6 +95,16 @@ class Cell:
         inside = self.dpoly(u) / self.vspan
         return np.where(v > self.vhi, self.shi, np.where(v < self.vlo, self.slo, inside))
 
+    def cap(self, v):
+        """C(v) / C: 1 for a cell whose capacitance is taken as constant."""
+        if self.cap_coef is None:
+            return 1.0
+        u = np.clip(v, self.cap_lo, self.cap_hi) - self.vmid
+        out = self.cap_coef[0]
+        for c in self.cap_coef[1:]:
+            out = out * u + c
+        return out
+
     def v_of(self, i):
         """Gate voltage that carries i (the inverse of f), extended linearly past the sweep."""
         i = np.asarray(i, float)
@@ -101,7 +119,7 @@ class Cell:
         tau_min = self.C / max(self.shi, self.gm_f, 1e-9)
         n = max(int(math.ceil(duration / tau_min * steps_per_tau)), 1)
         h = duration / n
-        rate = lambda x: (i_in - self.f(x)) / self.C  # noqa: E731
+        rate = lambda x: (i_in - self.f(x)) / (self.C * self.cap(x))  # noqa: E731
         for _ in range(n):
             k1 = rate(v)
             k2 = rate(v + h / 2 * k1)
@@ -109,6 +127,10 @@ class Cell:
             k4 = rate(v + h * k3)
             v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         return v
+
+    def rate(self, i_in, v):
+        """dv/dt = (i_in - f(v)) / C(v): the cell equation."""
+        return (i_in - self.f(v)) / (self.C * self.cap(v))
 
     def track(self, v0, source, t0, duration, dt):
         """Integrate C dv/dt = s source(t) - f(v) from t0 (start times) for `duration`, RK4, for both sides at
@@ -120,10 +142,10 @@ class Cell:
         sign = np.array([[1.0], [-1.0]])
         for _ in range(n):
             s0, s1, s2 = sign * source(t), sign * source(t + h / 2), sign * source(t + h)
-            k1 = (s0 - self.f(v)) / self.C
-            k2 = (s1 - self.f(v + h / 2 * k1)) / self.C
-            k3 = (s1 - self.f(v + h / 2 * k2)) / self.C
-            k4 = (s2 - self.f(v + h * k3)) / self.C
+            k1 = self.rate(s0, v)
+            k2 = self.rate(s1, v + h / 2 * k1)
+            k3 = self.rate(s1, v + h / 2 * k2)
+            k4 = self.rate(s2, v + h * k3)
             v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
             t = t + h
         return v
@@ -158,7 +180,7 @@ class WriteMap:
 
 def cells_from(params):
     """The model's cells from a checked parameter table (model.params)."""
-    return {name: Cell(c["v"], c["i"], c["gm"], c["tau"], c["window"], c["leak"], c["noise"])
+    return {name: Cell(c["v"], c["i"], c["gm"], c["tau"], c["window"], c["leak"], c["noise"], c["cap_v"], c["cap"])
             for name, c in params["cells"].items()}
 
 
@@ -202,8 +224,8 @@ class Modulator:
 
     def __init__(self, params, noise=True, seed=1, ideal=False, leak=None, offset=None):
         """noise: add the cells' thermal noise; ideal: ideal cells (exact writes, the design's gains, an exact
-        front end, no noise) with `leak` (per write of each cell) and `offset` (IDAC units) as given, else 0;
-        leak, offset: in place of the measured ones."""
+        front end, no noise) with `leak` and `offset` (IDAC units) as given, else 0; leak, offset: in place of the
+        measured ones. leak is one number for every cell, or a dict cell -> leak (cells not named: 0)."""
         self.p = params
         self.idac = params["idac"]
         self.cells = cells_from(params)
@@ -215,8 +237,12 @@ class Modulator:
                       "dac1": 0.2, "dac2": 0.05}
         else:
             self.g = dict(params["gains"])
-        self.leak = {name: (cell.leak if leak is None else leak) if not ideal else (leak or 0.0)
-                     for name, cell in self.cells.items()}
+        if isinstance(leak, dict):
+            self.leak = {name: leak.get(name, 0.0) for name in self.cells}
+        elif leak is not None:
+            self.leak = {name: leak for name in self.cells}
+        else:
+            self.leak = {name: 0.0 if ideal else cell.leak for name, cell in self.cells.items()}
         if offset is not None:
             self.offset = offset
         else:

@@ -12,8 +12,8 @@ import numpy as np
 import pytest
 
 from model import params as model_params
-from model.loop import FS, coherent_tone, sndr_db
-from model.si import Cell, Modulator, cells_from, fe_samples
+from model.loop import FS, Loop, coherent_tone, sndr_db
+from model.si import TRACK_START, Cell, Modulator, cells_from, fe_samples
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TT = CASES / "params_tt.json"
@@ -44,7 +44,7 @@ def im3_db(cell, mi, ka=272, kb=280, nrec=1024, skip=16):
 def tt_fe(tau_scale=1.0):
     p = model_params.load(TT)
     c = p["cells"]["fe"]
-    return Cell(c["v"], c["i"], c["gm"], c["tau"] * tau_scale, c["window"])
+    return Cell(c["v"], c["i"], c["gm"], c["tau"] * tau_scale, c["window"], cap_v=c["cap_v"], cap=c["cap"])
 
 
 def square_law(tau, vov=0.2, vt=0.45, ib=IB):
@@ -130,16 +130,22 @@ def test_stored_parameter_file_loads():
 
 
 # ---- the model with ideal cells against the architecture's ideal-loop figures (Loop section)
-# Tolerance: 1.5 dB on each figure, as tests/test_loop.py holds the ideal loop; a leak of L per integrator
-# update is L/2 per write here, since each integrator's state passes two cells (A, then B) each clock.
+# The input is the tone of model/loop.py's coherent_tone with the phase that puts the front end's sampling instants
+# on its samples, so the ideal cells' bitstream is model/loop.py's, bit for bit, and the figures are the ones the
+# architecture states from it. Tolerance: 1.5 dB on each figure, as tests/test_loop.py holds the ideal loop.
+# The architecture's leak multiplies an integrator's state by 1 - leak before the update: in the SI model that is
+# the B cell's copy of the state (B <- -(1 - leak) A), and no leak in A, which also takes the input.
 
 N = 32768
 
 
 def ideal_sqnr(**settings):
     x, bin_ = coherent_tone(0.5, N)
-    tone = [(0.5, bin_ / N * FS, 0.0)]
-    y = Modulator(model_params.load(TT), ideal=True, **settings).run(tone, N)
+    p = model_params.load(TT)
+    f = bin_ / N * FS
+    t_sample = TRACK_START + p["cells"]["fe"]["window"]
+    tone = [(0.5, f, -2 * math.pi * f * t_sample)]
+    y = Modulator(p, ideal=True, **settings).run(tone, N)
     return sndr_db(y, bin_)
 
 
@@ -147,9 +153,16 @@ def test_ideal_cells_sqnr_78_db():
     assert abs(ideal_sqnr() - 78) <= 1.5
 
 
+def test_ideal_cells_are_the_ideal_loop():
+    x, bin_ = coherent_tone(0.5, N)
+    y, _ = Loop().run(x)
+    assert abs(sndr_db(y, bin_) - ideal_sqnr()) < 1e-9
+
+
 @pytest.mark.parametrize("leak,loss_db", [(0.003, 1.0), (0.005, 3.0)])
 def test_ideal_cells_leak_costs(leak, loss_db):
-    loss = ideal_sqnr() - ideal_sqnr(leak=leak / 2)
+    copies = {"bp1": leak, "bq1": leak, "bp2": leak, "bq2": leak}
+    loss = ideal_sqnr() - ideal_sqnr(leak=copies)
     assert abs(loss - loss_db) <= 1.5, loss
 
 

@@ -12,9 +12,12 @@ Run by signoff once a corner from the project's root, in $SIGNOFF_DIR, with $SIG
 3. benches/fe_hd.sp as it stands (tone at 17fs/64, Ii = 140 uA, 128 samples): the transient's hd3_dbc and a1.
 4. params_<corner>.json in $SIGNOFF_DIR (model/params.py checks it).
 5. The model, fixed seeds, 2^15 clocks: sndr_db (-6 dBFS at the bin nearest fs/4 + 25 kHz, with the cells'
-   thermal noise), im3_dbc (two tones of 0.25 IDAC at fs/4 + 20 and + 45 kHz: the larger of the two third-order
-   products over one tone; thermal noise left out, as it would bury the products, and printed with it as
-   im3_with_noise_dbc), hd3_err_db (the model's front end on fe_hd's stimulus against the transient).
+   thermal noise; sndr_no_thermal_db without it), im3_dbc (two tones of 0.25 IDAC at fs/4 + 20 and + 45 kHz:
+   the largest third-order product in the band over one tone, the folded sums 2 f1 + f2 and 2 f2 + f1 among them;
+   thermal noise left out, as its floor would read as a product, and printed with it as im3_with_noise_dbc),
+   hd3_err_db (the model's front end on fe_hd's stimulus, |model - transient|). Also printed: each cell's gm, tau,
+   leak and noise, the gains, each integrator's leak per clock (both cells), thermal_snr_est_db (the cells' noise
+   referred to the input by the loop's weights, as benches/noise.py counts it), and the time taken.
 Exits non-zero when a simulation fails or a figure is missing.
 
 The comparator's offset is not simulated here: it is cmp_offset's worst |offset| + hysteresis of 30 fixed-seed
@@ -44,7 +47,7 @@ else:
     # run as a script: this file's folder, first on the path, would hide the package `model` behind this file
     sys.path = [ROOT] + [p for p in sys.path if os.path.abspath(p or ".") != os.path.join(ROOT, "benches")]
 from model import params as model_params  # noqa: E402
-from model.loop import BAND, FS, sndr_db  # noqa: E402
+from model.loop import BAND, FS, input_weights, sndr_db  # noqa: E402
 from model.si import Modulator, cells_from, fe_samples  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("fe_hd", os.path.join(ROOT, "benches", "fe_hd.py"))
@@ -63,6 +66,8 @@ CELL_SWEEPS = {"fe": ("dc_fe_ph0.txt", 1.0), "bp1": ("dc_p1_ph0.txt", 0.5), "aq1
                "bq1": ("dc_q1_ph1.txt", 0.5), "bp2": ("dc_p2_ph1.txt", 0.5), "aq2": ("dc_q2_ph1.txt", 0.5)}
 PHASE = {"fe": 0, "bp1": 0, "aq1": 0, "ap2": 0, "bq2": 0, "ap1": 1, "bq1": 1, "bp2": 1, "aq2": 1}
 INTEGRATOR = {"ap1": "p1", "bp1": "p1", "aq1": "q1", "bq1": "q1", "ap2": "p2", "bp2": "p2", "aq2": "q2", "bq2": "q2"}
+# the copies' design ratios, which the model uses (see corner_parameters)
+DESIGN_RATIOS = {"k1_res1": 2.0, "k2_res1": 1.0, "a2": 1 / 8, "k1_res2": 2.0, "k2_res2": 1.0}
 # gain -> (sweep file, downstream cell read in its columns 3 and 4)
 GAINS = {"k2_res1": ("dc_p1_ph0.txt", "aq1"), "a2": ("dc_q1_ph0.txt", "ap2"), "k1_res2": ("dc_q2_ph0.txt", "ap2"),
          "k1_res1": ("dc_q1_ph1.txt", "ap1"), "k2_res2": ("dc_p2_ph1.txt", "aq2")}
@@ -195,7 +200,15 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
             total.append(2 * (cell.f(cell.vq + dv / 2) - cell.f(cell.vq - dv / 2)) / 2)
         gains[dac] = float(abs(total[0] - total[1]) / 2 / IDAC)
     gains["a1"] = a1_tr
-    return {
+    # The copies' ratios from these DC sweeps are not used: the method (each cell of an integrator taken to carry
+    # half of what X takes, a downstream current read through that cell's swept f) reads k1 k2 of res1 1.7 %
+    # low at tt and 11 % low at ss_hot (this bench, extracted res1), where res1_imp's transient fit puts the
+    # pole within 0.08 % and 0.04 % of fs/4 (k1 k2 within about 0.1 %; res1 header). The model takes the copies
+    # at their design ratios; the DAC currents (within 0.5 % of dac_check's) and a1 (the transient's) are
+    # measured. The swept ratios are printed as gain_*_dc.
+    measured = dict(gains)
+    gains.update(DESIGN_RATIOS)
+    return measured, {
         "corner": corner,
         "source": "benches/model.py at corner " + corner + ": DC, AC and .noise sweeps of benches/model_cells.sp "
                   "and the fe_hd transient on the sign-off netlists (fe_sh and res1 extracted where drawn); "
@@ -228,6 +241,19 @@ def im3_dbc(y, b1, b2):
     return 10 * math.log10(max(p[k - 1:k + 2].sum() for k in in_band) / tone)
 
 
+def band_floor_dbc(y, b1, b2):
+    """The median in-band bin over one tone (three bins, as im3_dbc sums): whether a product stands above the
+    floor of the same record."""
+    n = len(y)
+    p = spectrum(y)
+    k = np.arange(len(p))
+    near = np.abs(k - n / 4) * FS / n <= BAND / 2
+    for b in (b1, b2, 2 * b1 - b2, 2 * b2 - b1, n - (2 * b1 + b2), n - (2 * b2 + b1)):
+        near &= np.abs(k - b) > 2
+    tone = max(p[b1 - 1:b1 + 2].sum(), p[b2 - 1:b2 + 2].sum())
+    return 10 * math.log10(3 * np.median(p[near]) / tone)
+
+
 def model_hd3_dbc(params):
     """The model's front end on fe_hd's stimulus: 17fs/64, Mi = 0.5, 128 samples after 16 clocks."""
     fe = cells_from(params)["fe"]
@@ -256,7 +282,9 @@ def main():
     print(f"fe_hd_hd3_dbc = {hd3_tr:.2f}")
     print(f"fe_hd_a1 = {a1_tr:.5f}")
 
-    data = corner_parameters(run, log_cells, hd3_tr, a1_tr)
+    measured, data = corner_parameters(run, log_cells, hd3_tr, a1_tr)
+    for k in DESIGN_RATIOS:
+        print(f"gain_{k}_dc = {measured[k]:.5f}")
     path = os.path.join(run, f"params_{data['corner']}.json")
     model_params.save(data, path)
     params = model_params.load(path)
@@ -273,14 +301,30 @@ def main():
     print(f"model_fe_hd3_dbc = {hd3_model:.2f}")
     print(f"hd3_err_db = {abs(hd3_model - hd3_tr):.2f}")
 
+    # the cells' thermal noise referred to the input by the loop's weights, as benches/noise.py counts it
+    print("thermal noise: an estimate from .noise of each writing cell (the noise bench's method: port gm, "
+          "gate-voltage .noise, gm^2 S / 4 per side a write), drawn as seeded Gaussian samples")
+    w = input_weights()
+    state = {"fe": "x", "ap1": "P1", "bp1": "P1", "aq1": "Q1", "bq1": "Q1", "ap2": "P2", "bp2": "P2",
+             "aq2": "Q2", "bq2": "Q2"}
+    in_band = sum(params["cells"][c]["noise"] * w[state[c]] for c in state) * 2 * BAND / FS
+    print(f"thermal_snr_est_db = {10 * math.log10((0.5 * IDAC) ** 2 / 2 / in_band):.2f}")
+    for name in ("p1", "q1", "p2", "q2"):
+        kept = (1 - params["cells"]["a" + name]["leak"]) * (1 - params["cells"]["b" + name]["leak"])
+        print(f"leak_{name}_pct = {100 * (1 - kept):.3f}")
+
     b = tone_bin(25e3)
     tone = [(0.5, b / N * FS, 0.0)]
     loop = Modulator(params, seed=1)
     print(f"sndr_db = {sndr_db(loop.run(tone, N, noise=True, seed=1), b):.2f}")
     print(f"sndr_no_thermal_db = {sndr_db(loop.run(tone, N, noise=False), b):.2f}")
+    swept = dict(params, gains=dict(params["gains"], **{k: measured[k] for k in DESIGN_RATIOS}))
+    print(f"sndr_dc_gains_db = {sndr_db(Modulator(swept, seed=1).run(tone, N, noise=True, seed=1), b):.2f}")
     b1, b2 = tone_bin(20e3), tone_bin(45e3)
     tones = [(0.25, b1 / N * FS, 0.0), (0.25, b2 / N * FS, 1.0)]
-    print(f"im3_dbc = {im3_dbc(loop.run(tones, N, noise=False), b1, b2):.2f}")
+    y = loop.run(tones, N, noise=False)
+    print(f"im3_dbc = {im3_dbc(y, b1, b2):.2f}")
+    print(f"im3_floor_dbc = {band_floor_dbc(y, b1, b2):.2f}")
     print(f"im3_with_noise_dbc = {im3_dbc(loop.run(tones, N, noise=True, seed=2), b1, b2):.2f}")
     print(f"sim_time_s = {sim_s:.1f}")
     print(f"model_time_s = {time.time() - start - sim_s:.1f}")

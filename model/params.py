@@ -16,8 +16,8 @@ ParameterError that names the file and the key. Units are SI (A, V, s, S, A^2).
       noise         sampled thermal noise, current per side a write, A^2 (an estimate from .noise)
       cap_v, cap    the tracking node's capacitance against the gate voltage, relative to gm tau (AC at several
                     biases; the front end); one point (cap = [1]) for a capacitance that does not vary
-    gains           k1_res1 k2_res1 a2 k1_res2 k2_res2 (copy ratios), a1 (front end, from its transient),
-                    dac1 dac2 (DAC currents over idac)
+    gains           k1_res1 k2_res1 a2 k1_res2 k2_res2 (copy ratios: the design's, see benches/model.py), a1
+                    (front end, from its transient), dac1 dac2 (DAC currents over idac)
     cmp_offset      comparator offset referred to Q2, A
     fe_hd_hd3_dbc   the front end's HD3 at 17fs/64, Mi = 0.5, from the bench's own fe_hd transient, dBc
 """

@@ -19,8 +19,10 @@ Ron C and, for the front end, the bench's Cs = 0.5 pF. The two sides of a fully 
 - Each write then loses `leak` of its value (output conductance: the conductance that X sees beside the
   writing cell, over gm) and gains a seeded Gaussian sample of the cell's thermal noise (variance per side a
   write from .noise of the writing gate, times gm^2 / 4: an estimate from .noise, the noise bench's method).
-- Copies are linear gains of the held current (k1, k2, a2 measured from the DC sweeps), the DACs are the
-  measured currents, the comparator decides on Q2 plus its offset.
+- Copies are linear gains of the held current at their design ratios (k1 = 2, k2 = 1, a2 = 1/8: the model bench's
+  DC sweeps cannot resolve them to the 0.1 % the resonators' poles hold, benches/model.py), the DACs are the
+  measured currents, a1 the front end's gain from the bench's fe_hd transient, and the comparator decides on Q2
+  plus its offset.
 
 Loop (architecture, Loop; model/loop.py is the ideal one). Integrator of cells A and B on one node X: A writes
 s(n) = u(n) + s(n-1) from B's held -s(n-1); B copies -s(n) in the other phase.
@@ -29,10 +31,16 @@ s(n) = u(n) + s(n-1) from B's held -s(n-1); B copies -s(n) in the other phase.
   phi2(n): A_P1 <- a1 x(n) - dac1 y(n-1) - k1 A_Q1 - B_P1; B_Q1 <- -A_Q1; B_P2 <- -A_P2; A_Q2 <- k2 A_P2 - B_Q2
 
 Left out (not modelled): charge injection and clock feedthrough of the switches and their dummies (the resonators'
-measured radius, res1_imp and res2_imp, holds them; this model's leak is output conductance alone); the second
-node of each cell (X and gate apart through Ron): one time constant stands for both; mismatch (both sides share
+measured radius, res1_imp and res2_imp, holds them; this model's leak is output conductance alone). The two do not
+agree: the leaks the model bench measures at tt (0.34 to 0.61 % a write in res1; model, tt, extracted res1) put
+res1's radius near 0.990, where res1_imp reads 0.9994 (res1 header, schematic, tt): either the conductance read at
+X overstates the loss of a write or the charge the switches and their dummies release makes up for it (the header
+states that the dummies over-take at some corners); open, and the model's leak is the pessimistic side; the second
+node of each cell (X and gate apart through Ron) and the cascode's node inside the tracking loop, except as their
+small-signal part enters C(v); mismatch (both sides share
 one f, so no even-order distortion, no HD2); the common-mode loop (common mode is taken as removed); settling of
-the copies and of the DAC (ideal currents); the comparator's hysteresis and metastability; flicker noise and any
+the copies and of the DAC (ideal currents); the copies' ratio errors, and with them the resonators' pole error
+(res1_imp and res2_imp hold it on transistors); the comparator's hysteresis and metastability; flicker noise and any
 noise correlated between writes; the non-linearity of the copies (a copy is an exact ratio of the held current);
 the front end's held-output path (its 1/5 split, output switch and res1's bus: a1 is one gain from the bench's
 transient); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).

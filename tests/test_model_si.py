@@ -111,6 +111,8 @@ def corrupt(tmp_path, edit):
     (lambda d: d["cells"]["aq1"]["v"].reverse(), r"cells\.aq1\.v: not increasing"),
     (lambda d: d["cells"]["aq1"]["i"].pop(), r"cells\.aq1: v has \d+ points, i has \d+"),
     (lambda d: d.update(idac=0), r"idac: 0(\.0)? must be positive"),
+    (lambda d: d["cells"]["fe"]["cap"].pop(), r"cells\.fe: cap_v has \d+ points, cap has \d+"),
+    (lambda d: d["cells"]["ap2"].update(noise=float("nan")), r"cells\.ap2\.noise: nan is not finite"),
 ])
 def test_corrupted_parameter_file_fails_clearly(tmp_path, edit, message):
     with pytest.raises(model_params.ParameterError, match=message):

@@ -40,13 +40,19 @@ extract: gds
 layout-png: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds docs
 
+# The drawn cells' configurations run beside the modulator's (two cores each), each into its own log, printed
+# after it: the modulator's run ends with its top bench alone on one core, so they cost no wall time.
+RUN_ALL = status=0; pids=""; \
+	for c in $(DRAWN); do n=$$(basename $$c .toml); signoff run $$c -j 2 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) || status=1; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(DRAWN); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done
+
 signoff: extract
-	@status=0; for c in $(DRAWN); do signoff run $$c || status=1; done; \
-	signoff run $(CONFIG) || status=1; exit $$status
+	@$(RUN_ALL); exit $$status
 
 test: extract
-	@status=0; for c in $(DRAWN); do signoff run $$c || status=1; done; \
-	signoff run $(CONFIG) || status=$$?; \
+	@$(RUN_ALL); \
 	$(MAKE) --no-print-directory pending; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	exit $$status

@@ -34,18 +34,8 @@ import time
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-if __name__ == "model":
-    # Imported as `model` from a path that puts benches/ before the project's root (tests/conftest.py does): this
-    # file is not the model: the package model/ takes its place in sys.modules, which the import returns (the rest
-    # of this file then runs once, defining what no caller sees).
-    _spec = importlib.util.spec_from_file_location("model", os.path.join(ROOT, "model", "__init__.py"),
-                                                   submodule_search_locations=[os.path.join(ROOT, "model")])
-    _package = importlib.util.module_from_spec(_spec)
-    sys.modules["model"] = _package
-    _spec.loader.exec_module(_package)
-else:
-    # run as a script: this file's folder, first on the path, would hide the package `model` behind this file
-    sys.path = [ROOT] + [p for p in sys.path if os.path.abspath(p or ".") != os.path.join(ROOT, "benches")]
+# run as a script, this file's folder comes first on the path and would hide the package model/ behind this file
+sys.path = [ROOT] + [p for p in sys.path if os.path.abspath(p or ".") != os.path.join(ROOT, "benches")]
 from model import params as model_params  # noqa: E402
 from model.loop import BAND, FS, input_weights, sndr_db  # noqa: E402
 from model.si import Modulator, cells_from, fe_samples  # noqa: E402

@@ -18,11 +18,17 @@
 * ss_cold_highv / sf_cold / sf_hot / fs_cold / fs_hot / ss_hot_rclow / ff_hot_rchigh): met; the radius passes 1
 * at ss_cold_highv and fs_cold (the switch dummy's charge overcorrects when cold).
 * res_settle, res1_pole and res1_radius are met; res1_snr is NOT MET (below).
+* Drawn (layout/core.py) and extracted (capacitance, fingers merged), the switch dummies at 0.63 of the switch
+* (the figures above are at 0.6): res1_imp pole error 0.304 / 0.372 / 0.090 / 0.323 %, radius 0.9962 / 0.9929 /
+* 0.9994 / 0.9915, supply 5.23 / 5.03 / 4.85 / 5.36 mA (signoff sim on the drawn cell, this stage). At 0.6 the
+* drawn cell read radius 0.9953 / 0.9901 / 0.9976 / 0.9898 (ff_hot below 0.99): the wiring left on the held gates
+* (2 to 5 fF each to X, to the other cell's gate and to the copies' drains, docs/failures.md) leaks a little of
+* the other cell's swing into the held state, and the dummy's 5 % more charge returns about that much.
 * First cut (sign-off run of stage 1): pole 0.205 / 0.335 / 0.258 / 0.386 %, radius 0.987 / 0.983 / 0.987 /
 * 0.978, res_step 0.011 / 0.49 / 0.78 / 0.32 %, res1_noise 41.0 / 41.6 / 41.7 / 41.1 dB, 3.90 mA at tt.
 * Stage 2 (docs/noise.md has the noise bound and the attempts): a MIM capacitor on every memory gate (2.1 pF on
 * P1's, 1.6 pF on Q1's) with W=8 memory switches, P1 and Q1 biased for a lower peak Mi (0.55 and 0.72 at -3 dBFS),
-* J's cascodes W=8 L=1, the switch dummies at 0.6 of the switch, the common-mode loop's compensation cut to
+* J's cascodes W=8 L=1, the switch dummies at 0.6 of the switch (0.63 once drawn), the common-mode loop's compensation cut to
 * W=0.42, the k2 copy trimmed by +0.5 % (below).
 *
 * Loop (architecture, Loop), states in current, 1 IDAC = 280 uA per side:
@@ -143,7 +149,7 @@ XJcp  xp   vbpc jp  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XMAp  dap  gap  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory A
 XCAp  xp   vbnc dap vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode A
 XSAp  xp   w    gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch A
-XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch A: fd W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step (fd 0.6, not 0.5: with the gate MIM most of the switch's channel charge goes to the gate; 0.5 left a leak, 0.8 a radius above 1)
+XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch A: fd W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step (fd 0.6, not 0.5: with the gate MIM most of the switch's channel charge goes to the gate; 0.5 left a leak, 0.8 a radius above 1; 0.63 for the drawn cell, header)
 XGAp  gap  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ memory gate MIM (wcg um square, about 2 fF/um2 plus edge: 2.1 pF at 32, 1.6 pF at 28); top plate (c0) on the gate, bottom plate on vss: the sampled gate dominates its tracking node (noise), Ron C stays small with the W=8 switch
 XMBp  dbp  gbp  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory B
 XCBp  xp   vbnc dbp vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode B
@@ -205,10 +211,10 @@ XNn   nn   gn   vss vss sky130_fd_pr__nfet_01v8_lvt w={wk} l=0.5 nf={nfk} ad={0.
 .subckt res1 ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 * P1: A writes in phi2, B in phi1; bus U_P1 = ip/in onto X in p2d, to the dump in p2db.
 XP1 xp1p xp1n ip in dmp p2 p1 p2d p2db p1db gap1p gap1n gbp1p gbp1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=96 nfm=48 wc=96 nfc=48 nj=50 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=32 fd=0.6
++ wm=96 nfm=48 wc=96 nfc=48 nj=50 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=32 fd=0.63
 * Q1: A writes in phi1, B in phi2; bus U_Q1 onto X in p1d, to the dump in p1db.
 XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n vbp vbpc vbnc vbr vdd vss res1_int
-+ wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=28 fd=0.6
++ wm=48 nfm=24 wc=48 nfc=24 nj=26 ws=2 lq=0.25 wco=0.42 wsw=8 wst=10 wcg=28 fd=0.63
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1.
 XK1 gaq1p gaq1n ip in vbp vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * k2 copy of A_P1 (holds P1 in phi1), ratio 1 (trimmed +0.5 %, header), into U_Q1 with p and n crossed: +k2 P1.

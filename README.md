@@ -9,10 +9,13 @@ is the z^-1 -> -z^-2 image of a second-order lowpass loop: two LDI-loop resonato
 sample-and-hold (a1 = 1/5), a coupling a2 = 1/8, a current-mode comparator and a 1-bit SI DAC;
 NTF = (1 + z^-2)^2, STF = z^-3.
 
-This is stage 2 of the architecture: every block in transistors, every transistor row of the specification
-benched and run at the four locked corners and under mismatch, the whole loop's thermal noise counted by one
-bench, and the crossings of the specification's ranges run once outside CI (docs/corners.md). What is not met
-or not built yet (the layout, the model, the RTL) is listed, with its reason, in `signoff/pending`.
+This is stage 3 of the architecture, with stage 2 closed: every block in transistors, every transistor row of
+the specification benched at the four locked corners and under mismatch, the whole loop's thermal noise counted
+by one bench, the crossings of the specification's ranges run once outside CI (docs/corners.md); fe_sh and res1
+drawn (layout/core.py), checked by signoff's drc, lvs and pex, and their rows judged on the extracted netlists;
+the time-domain SI model of the modulator with its rows (model/); the logic as RTL through an OpenROAD flow on
+sky130hd, whose routed netlist the benches simulate (rtl/, flow/); and the datasheet (docs/datasheet.md). What
+is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ```
  iinp,iinn --> fe_sh --a1--> (+) --> res1 --a2--> (+) --> res2 --> cmp --> sd_logic --> dout
@@ -27,14 +30,20 @@ or not built yet (the layout, the model, the RTL) is listed, with its reason, in
 Two commands do everything on a fresh machine of this kind (Debian, with signoff, ngspice and the SKY130 kit
 under `$PDK_ROOT`); each installs the pinned Python packages of `requirements.txt` first:
 
-    make signoff     # the main job: the sign-off of the modulator (signoff run signoff/sinbpsi.toml)
+    make signoff     # the main job: the sign-off of the modulator and of the drawn cells
     make test        # the tests: the sign-off, the open list (signoff/pending) and the project's pytest cases
 
-`.ci/run` installs what it uses and calls `make test`; the whole run took 49 minutes on 8 cores (`make test` 2931 s,
-this stage's run below); the top bench, at tt only, is the longest part and starts after fe_hd's 124 runs,
-since signoff starts the runs in the order of the rows that need them. While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
-`signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges, and
-`make gmid` regenerates the gm/ID table `docs/gmid.md`.
+Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds and res1.gds), extract it
+(`make extract`: `signoff extract signoff/drawn.toml`, then layout/merge_fingers.py merges each device's parallel
+fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
+as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
+on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
+`.ci/run` installs what it uses and calls `make test`; RUNTIME_LINE
+While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
+`signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
+`make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
+`make layout-png` redraws docs/layout_*.png, `python3 tools/plot_datasheet.py build/signoff/sinbpsi/spec/model docs`
+the datasheet's model curves, and `make gmid` regenerates the gm/ID table `docs/gmid.md`.
 
 The sign-off tool `signoff` (kind `models`, kit `sky130`) is a tool this project needs; it is not part of the
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. At this stage it ends
@@ -97,9 +106,11 @@ What is not met, with its reason, is in `signoff/pending`; the review table is `
 
 | path | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: `fe_sh`, `res1`, `res2`, `cmp`, `dac`, `bias`, `sd_logic` (kit standard cells), and the top `sinbpsi.sp` |
-| `benches/` | plain ngspice decks, one a bench, with Python post scripts for the FFTs and fits; `phases.inc`, `phases2.inc` drive a block bench's phases with sd_logic's timing |
-| `signoff/` | `sinbpsi.toml` (the project's rows; includes the locked `sinbpsi.limits.toml` and `design.toml`: cells, simulator settings, benches), `crossed.toml` (the crossings, outside CI), the open list `pending` |
-| `model/`, `tests/` | the loop equations in numpy with the in-band noise weights, and the project's pytest cases (loop figures, noise weights, the top bench's post script) |
-| `tools/` | the gm/ID sweep's table writer and the large-signal settling solution |
-| `docs/` | `design.md` (cell topology, interfaces, phases, bias contract), `review.md` (review table), `failures.md`, `noise.md` (the noise bound, the attempts, the whole loop's count), `corners.md` (crossings and edges), `gmid.md` |
+| `cells/` | one block a file, hand-written SPICE: `fe_sh`, `res1`, `res2`, `cmp`, `dac`, `bias`, `sd_logic` (the hand netlist of kit cells the RTL was written from; the benches simulate the flow's netlist), and the top `sinbpsi.sp` |
+| `benches/` | plain ngspice decks, one a bench, with Python post scripts for the FFTs and fits; `phases.inc`, `phases2.inc` drive a block bench's phases with sd_logic's timing; `*_alone.sp` hold a drawn cell alone; `model.py` is the model's command bench |
+| `layout/` | `core.py` (gdstk: fe_sh and res1, memory arrays in two-dimensional common centroid with dummies, guard rings, ports labelled on metal 3) and `merge_fingers.py` (the extracted netlist's parallel fingers merged) |
+| `rtl/`, `tb/`, `flow/` | sd_logic in SystemVerilog, its Verilator bench, and its OpenROAD flow on sky130hd |
+| `signoff/` | `sinbpsi.toml` (the project's rows; includes the locked `sinbpsi.limits.toml` and `design.toml`: cells, simulator settings, benches), `fe_sh.toml` and `res1.toml` (the drawn cells), `drawn.toml` (the drawn cells for `signoff extract`), `crossed.toml` (the crossings, outside CI), the open list `pending` |
+| `model/`, `tests/` | the loop equations and the time-domain SI model (`si.py`, parameters one file a corner: `params.py`), and the project's pytest cases (`tests/cases/` holds the model's parameter file from a tt run) |
+| `tools/` | the gm/ID table writer, the large-signal settling solution, the logic's bench and flow scripts and netlist converter, the layout and datasheet plots |
+| `docs/` | `datasheet.md`, `design.md` (cell topology, interfaces, phases, bias contract), `review.md` (review table), `failures.md`, `noise.md`, `corners.md`, `gmid.md`, and the PNGs from their generators (`tools/layout_png.py`, `tools/plot_datasheet.py`, `tools/plot_top.py`) |

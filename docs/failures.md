@@ -184,3 +184,9 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   cascodes as 8 um fingers and the switches in two fingers: lvs compares only the total W and L, so it passed,
   while res1 drew 4 % less supply current (5.01 against 5.23 mA at tt, res1_imp). Fix: every device in the
   schematic's finger (W = 4, L = 1 units as the bias block's; 2 um cascode fingers; single-finger switches).
+- **The drawn cell's radius at ff_hot.** With the gates and the common-mode nodes shielded and every device in
+  its schematic finger, res1_imp read radius 0.9953 / 0.9901 / 0.9976 / 0.9898 (tt / ss_hot / ss_cold / ff_hot,
+  extracted): below 0.99 at ff_hot. The wiring left on each held gate (2 to 5 fF to X, to the other cell's gate
+  and to the copies' drains) leaks a little of the other cell's swing into it. Fix: the switch dummies at 0.63 of
+  the switch (0.6 on the schematic), which return about that much: 0.9962 / 0.9929 / 0.9994 / 0.9915, pole
+  error 0.30 / 0.37 / 0.09 / 0.32 % (res1_imp, extracted, design runs).

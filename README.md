@@ -38,7 +38,9 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`; RUNTIME_LINE
+`.ci/run` installs what it uses and calls `make test`; the stage-3 run (commit 4b6f960) ran past 80 minutes on 8
+cores, over the 60 the project allows: its top bench, with the drawn cells extracted, starts 38 minutes in
+(signoff starts runs in its rows' order, pending ci_order) and had run 50 minutes when this stop ended (ci_time).
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -51,40 +53,50 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of this stage with an
-empty HOME (`make test`, which runs `signoff run signoff/sinbpsi.toml`, kind `models`; 2931 s on 8 cores),
-which ended `SIGNOFF OPEN` with every miss on the pending list. All are on the schematic: kind `models` simulates
-the SPICE netlists and no layout is drawn yet, so the rows the specification wants extracted are not yet signed
-off on an extracted netlist (pending item `layout`). Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V
--40 C, ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 4b6f960
+with an empty HOME (`make test`), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind `models`)
+simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic; signoff
+marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. That run did not end clean, and
+its three faults were mended after it in the files, not rerun as a whole: the drawn cells' own sign-offs ran
+niced beside the modulator's and timed out (wall time), now not niced (signoff/fe_sh.toml then passed, rerun
+alone: `SIGNOFF PASS`; signoff/res1.toml ends with res1_pole pending); res_step cannot read the drawn res1
+(pending `res_settle`); res1 alone with ideal bias misses res1_pole at ss_hot and ss_cold (pending). Corners: tt
+1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_hot 1.9 V 85 C. Rows with samples give the worst of 30
+fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| power | top.power_mw | <= 14 mW (tt) | 12.96 | | | | met |
-| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0043 | 0.0005 | 0.0029 | met (schematic) |
-| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -63.39 | -61.42 | -62.77 | -62.77 | met (schematic) |
-| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -60.82 | -62.98 | -56.76 | -64.68 | met |
-| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.089 | 0.053 | 0.038 | 0.013 | met (schematic) |
-| res1_radius | res1_imp.radius | >= 0.99 | 0.9994 | 0.9959 | 0.9995 | 0.9937 | met (schematic) |
-| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.341 | met |
-| res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met |
-| mod_sndr, mod_im3, model_hd3 | model.* | 56 dB, -56 dBc, 3 dB | | | | | not built (model, stage 3) |
-| thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 47.61 | 48.44 | 48.84 | 47.06 | open |
-| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 47.94 | 48.75 | 49.19 | 47.36 | open |
-| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.0204 | 0.0342 | 0.0116 | 0.0139 | met |
-| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -130.2 | -129.1 | -132.2 | -129.9 | met |
-| fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | 0.000 | 0.003 | no value | 0.006 | open at ss_cold |
-| top_notch (project) | top.notch_db | >= 30 dB (tt) | 50.7 | | | | met |
-| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 64.6 | | | | printed, not binding |
+| power | top.power_mw | <= 14 mW (tt) | not finished | | | | the top bench had run 50 minutes at tt when this stop ended (stage 2: 12.96 mW on the schematic) |
+| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
+| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.33 | -60.25 | -61.49 | -61.97 | met, fe_sh extracted |
+| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.45 | -67.07 | -59.73 | -70.31 | met, fe_sh extracted |
+| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.304 | 0.372 | 0.090 | 0.323 | met, res1 extracted |
+| res1_radius | res1_imp.radius | >= 0.99 | 0.9962 | 0.9929 | 0.9994 | 0.9915 | met, res1 extracted |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.341 | met (schematic res2) |
+| res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met (schematic res2) |
+| mod_sndr | model.sndr_db | >= 56 dB | 47.64 | 48.27 | 48.78 | 46.93 | open: thermal noise |
+| mod_im3 | model.im3_dbc | <= -56 dBc | -68.68 | -66.13 | -67.03 | -65.46 | met (model) |
+| model_hd3 | model.hd3_err_db | <= 3 dB | 3.47 | 3.25 | 4.18 | 2.02 | open at tt, ss_hot, ss_cold |
+| thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 48.39 | 49.18 | 49.55 | 47.77 | open |
+| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 48.73 | 49.50 | 49.91 | 48.09 | open |
+| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | no value | no value | no value | no value | open: not readable on the drawn res1 (schematic, stage 2: 0.020 / 0.034 / 0.012 / 0.014) |
+| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -127.7 | -128.4 | -130.8 | -127.5 | met |
+| fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | no value | no value | no value | no value | open: the fine run stops on the drawn cell |
+| top_notch (project) | top.notch_db | >= 30 dB (tt) | not finished | | | | as power (stage 2: 50.7 dB on the schematic) |
+| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | not finished | | | | printed, not binding |
 | r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.144 | 0.216 | 0.209 | 0.115 | met |
 | cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 1.18 | 1.32 | 1.30 | 1.12 | met |
 | cmp_offset (project) | cmp_offset.offset_hyst_q2_ua, worst of 30 samples | <= 1.4 uA | 0.82 | 0.51 | 0.35 | 1.05 | met |
 | dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |
+| logic rows (project) | logic_rtl.logic_failures; logic_flow slack slow / fast, drc_count | 0; >= 0 ns; 0 | 0 failures; setup 5.814 / 8.197 ns, hold 0.659 / 1.676 ns; 0 DRC | | | | met (one run: the flow's own slow and fast corners) |
+| fe_sh drawn (signoff/fe_sh.toml) | drc, lvs, pex; fe_step_alone.settle_err_pct | clean; <= 0.1 % | clean; 0.0000 | 0.0000 | 0.0000 | 0.0000 | `SIGNOFF PASS` (rerun alone after the CI run, 4b6f960's files) |
+| res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.131 | 0.561 | 2.233 | 0.172 | drc, lvs, pex clean; res1_pole open (pending) |
 
-Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.1 dB at ff_hot, the worst
-corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (47.2 to 49.0 dB alone, the front end
-65 dB, res2 70 dB). docs/noise.md writes the bound and the recorded attempts; the row stays open with its best
-figure, and the model's SNDR (stage 3) will take its thermal part from this bench's cells, labelled an estimate.
+Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.8 dB at ff_hot, the worst
+corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (47.9 to 49.7 dB alone, the front end
+66 dB, res2 71 dB). docs/noise.md writes the bound and the recorded attempts; the row stays open with its best
+figure. The model's SNDR takes its thermal part from the same cells' .noise, labelled an estimate, and reads
+46.9 to 48.8 dB (63.0 to 65.5 dB without thermal noise, where the front end's HD3 folded into the band caps it).
 The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
 transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended.
 

@@ -63,6 +63,13 @@ Each once on this stage's fe_sh before its replica took res1's stage-2 P1 (fe_sh
 0.487 V (sf_hot) and 0.670 V (fs_cold). All meet the specification's rows; sf_hot misses review C3's -61.5 dBc by
 0.9 dB (listed with fe_hd3_margin).
 
+The drawn fe_sh (layout/core.py, extracted, fingers merged; signoff sim signoff/crossed.toml, stage 3): fe_step
+settle_err_pct 0.0038 / 0.00004 / 0.00057 / 0.0049 / 0.00014 / 0.0033 / 0.0045 / 0.0031 % and a1 0.1932 / 0.1943 /
+0.1959 / 0.1925 / 0.1925 / 0.1927 / 0.1928 / 0.1935 (ff_hot_lowv / ss_cold_highv / sf_cold / sf_hot / fs_cold /
+fs_hot / ss_hot_rclow / ff_hot_rchigh): met; fe_hd at sf_hot -59.95 dBc, 0.05 dB over the specification's -60
+(listed with fe_hd3_margin). res1's crossings were run on the schematic only (below); the drawn res1's were
+started and stopped to leave the cores to the stage's CI run: not run.
+
 ### res1 (bench res1_imp, rows res1_pole max 0.5 %, res1_radius min 0.99)
 
 | crossing | pole error % | radius |

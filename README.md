@@ -38,9 +38,9 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`; the stage-3 run (commit 4b6f960) ran past 80 minutes on 8
+`.ci/run` installs what it uses and calls `make test`; the stage-3 run (commit 4b6f960) ran past 90 minutes on 8
 cores, over the 60 the project allows: its top bench, with the drawn cells extracted, starts 38 minutes in
-(signoff starts runs in its rows' order, pending ci_order) and had run 50 minutes when this stop ended (ci_time).
+(signoff starts runs in its rows' order, pending ci_order) and had run over 55 minutes when this stop ended (ci_time).
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -66,7 +66,7 @@ fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| power | top.power_mw | <= 14 mW (tt) | not finished | | | | the top bench had run 50 minutes at tt when this stop ended (stage 2: 12.96 mW on the schematic) |
+| power | top.power_mw | <= 14 mW (tt) | not finished | | | | the top bench had run over 55 minutes at tt when this stop ended (stage 2: 12.96 mW on the schematic) |
 | fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
 | fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.33 | -60.25 | -61.49 | -61.97 | met, fe_sh extracted |
 | fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.45 | -67.07 | -59.73 | -70.31 | met, fe_sh extracted |

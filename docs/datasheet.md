@@ -42,7 +42,7 @@ specification's; the project's own rows are marked.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | basis |
 |---|---|---|---|---|---|---|
-| power (mW) | <= 14 | not finished (stage 2, schematic: 12.96) | | | | transistors, top bench, with the drawn cells extracted: ran past 50 minutes at tt |
+| power (mW) | <= 14 | not finished (stage 2, schematic: 12.96) | | | | transistors, top bench, with the drawn cells extracted: ran past 55 minutes at tt |
 | front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted |
 | front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.33 | -60.25 | -61.49 | -61.97 | extracted |
 | front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.45 | -67.07 | -59.73 | -70.31 | extracted, mismatch |

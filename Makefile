@@ -40,11 +40,11 @@ extract: gds
 layout-png: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds docs
 
-# The drawn cells' configurations run beside the modulator's, two cores each, each into its own log, printed
-# after it. Not niced: signoff's time-outs are in wall time, and niced runs starved behind the modulator's
-# (fe_step_alone and res1_imp_alone past 30 minutes in the stage's CI run).
+# The drawn cells' configurations run beside the modulator's, two cores each, niced so that they take the cores
+# its run leaves idle and its top bench starts sooner, each into its own log, printed after it. signoff's
+# time-outs are in wall time: their benches have 90 minutes (at 30 they starved in the stage's CI run).
 RUN_ALL = status=0; pids=""; \
-	for c in $(DRAWN); do n=$$(basename $$c .toml); signoff run $$c -j 2 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	for c in $(DRAWN); do n=$$(basename $$c .toml); nice -n 19 signoff run $$c -j 2 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	signoff run $(CONFIG) || status=1; \
 	for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(DRAWN); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done

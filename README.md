@@ -58,8 +58,8 @@ with an empty HOME (`make test`), whose modulator sign-off (`signoff run signoff
 simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic; signoff
 marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. That run did not end clean, and
 its three faults were mended after it in the files, not rerun as a whole: the drawn cells' own sign-offs ran
-niced beside the modulator's and timed out (wall time), now not niced (signoff/fe_sh.toml then passed, rerun
-alone: `SIGNOFF PASS`; signoff/res1.toml ends with res1_pole pending); res_step cannot read the drawn res1
+niced beside the modulator's and timed out at signoff's 30 minutes of wall time, now given 90 minutes (signoff/fe_sh.toml
+passed rerun alone: `SIGNOFF PASS`; signoff/res1.toml ends with res1_pole pending); res_step cannot read the drawn res1
 (pending `res_settle`); res1 alone with ideal bias misses res1_pole at ss_hot and ss_cold (pending). Corners: tt
 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_hot 1.9 V 85 C. Rows with samples give the worst of 30
 fixed-seed mismatch samples at each corner.

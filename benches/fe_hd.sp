@@ -28,13 +28,16 @@ Vref vref 0 SIN(0 0.14 {fin})
 Bsam 0 vc I = {5.7e-3 / vdd} * v(p1) * (v(vref) - v(vc))
 Csam vc 0 0.6p
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=14 method=gear
 .control
 set num_threads=1
 save i(Vmp) i(Vmn) v(vc)
-* Maximum step 50 ps: hd3 reads -62.68 dBc at tt with 10, 20, 40 and 50 ps and the floor stays below
-* -130 dBc, at under half the run time of 10 ps.
-tran 25p 3600n 0 50p
+* reltol 3e-4, trtol 14, maximum step 200 ps (ngspice runs, extracted fe_sh, tt, this stage): hd3 -62.29 dBc,
+* hd2 -83.88 dBc, floor -116.2 dBc in 161 thousand Newton iterations, against -62.33, -84.03 and -127.7 dBc
+* in 571 thousand at the configuration's reltol 1e-5, trtol 7 and 50 ps; reltol 1e-4 with trtol 14 and
+* 100 ps read -62.32 dBc in 253 thousand. ngspice's device bypass moved hd3 by 0.56 dB and is not used.
+* fe_num reruns this deck at a tenth of the reltol, half the step and trtol 7 (row fe_num).
+tran 25p 3600n 0 200p
 let sp = vector(128)
 let sn = vector(128)
 let si = vector(128)

@@ -1,9 +1,9 @@
 fe_num: numerical floor of fe_sh itself (review C5): fe_hd's HD3 at the simulator settings and again finer
 * The fe_hd stimulus and load (tone of 140 uA per side at 17fs/64 through the bench's Rs and Cs, res1's P1
-* replica on op/on, 128 held samples read 24.9 ns into clocks 16 to 143), run twice in one deck: first at the
-* [spice] settings and fe_hd's own (reltol 1e-5, 50 ps maximum step), then at a tenth of the reltol (1e-6) and
-* half the maximum step (25 ps). benches/fe_num.py prints hd3_dbc of each run and their difference
-* hd3_diff_db (project row fe_num: at most 0.5 dB). No mismatch samples: nominal only.
+* replica on op/on, 128 held samples read 24.9 ns into clocks 16 to 143), run twice in one deck: first at
+* fe_hd's own settings (reltol 3e-4, trtol 14, 200 ps maximum step), then at a tenth of the reltol (3e-5),
+* half the maximum step (100 ps) and the default trtol (7). benches/fe_num.py prints hd3_dbc of each run and
+* their difference hd3_diff_db (project row fe_num: at most 0.5 dB). No mismatch samples: nominal only.
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/fe_bench.inc
 
@@ -20,12 +20,12 @@ Xln un vbp vbpc vbnc vdd fe_rep
 Vmp up op 0
 Vmn un on 0
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 method=gear
+.options reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=14 method=gear
 .control
 set num_threads=1
 save i(Vmp) i(Vmn)
 * run a: fe_hd's settings
-tran 25p 3600n 0 50p
+tran 25p 3600n 0 200p
 let sp = vector(128)
 let sn = vector(128)
 let k = 0
@@ -41,9 +41,9 @@ setplot new
 let sp = tran1.sp
 let sn = tran1.sn
 wrdata fe_num_a.dat sp sn
-* run b: a tenth of the reltol, half the maximum step
-option reltol=1e-6
-tran 12.5p 3600n 0 25p
+* run b: a tenth of the reltol, half the maximum step, the default trtol
+option reltol=3e-5 trtol=7
+tran 25p 3600n 0 100p
 let sp = vector(128)
 let sn = vector(128)
 let k = 0

@@ -10,6 +10,11 @@
 * Phases: sd_logic itself makes them from the bench's phi1 and phi2 (benches/phases_logic.inc), so each corner
 * drives its own edges: with tt's edges the first cut read 0.72 % at ss_cold and 0.52 % with ss_cold's own
 * (docs/corners.md).
+* A_P1's memory current is read at the cell's nets, so that the drawn res1 (extracted, its devices renumbered)
+* reads as the schematic does: per side a replica of the memory device and its cascode (nfet_01v8_lvt W = 96,
+* L = 0.5, 48 fingers each, as res1's P1) has its gate on A_P1's held gate (gap1p, gap1n) and its drain on P1's
+* node X (xp1p, xp1n) through ideal voltage copies, so it carries what the memory device carries at those
+* voltages; its cascode's gate is on vbnc. The replica takes the same model at the corner and no mismatch.
 * The differential current of A_P1's memory devices is read at 199.9 ns and 224.9 ns, 0.1 ns before phi2's
 * 50 % fall (p2 falls 0.20 to 0.36 ns after phi2 over the corners, sd_logic's header), in clock 7 (write from
 * -a to +a) and clock 8 (from +a to -a).
@@ -30,27 +35,38 @@ Vsgn sgn 0 PWL(0 0 55n 0 55.1n -0.5 80n -0.5 80.1n 0.5 105n 0.5 105.1n -1 130n -
 Vh7 h7 0 PWL(0 0 {th7} 0 {th7+0.1n} 1)
 Bip 0 ip I=270u*(v(h7) > 0.5 ? 1 : v(sgn))
 Bin 0 in I=-270u*(v(h7) > 0.5 ? 1 : v(sgn))
+* replicas of A_P1's memory device with its cascode, one per side, read through ammeters Vrp, Vrn
+Brgp rgp 0 V = v(xdut.gap1p)
+Brgn rgn 0 V = v(xdut.gap1n)
+Brxp rxp 0 V = v(xdut.xp1p)
+Brxn rxn 0 V = v(xdut.xp1n)
+Vrp  rxp rxpm 0
+Vrn  rxn rxnm 0
+XRMp rdp  rgp  0 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 pd=96 ps=96
+XRCp rxpm vbnc rdp 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 pd=96 ps=96
+XRMn rdn  rgn  0 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 pd=96 ps=96
+XRCn rxnm vbnc rdn 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 pd=96 ps=96
 .control
 set num_threads=1
-save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(Vrp) i(Vrn)
 tran 0.02n 230n 0 0.02n
-let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran w7 find ia at=199.9n
 meas tran w8 find ia at=224.9n
 alterparam tfrz=214n
 reset
-save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(Vrp) i(Vrn)
 tran 0.02n 314n 0 0.02n
-let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran s8 find ia at=313.8n
 meas tran h8a find ia at=227.2n
 meas tran h8b find ia at=235.2n
 alterparam tfrz=189n
 alterparam th7=189n
 reset
-save @m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(Vrp) i(Vrn)
 tran 0.02n 289n 0 0.02n
-let ia = (@m.xdut.xp1.xmap.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xp1.xman.msky130_fd_pr__nfet_01v8_lvt[id]) / 2
+let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran s7 find ia at=288.8n
 let e7 = abs(tran1.w7 - s7)
 let e8 = abs(tran1.w8 - tran2.s8)

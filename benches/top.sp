@@ -31,15 +31,16 @@ Xdut iinp iinn phi1 phi2 iref rst dout vdd vss sinbpsi
 .control
 set num_threads=1
 save dout vdd vdd#branch
-* Simulator settings for 1088 clocks of the whole modulator: reltol 1e-4 and a 1 ns maximum step. With the
-* configuration's reltol 1e-5 and a 0.1 ns step the run took about 5 s a clock; reltol 1e-3 gave a numerical
-* floor that read as a 24 dB notch where reltol 1e-4 gives 37.8 dB on the same circuit (tt).
-option reltol=1e-4 abstol=1e-12 vntol=1e-6
-* KLU, the sparse solver: 40 clocks took 280 s against 338 s without it (tt, four runs side by side); the whole
-* 1088-clock run took 56 minutes at tt beside the other workers' runs. Power agrees to 4 digits. Over 1088 clocks
-* the bitstream differs from the default solver's, as any numerical difference makes it, and notch_db read 33.3
-* dB against 37.8: notch_db rests on the two in-band bins next to the tone, so it scatters by several dB
-* between runs that differ only numerically. KLU breaks .noise, which this deck does not run.
+* Simulator settings for 1088 clocks of the whole modulator: reltol 3e-4, trtol 25, device bypass, KLU, 1 ns
+* maximum step. Time points gather within 2.5 ns of each phase edge, where sd_logic's kit cells and the
+* switch drivers move. On the drawn fe_sh and res1 extracted, at tt, runs side by side on 8 cores (this stage):
+* over the first 40 clocks, reltol 1e-4 and trtol 7 took 12,369 time points (about 5 s a clock), reltol 3e-4
+* and trtol 25 took 4,573; bypass cut the time a point by about a fifth. Whole runs: these settings 34.5
+* minutes, 13.02 mW, notch 46.5 dB; reltol 2e-4, trtol 14 with bypass 45.9 minutes, 13.01 mW, 47.9 dB.
+* reltol 1e-3 gave a numerical floor that read as a 24 dB notch where 1e-4 gave 37.8 dB (first cut, tt).
+* notch_db rests on the two in-band bins next to the tone, so it scatters by several dB between runs that
+* differ only numerically. KLU breaks .noise, which this deck does not run.
+option reltol=3e-4 abstol=1e-12 vntol=1e-6 trtol=25 bypass=1
 option klu
 tran 1n 27.2u
 let pw = -v(vdd)*vdd#branch

@@ -140,6 +140,19 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   flat floor from 0.1 to 0.7 MHz off fs/4, the shape of a white error of about 0.01 IDAC a clock at P1 (loop
   model); the same circuit at reltol 1e-4 gave 37.8 dB (top, tt, both runs with the resonators' common-mode feedback and the lean sd_logic).
   Fix: reltol 1e-4 in the top deck.
+- **The whole `.ci/run` took over 90 minutes once fe_sh and res1 were drawn.** With the flow's sd_logic (178
+  transistors) and the extracted res1, the top transient at reltol 1e-4 took about 5 s a clock (12,369 time
+  points over 40 clocks, most within 2.5 ns of a phase edge), about 100 minutes for 1088 clocks, and signoff
+  started it only after fe_hd's 124 runs of about 2 minutes each (stage-3 CI run on 4b6f960). Fixes: the top
+  deck at reltol 3e-4, trtol 25 with device bypass (34.5 minutes, 13.02 mW, notch 46.5 dB at tt, against 45.9
+  minutes, 13.01 mW and 47.9 dB at reltol 2e-4, trtol 14); fe_hd at reltol 3e-4, trtol 14 and a 200 ps step
+  (161 thousand Newton iterations against 571 thousand, hd3 within 0.04 dB; bypass moved fe_hd's hd3 by
+  0.56 dB, so fe_hd runs without it), checked by fe_num against a tenth of the reltol.
+- **res_step's device probe on the drawn res1.** res_step read A_P1's drain current as @m...[id], which the
+  extracted netlist (devices renumbered) lacks: every corner stopped on 'vector not available'. Fix: a replica
+  of the memory device and its cascode on A_P1's gate and node X (benches/res_step.sp): 0.0155 % at tt on the
+  schematic (0.020 % by the probe). On the drawn res1 it reads 0.095 % at tt, a write overshoot with a tail of a
+  few ns: open (pending res_settle).
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
   Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.

@@ -9,7 +9,7 @@ is the z^-1 -> -z^-2 image of a second-order lowpass loop: two LDI-loop resonato
 sample-and-hold (a1 = 1/5), a coupling a2 = 1/8, a current-mode comparator and a 1-bit SI DAC;
 NTF = (1 + z^-2)^2, STF = z^-3.
 
-This is stage 3 of the architecture, with stage 2 closed: every block in transistors, every transistor row of
+This is stage 3 of the architecture, built on stage 2 (its misses listed): every block in transistors, every transistor row of
 the specification benched at the four locked corners and under mismatch, the whole loop's thermal noise counted
 by one bench, the crossings of the specification's ranges run once outside CI (docs/corners.md); fe_sh and res1
 drawn (layout/core.py), checked by signoff's drc, lvs and pex, and their rows judged on the extracted netlists;
@@ -38,9 +38,9 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`; the stage-3 run (commit 4b6f960) ran past 90 minutes on 8
-cores, over the 60 the project allows: its top bench, with the drawn cells extracted, starts 38 minutes in
-(signoff starts runs in its rows' order, pending ci_order) and had run over 55 minutes when this stop ended (ci_time).
+`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 4b16f80 with an empty HOME it took
+3309 s (55 minutes) on 8 cores, within the 60 the project allows, and exited 0. Its longest part is the top bench
+(34 minutes at tt), which signoff starts 20 minutes in, after the runs of the rows before power (pending ci_order).
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -53,43 +53,40 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 4b6f960
-with an empty HOME (`make test`), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind `models`)
-simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic; signoff
-marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. That run did not end clean, and
-its three faults were mended after it in the files, not rerun as a whole: the drawn cells' own sign-offs ran
-niced beside the modulator's and timed out at signoff's 30 minutes of wall time, now given 90 minutes (signoff/fe_sh.toml
-passed rerun alone: `SIGNOFF PASS`; signoff/res1.toml ends with res1_pole pending); res_step cannot read the drawn res1
-(pending `res_settle`); res1 alone with ideal bias misses res1_pole at ss_hot and ss_cold (pending). Corners: tt
-1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C, ff_hot 1.9 V 85 C. Rows with samples give the worst of 30
-fixed-seed mismatch samples at each corner.
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 4b16f80
+with an empty HOME (`make test`, 3309 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
+`models`) simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic;
+signoff marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. It ended `SIGNOFF OPEN`
+(every miss on the pending list); signoff/fe_sh.toml ended `SIGNOFF PASS` and signoff/res1.toml `SIGNOFF OPEN`
+(res1_pole alone with ideal bias, pending). Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C,
+ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| power | top.power_mw | <= 14 mW (tt) | not finished | | | | the top bench had run over 55 minutes at tt when this stop ended (stage 2: 12.96 mW on the schematic) |
+| power | top.power_mw | <= 14 mW (tt) | 13.02 | | | | met, fe_sh and res1 extracted, sd_logic from the flow |
 | fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
-| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.33 | -60.25 | -61.49 | -61.97 | met, fe_sh extracted |
-| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.45 | -67.07 | -59.73 | -70.31 | met, fe_sh extracted |
+| fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.29 | -60.23 | -61.48 | -61.78 | met, fe_sh extracted |
+| fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.46 | -67.06 | -59.73 | -70.34 | met, fe_sh extracted |
 | res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.304 | 0.372 | 0.090 | 0.323 | met, res1 extracted |
 | res1_radius | res1_imp.radius | >= 0.99 | 0.9962 | 0.9929 | 0.9994 | 0.9915 | met, res1 extracted |
 | res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.341 | met (schematic res2) |
 | res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met (schematic res2) |
-| mod_sndr | model.sndr_db | >= 56 dB | 47.64 | 48.27 | 48.78 | 46.93 | open: thermal noise |
-| mod_im3 | model.im3_dbc | <= -56 dBc | -68.68 | -66.13 | -67.03 | -65.46 | met (model) |
-| model_hd3 | model.hd3_err_db | <= 3 dB | 3.47 | 3.25 | 4.18 | 2.02 | open at tt, ss_hot, ss_cold |
+| mod_sndr | model.sndr_db | >= 56 dB | 47.67 | 48.31 | 48.78 | 46.86 | open: thermal noise |
+| mod_im3 | model.im3_dbc | <= -56 dBc | -66.69 | -66.40 | -67.92 | -64.94 | met (model) |
+| model_hd3 | model.hd3_err_db | <= 3 dB | 3.50 | 3.26 | 4.19 | 2.20 | open at tt, ss_hot, ss_cold |
 | thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 48.39 | 49.18 | 49.55 | 47.77 | open |
 | res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 48.73 | 49.50 | 49.91 | 48.09 | open |
-| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | no value | no value | no value | no value | open: not readable on the drawn res1 (schematic, stage 2: 0.020 / 0.034 / 0.012 / 0.014) |
-| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -127.7 | -128.4 | -130.8 | -127.5 | met |
-| fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | no value | no value | no value | no value | open: the fine run stops on the drawn cell |
-| top_notch (project) | top.notch_db | >= 30 dB (tt) | not finished | | | | as power (stage 2: 50.7 dB on the schematic) |
-| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | not finished | | | | printed, not binding |
+| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.095 | 0.229 | 0.086 | 0.021 | open on the drawn res1: the common-mode loop's node co slowed by its wiring (schematic 0.0155 at tt) |
+| fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -116.2 | -115.0 | -117.1 | -107.6 | met |
+| fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | 0.031 | 0.010 | 0.005 | 0.179 | met, fe_sh extracted |
+| top_notch (project) | top.notch_db | >= 30 dB (tt) | 46.51 | | | | met |
+| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 62.70 | | | | printed, not binding |
 | r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.144 | 0.216 | 0.209 | 0.115 | met |
 | cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 1.18 | 1.32 | 1.30 | 1.12 | met |
 | cmp_offset (project) | cmp_offset.offset_hyst_q2_ua, worst of 30 samples | <= 1.4 uA | 0.82 | 0.51 | 0.35 | 1.05 | met |
 | dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |
 | logic rows (project) | logic_rtl.logic_failures; logic_flow slack slow / fast, drc_count | 0; >= 0 ns; 0 | 0 failures; setup 5.814 / 8.197 ns, hold 0.659 / 1.676 ns; 0 DRC | | | | met (one run: the flow's own slow and fast corners) |
-| fe_sh drawn (signoff/fe_sh.toml) | drc, lvs, pex; fe_step_alone.settle_err_pct | clean; <= 0.1 % | clean; 0.0000 | 0.0000 | 0.0000 | 0.0000 | `SIGNOFF PASS` (rerun alone after the CI run, 4b6f960's files) |
+| fe_sh drawn (signoff/fe_sh.toml) | drc, lvs, pex; fe_step_alone.settle_err_pct | clean; <= 0.1 % | clean; 0.0000 | 0.0000 | 0.0000 | 0.0000 | `SIGNOFF PASS` |
 | res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.131 | 0.561 | 2.233 | 0.172 | drc, lvs, pex clean; res1_pole open (pending) |
 
 Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.8 dB at ff_hot, the worst
@@ -111,7 +108,7 @@ SNDR rest on the two in-band bins beside the tone in a 1024-point record, so the
 runs that differ only numerically (benches/top.sp); the tone's HD3 folds outside the band there.
 
 Block currents at tt (the run above): res1 5.23 mA (res1_imp), res2 1.02 mA (res2_imp), dac 0.19 mA and cmp
-0.03 mA (their headers); the whole modulator, sd_logic and Iref included, draws 7.20 mA (top).
+0.03 mA (their headers); the whole modulator, sd_logic and Iref included, draws 7.23 mA (top: 13.02 mW at 1.8 V).
 What is not met, with its reason, is in `signoff/pending`; the review table is `docs/review.md`.
 
 ## Repository

@@ -36,33 +36,34 @@ memory-switch phases p1, p2 and the delayed steering phases p1d, p2d (and comple
 order of their edges (review R6) is held by kit delay cells and set-reset stages that the RTL instantiates.
 
 ## Results
-All from the stage-3 CI run (`.ci/run` on a clean clone of commit 4b6f960), unless the row says otherwise.
+All from the stage-3 CI run (`.ci/run` on a clean clone of commit 4b16f80, 3309 s), unless the row says otherwise.
 "extracted": fe_sh and res1 as drawn, capacitance extracted; the other blocks schematic. Limits are the
 specification's; the project's own rows are marked.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | basis |
 |---|---|---|---|---|---|---|
-| power (mW) | <= 14 | not finished (stage 2, schematic: 12.96) | | | | transistors, top bench, with the drawn cells extracted: ran past 55 minutes at tt |
+| power (mW) | <= 14 | 13.02 | | | | transistors, top bench, with the drawn cells extracted and the flow's sd_logic |
 | front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted |
-| front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.33 | -60.25 | -61.49 | -61.97 | extracted |
-| front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.45 | -67.07 | -59.73 | -70.31 | extracted, mismatch |
+| front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.29 | -60.23 | -61.48 | -61.78 | extracted |
+| front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.46 | -67.06 | -59.73 | -70.34 | extracted, mismatch |
 | res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.304 / 0.9962 | 0.372 / 0.9929 | 0.090 / 0.9994 | 0.323 / 0.9915 | extracted |
 | res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.227 / 1.0006 | 0.226 / 0.9943 | 0.171 / 0.9975 | 0.341 / 0.9988 | schematic |
-| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.64 | 48.27 | 48.78 | 46.93 | model; NOT MET (thermal noise, an estimate from .noise) |
-| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -68.68 | -66.13 | -67.03 | -65.46 | model |
-| model against the extracted front end, HD3 (dB) | <= 3 | 3.47 | 3.25 | 4.18 | 2.02 | model; NOT MET at three corners |
-| stretch: SNDR >= 62 dB, IM3 <= -62 dBc | printed | 47.64, -68.68 | 48.27, -66.13 | 48.78, -67.03 | 46.93, -65.46 | model; SNDR not met |
+| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.67 | 48.31 | 48.78 | 46.86 | model; NOT MET (thermal noise, an estimate from .noise) |
+| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -66.69 | -66.40 | -67.92 | -64.94 | model |
+| model against the extracted front end, HD3 (dB) | <= 3 | 3.50 | 3.26 | 4.19 | 2.20 | model; NOT MET at three corners |
+| stretch: SNDR >= 62 dB, IM3 <= -62 dBc | printed | 47.67, -66.69 | 48.31, -66.40 | 48.78, -67.92 | 46.86, -64.94 | model; SNDR not met |
 | whole-loop thermal SNR (dB, project) | >= 58.5 | 48.39 | 49.18 | 49.55 | 47.77 | .noise, extracted; NOT MET |
-| bitstream notch (dB, project) | >= 30 | not finished (stage 2, schematic: 50.7) | | | | transistors, 1024 clocks |
+| bitstream notch (dB, project) | >= 30 | 46.51 | | | | transistors, 1024 clocks, the drawn cells extracted |
 | sd_logic edge margin R6 (ns, project) | >= 0.05 | 0.144 | 0.216 | 0.209 | 0.115 | the flow's routed netlist |
 | comparator offset + hysteresis at Q2 (uA, project) | <= 1.4 | 0.82 | 0.51 | 0.35 | 1.05 | schematic, mismatch |
 | comparator decision at 0.5 uA (ns, project) | <= 2 | 1.18 | 1.32 | 1.30 | 1.12 | schematic |
 | DAC settling (ns, project) | <= 3 | 0.57 | 1.08 | 0.66 | 0.38 | schematic |
-| resonator large-signal settling (%, project) | <= 0.05 | 0.020 | 0.034 | 0.012 | 0.014 | schematic, stage 2; not read on the drawn res1 |
+| resonator large-signal settling (%, project) | <= 0.05 | 0.095 | 0.229 | 0.086 | 0.021 | extracted; NOT MET (the common-mode loop's node co slowed by its wiring; schematic 0.0155 at tt) |
+| front end's own numerical floor (dB, project) | <= 0.5 | 0.031 | 0.010 | 0.005 | 0.179 | extracted |
 
 Area of the drawn cells (signoff's lvs): fe_sh 4794 um2 (69 x 70 um), res1 45672 um2 (120 x 383 um, its eight
-gate MIM capacitors 8.2 pF together). Supply current at tt: res1 5.23 mA (res1_imp), the whole modulator 7.20 mA
-(top, stage 2, schematic). Logic: 0 failures of the Verilator bench; the flow's setup slack 5.81 / 8.20 ns and hold slack 0.66 /
+gate MIM capacitors 8.2 pF together). Supply current at tt: res1 5.23 mA (res1_imp), the whole modulator 7.23 mA
+(top, 13.02 mW). Logic: 0 failures of the Verilator bench; the flow's setup slack 5.81 / 8.20 ns and hold slack 0.66 /
 1.68 ns at its slow and fast corners, 0 routing DRC. What is not met is listed with its reason in
 `signoff/pending`.
 

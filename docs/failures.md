@@ -203,3 +203,17 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   and to the copies' drains) leaks a little of the other cell's swing into it. Fix: the switch dummies at 0.63 of
   the switch (0.6 on the schematic), which return about that much: 0.9962 / 0.9929 / 0.9994 / 0.9915, pole
   error 0.30 / 0.37 / 0.09 / 0.32 % (res1_imp, extracted, design runs).
+- **The common-mode loop's node co slowed by its wiring (open).** On the drawn res1 res_step reads 0.095 /
+  0.229 / 0.086 / 0.021 % (tt / ss_hot / ss_cold / ff_hot; CI run on 4b16f80) against 0.05 %, 0.0155 % on the
+  schematic at tt. Diagnosis at tt on copies of the extracted netlist (not sign-off netlists): without any
+  wiring capacitor 0.016 %; with coupling moved to ground 0.073 %; without P1's X-node wiring 0.101 %, its
+  gates' 0.085 %, its memory drains' 0.098 %, its J nodes' 0.097 %, its common-mode loop's nodes' 0.025 %;
+  without co's alone 0.030 %, ca's alone 0.088 %, the loop's other nodes' 0.082 %. co carries 28 fF of wiring
+  (18 fF to its vss shields) against about 25 fF in all on the schematic, so the loop recovers more slowly
+  from each write's common-mode kick, and the sides' unequal gm turn that into a differential error.
+  Attempt 1, reverted: the mirror at 1:2 with a two-unit reference, to speed the loop: 0.074 / 0.100 / 0.067 /
+  0.078 % and res1_radius 0.989 at ff_hot (design runs). Attempt 2, reverted: an empty track beside co on
+  each side instead of adjacent shields (co's wiring 28 to 22 fF): res_step 0.091 / 0.227 / 0.058 / 0.085 %,
+  and res1_imp broke (radius 0.944 at ss_cold, 0.984 at ff_hot) as the channels' other tracks moved: the
+  drawn res1's held gates and X nodes are that sensitive to the order of its tracks. Open (pending
+  res_settle).

@@ -39,7 +39,8 @@ fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
 `.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 4b16f80 with an empty HOME it took
-3309 s (55 minutes) on 8 cores, within the 60 the project allows, and exited 0. Its longest part is the top bench
+3309 s (55 minutes) on 8 cores, within the 60 the project allows, and exited 0; on 9addcd0 (documents changed
+only) 3157 s, with the same figures. Its longest part is the top bench
 (34 minutes at tt), which signoff starts 20 minutes in, after the runs of the rows before power (pending ci_order).
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,

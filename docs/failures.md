@@ -215,5 +215,7 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   0.078 % and res1_radius 0.989 at ff_hot (design runs). Attempt 2, reverted: an empty track beside co on
   each side instead of adjacent shields (co's wiring 28 to 22 fF): res_step 0.091 / 0.227 / 0.058 / 0.085 %,
   and res1_imp broke (radius 0.944 at ss_cold, 0.984 at ff_hot) as the channels' other tracks moved: the
-  drawn res1's held gates and X nodes are that sensitive to the order of its tracks. Open (pending
-  res_settle).
+  drawn res1's held gates and X nodes are that sensitive to the order of its tracks. Attempt 3, on a copy of
+  the extracted netlist only: co's gate capacitor left out (about 8 fF less on co): 0.085 / 0.220 / 0.074 %
+  (tt / ss_hot / ff_hot). A faster loop helps ss_hot and hurts ff_hot, so no loop speed alone meets both.
+  Open after three recorded attempts (pending res_settle).

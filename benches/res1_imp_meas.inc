@@ -24,7 +24,10 @@ print i_res1_ma
 alter vmode dc=1
 tran 0.05n 700n 0 0.05n
 wrdata imp_cm.txt vop#branch von#branch
+* the run without impulse, as long as the first: the post script subtracts it from both responses. Its first
+* step is half the others' (tstep 0.025 ns): with 0.05 ns it stopped on 'timestep too small' at p2d's edge
+* 66 clocks in on res1 alone at tt (res1_imp_alone, design run), where the runs with an impulse pass.
 alter vamp dc=0
-tran 0.05n 700n 0 0.05n
-wrdata imp_cm0.txt vop#branch von#branch
+tran 0.025n 2640n 0 0.05n
+wrdata imp_none.txt vop#branch von#branch
 .endc

@@ -1,12 +1,14 @@
 """Post script of res1_imp and res2_imp: second-order fit of the sampled impulse response.
 
-Reads imp_diff.txt, imp_cm.txt and imp_cm0.txt (wrdata: time, i(vop), time, i(von)) from $SIGNOFF_DIR. Samples the
-output once a clock at 12.0 ns + n * 25 ns (end of phi1, where both resonators' outputs are valid), takes
-the baseline from the samples before the impulse (clocks 1 and 2), and fits y(n) = c1 y(n-1) + c2 y(n-2)
-by least squares over 100 clocks from the first sample that carries the response.
+Reads imp_diff.txt, imp_cm.txt and imp_none.txt (wrdata: time, i(vop), time, i(von)) from $SIGNOFF_DIR. Samples
+the output once a clock at 12.0 ns + n * 25 ns (end of phi1, where both resonators' outputs are valid). Each
+response is its run less the run without impulse (imp_none.txt), sample by sample: the idle output is not
+constant (the start-up from reset, and on the drawn res1 alone at ss_cold a wander of about 0.5 uA), and a
+baseline taken from the two samples before the impulse read a pole error of 2.2 % where the response itself
+has 0.1 % (docs/failures.md, The impulse benches' baseline). It fits y(n) = c1 y(n-1) + c2 y(n-2) by least
+squares over 100 clocks from the first sample that carries the response.
 Prints pole_err_pct = 100 |angle / (pi/2) - 1|, radius = sqrt(-c2), and cm_decay, the spectral radius
-of the same fit to the common-mode response (its decay ratio per clock) over its first 20 clocks; the
-common-mode response is the common-mode run less the run without impulse (imp_cm0.txt), sample by sample.
+of the same fit to the common-mode response (its decay ratio per clock) over its first 20 clocks.
 """
 import os
 import sys
@@ -26,9 +28,12 @@ def samples(path, mode):
     return np.interp(T0 + n * T, t, y)
 
 
-def response(s, count):
-    base = np.mean(s[1:3])
-    y = s - base
+def response(run, none, mode, count):
+    """The run's samples less the idle run's, from the first that carries the response."""
+    s, s0 = samples(run, mode), samples(none, mode)
+    if len(s0) < len(s):
+        raise SystemExit(f"{none}: {len(s0)} clocks, shorter than {run} ({len(s)})")
+    y = s - s0[:len(s)]
     first = int(np.argmax(np.abs(y[3:]) > 0.2 * np.max(np.abs(y[3:])))) + 3
     return y[first:first + count]
 
@@ -41,7 +46,8 @@ def fit(y):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    y = response(samples(os.path.join(run, "imp_diff.txt"), "diff"), NFIT)
+    none = os.path.join(run, "imp_none.txt")
+    y = response(os.path.join(run, "imp_diff.txt"), none, "diff", NFIT)
     if len(y) < NFIT:
         print(f"only {len(y)} samples of the response", file=sys.stderr)
         return 1
@@ -51,8 +57,7 @@ def main():
     print(f"pole_err_pct = {100 * abs(angle / (np.pi / 2) - 1):.4f}")
     print(f"radius = {radius:.5f}")
     print(f"first_amp_ua = {1e6 * np.max(np.abs(y[:8])):.4f}")
-    scm = samples(os.path.join(run, "imp_cm.txt"), "cm") - samples(os.path.join(run, "imp_cm0.txt"), "cm")
-    ycm = response(scm, 20)
+    ycm = response(os.path.join(run, "imp_cm.txt"), none, "cm", 20)
     d1, d2 = fit(ycm)
     print(f"cm_decay = {np.max(np.abs(np.roots([1, -d1, -d2]))):.4f}")
     return 0

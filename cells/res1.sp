@@ -19,8 +19,10 @@
 * at ss_cold_highv and fs_cold (the switch dummy's charge overcorrects when cold).
 * res_settle, res1_pole and res1_radius are met; res1_snr is NOT MET (below).
 * Drawn (layout/core.py) and extracted (capacitance, fingers merged), the switch dummies at 0.63 of the switch
-* (the figures above are at 0.6): res1_imp pole error 0.304 / 0.372 / 0.090 / 0.323 %, radius 0.9962 / 0.9929 /
-* 0.9994 / 0.9915, supply 5.23 / 5.03 / 4.85 / 5.36 mA (signoff sim on the drawn cell, this stage). At 0.6 the
+* (the figures above are at 0.6): res1_imp pole error 0.134 / 0.338 / 0.033 / 0.271 %, radius 0.9969 / 0.9930 /
+* 1.0004 / 0.9904, supply 5.23 / 5.03 / 4.85 / 5.36 mA (design runs on the drawn cell, this stage, the idle run
+* subtracted: docs/failures.md, The impulse benches' baseline; the schematic's figures above and the crossings'
+* were read with the two samples before the impulse as the baseline and were not rerun). At 0.6 the
 * drawn cell read radius 0.9953 / 0.9901 / 0.9976 / 0.9898 (ff_hot below 0.99): the wiring left on the held gates
 * (2 to 5 fF each to X, to the other cell's gate and to the copies' drains, docs/failures.md) leaks a little of
 * the other cell's swing into the held state, and the dummy's 5 % more charge returns about that much.

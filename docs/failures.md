@@ -97,6 +97,22 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   of res1 thermal SNR (probe, tt) but the cell reached +163 / -200 uA of +-270 uA at ss_cold: the memory gate and X
   sit higher and the switches and cascodes run out of room at 1.7 V (review R3). Not kept; it needs a boosted
   memory-switch drive.
+- **res1's common-mode loops cycle at the slow corners (open).** At ss_cold P1's co swings 0.18 to 0.91 V every
+  clock (schematic res1 on ideal bias lines, diagnosis runs of 300 ns; 0.27 to 0.81 V at ss_hot, 0.66 to 0.82 V
+  at tt, 0.79 to 0.96 V at ff_hot): its writes alternate between 409 uA (A, phi2) and 477 uA (B, phi1) of common
+  mode per side, against about 434 uA asked, and the correction sinks are off through each phi2. Cause: in phi2
+  P1's bus carries k1's common-mode error (the copy draws 14 to 18 uA per side more than its PMOS units give at
+  ss_cold, where Q1 holds 3 to 4 % over its share; 24 uA the other way at ff_hot, 1 to 4 uA at tt), and the
+  loop corrects little of an error within a phase: the sense devices pass 1/48 of it to co, which slews. Each
+  phase starts from the last one's error with the other sign, so a small step each phi2 keeps a large alternating
+  error. Probes (schematic, ss_cold): correction sinks of W = 4 or 8 (the same cycle: co 0.17 to 0.86 and 0.16
+  to 0.81 V); J two units larger in each integrator (Q1's loop settles, co 0.82 to 1.10 V; P1's still cycles, 0.30
+  to 0.87 V); 1 pF on the loops' reference vbr, which moves up to 10 mV with the cycle on the drawn cell
+  (extracted, on the old read below): res1_imp_alone 0.342 % at ss_cold and 0.673 % at ss_hot against 2.233 and
+  0.561 % without, one better and one worse. On the drawn cell the held gates' couplings to nets that carry this common mode
+  (X, the other cells' drains, the dump) differ between the p and n sides by up to 3 fF, which turns the cycle
+  into the idle output's differential wander (The impulse benches' baseline, below). res1's rows meet; open as
+  res1_cm_cycle: a loop that settles within a phase is the mend.
 
 ## fe_sh
 - **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against
@@ -156,6 +172,22 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
   Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.
+- **The impulse benches' baseline.** res1_imp, res1_imp_alone and res2_imp took each response as the run's
+  output less the mean of its two samples before the impulse. On the drawn res1 alone on ideal bias lines the idle
+  output is not constant: at ss_cold it settles about 0.5 uA (differential) away from those samples and wanders by
+  about 0.1 uA from clock to clock (a run without impulse over the same 100 clocks, on the deck of the CI run on
+  7fe275a), and the fit y(n) = c1 y(n-1) + c2 y(n-2), which has no constant term, read that offset as a pole
+  shift: res1_pole 0.131 / 0.561 / 2.233 / 0.172 % and radius 0.9966 / 0.9688 / 0.9663 / 0.9908 (tt / ss_hot /
+  ss_cold / ff_hot, res1.toml in that CI run), where the response less the idle run reads 0.127 / 0.156 / 0.053 /
+  0.236 % and 0.9969 / 0.9718 / 0.9920 / 0.9884. Fix: the third run (no impulse) covers all 100 clocks and
+  benches/res_imp.py subtracts it from both responses, sample by sample. Its first step is half the others'
+  (tstep 0.025 ns): at 0.05 ns it stopped on 'timestep too small' at a p2d edge 66 clocks in, res1 alone at tt.
+  The subtraction moves the pole figure by up to 0.12 % with the idle run's step (0.05 against 0.025 ns), the
+  numerical part of the wander. With the bias block (res1_imp) the figures move less: 0.304 / 0.372 / 0.090 /
+  0.323 % to 0.134 / 0.338 / 0.033 / 0.271 %, radius 0.9962 / 0.9929 / 0.9994 / 0.9915 to 0.9969 / 0.9930 /
+  1.0004 / 0.9904; res2_imp's by under 0.001 %. (Runs of each deck's idle transient on copies of the run folders
+  of signoff sim at this commit; the CI run confirms them.) A faster common-mode loop was judged on the old read
+  in stage 2 (A faster common-mode loop moved res1's pole, above): that judgement may have read the same offset.
 
 ## Layout (stage 2: fe_sh drawn)
 - **Every finger an instance.** Magic extracts each finger as its own transistor: fe_sh's 31 devices became 220,

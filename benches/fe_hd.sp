@@ -7,28 +7,13 @@ fe_hd: front-end harmonic distortion, tone at 17fs/64, Ii = Ibias/2 per side, 12
 * (linear in the signal, the cell's gm while tracking) charging 0.6 pF from a voltage source that copies the
 * stimulus (1 V for 1 mA), read at the same instants. Its record has no harmonics but the simulator's:
 * benches/fe_hd.py reports its largest spur as floor_dbc. The samples go to fe_hd.dat in the run folder.
-.include $ROOT/benches/phases.inc
-.include $ROOT/benches/fe_bench.inc
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Xdut inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss fe_sh
-
-.param fin = {17 / 64 * 40e6}
-Iip s08 inp SIN(0 140u {fin})
-Iin s08 inn SIN(0 -140u {fin})
-
-Xlp up vbp vbpc vbnc vdd fe_rep
-Xln un vbp vbpc vbnc vdd fe_rep
-Vmp up op 0
-Vmn un on 0
+.include $ROOT/benches/fe_hd_stim.inc
 
 * ideal linear sampler
 Vref vref 0 SIN(0 0.14 {fin})
 Bsam 0 vc I = {5.7e-3 / vdd} * v(p1) * (v(vref) - v(vc))
 Csam vc 0 0.6p
 
-.options reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=14 method=gear
 .control
 set num_threads=1
 save i(Vmp) i(Vmn) v(vc)

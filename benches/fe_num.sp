@@ -4,23 +4,8 @@ fe_num: numerical floor of fe_sh itself (review C5): fe_hd's HD3 at the simulato
 * fe_hd's own settings (reltol 3e-4, trtol 14, 200 ps maximum step), then at a tenth of the reltol (3e-5),
 * half the maximum step (100 ps) and the default trtol (7). benches/fe_num.py prints hd3_dbc of each run and
 * their difference hd3_diff_db (project row fe_num: at most 0.5 dB). No mismatch samples: nominal only.
-.include $ROOT/benches/phases.inc
-.include $ROOT/benches/fe_bench.inc
+.include $ROOT/benches/fe_hd_stim.inc
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Xdut inp inn op on p1 p1d p1db vbp vbpc vbn vbnc vdd vss fe_sh
-
-.param fin = {17 / 64 * 40e6}
-Iip s08 inp SIN(0 140u {fin})
-Iin s08 inn SIN(0 -140u {fin})
-
-Xlp up vbp vbpc vbnc vdd fe_rep
-Xln un vbp vbpc vbnc vdd fe_rep
-Vmp up op 0
-Vmn un on 0
-
-.options reltol=3e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=14 method=gear
 .control
 set num_threads=1
 save i(Vmp) i(Vmn)

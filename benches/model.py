@@ -8,7 +8,9 @@ Run by signoff once a corner from the project's root, in $SIGNOFF_DIR, with $SIG
 2. benches/model_cells.sp: for each writing cell, the DC sweep of id(v) - Ib, the AC response (port gm at
    100 kHz and tau at -3 dB), the conductance its node X sees with no cell writing (leak = that over gm), .noise of
    its gate at both DAC codes (sampled current per side gm^2 S / 4, the noise bench's method: an estimate from
-   .noise), the copy gains k1, k2, a2 from the DC sweeps and the DAC currents from operating points at both codes.
+   .noise), the copy gains k1, k2, a2 from the DC sweeps and the DAC currents from operating points at both codes,
+   and the front end's hold step (its gate at the window's end and in the hold, one clock's transient at each of 9
+   constant input currents).
 3. benches/fe_hd.sp as it stands (tone at 17fs/64, Ii = 140 uA, 128 samples): the transient's hd3_dbc and a1.
 4. params_<corner>.json in $SIGNOFF_DIR (model/params.py checks it).
 5. The model, fixed seeds, 2^15 clocks: sndr_db (-6 dBFS at the bin nearest fs/4 + 25 kHz, with the cells'
@@ -38,7 +40,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path = [ROOT] + [p for p in sys.path if os.path.abspath(p or ".") != os.path.join(ROOT, "benches")]
 from model import params as model_params  # noqa: E402
 from model.loop import BAND, FS, input_weights, sndr_db  # noqa: E402
-from model.si import Modulator, cells_from, fe_samples  # noqa: E402
+from model.si import Modulator, cells_from, fe_samples, hold_from  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("fe_hd", os.path.join(ROOT, "benches", "fe_hd.py"))
 fe_hd = importlib.util.module_from_spec(_spec)  # benches/fe_hd.py: the fe_hd bench's own FFT and dBc
@@ -190,6 +192,18 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
             total.append(2 * (cell.f(cell.vq + dv / 2) - cell.f(cell.vq - dv / 2)) / 2)
         gains[dac] = float(abs(total[0] - total[1]) / 2 / IDAC)
     gains["a1"] = a1_tr
+    # the front end's hold step: the p side at +I and the n side at -I (its own level's run) are one curve, averaged
+    rows = [tuple(map(float, x.split())) for x in re.findall(r"^fehold = (\S+ \S+ \S+ \S+ \S+)\s*$", log_cells, re.M)]
+    if len(rows) < 5:
+        fail("fehold: the front end's hold step was not printed")
+    by_level = {round(r[0] * 1e9): r for r in rows}
+    hold_v, hold_dv = [], []
+    for level in sorted(by_level):
+        if -level not in by_level:
+            fail(f"fehold: no run at {-level * 1e-9} A to fold the n side of {level * 1e-9} A")
+        p_side, n_side = by_level[level], by_level[-level]
+        hold_v.append((p_side[1] + n_side[3]) / 2)
+        hold_dv.append((p_side[2] + n_side[4]) / 2)
     # The copies' ratios from these DC sweeps are not used: the method (each cell of an integrator taken to carry
     # half of what X takes, a downstream current read through that cell's swept f) reads k1 k2 of res1 1.7 %
     # low at tt and 11 % low at ss_hot (this bench, extracted res1), where res1_imp's transient fit puts the
@@ -206,6 +220,7 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
         "idac": IDAC,
         "cells": cells,
         "gains": {k: float(v) for k, v in gains.items()},
+        "fe_hold": {"v": hold_v, "dv": hold_dv},
         "cmp_offset": CMP_OFFSET_Q2.get(corner, max(CMP_OFFSET_Q2.values())),
         "fe_hd_hd3_dbc": hd3_tr,
     }
@@ -245,9 +260,11 @@ def band_floor_dbc(y, b1, b2):
 
 
 def model_hd3_dbc(params):
-    """The model's front end on fe_hd's stimulus: 17fs/64, Mi = 0.5, 128 samples after 16 clocks."""
+    """The model's front end on fe_hd's stimulus: 17fs/64, Mi = 0.5, 128 samples after 16 clocks, with its hold
+    step."""
     fe = cells_from(params)["fe"]
-    held = fe_samples(fe, [(0.5, 17 / 64 * FS, 0.0)], 16 + fe_hd.N, params["idac"])[16:]
+    held = fe_samples(fe, [(0.5, 17 / 64 * FS, 0.0)], 16 + fe_hd.N, params["idac"],
+                      hold=hold_from(params))[16:]
     return fe_hd.dbc(fe_hd.spectrum(held), 3 * fe_hd.K)
 
 
@@ -285,6 +302,12 @@ def main():
         print(f"{name}_noise_a2 = {c['noise']:.4g}")
     for k, v in params["gains"].items():
         print(f"gain_{k} = {v:.5f}")
+    hold = params["fe_hold"]
+    step, vq = hold_from(params), cells_from(params)["fe"].vq
+    print(f"fe_hold_dv_mv = {float(step(vq)) * 1e3:.4f}")       # the held gate's step at zero input
+    print(f"fe_hold_slope = {step.slope(vq):.5f}")              # and its small-signal part, d dv / dv
+    print(f"fe_hold_dv_lo_mv = {hold['dv'][0] * 1e3:.4f}")     # at the sweep's lowest gate voltage
+    print(f"fe_hold_dv_hi_mv = {hold['dv'][-1] * 1e3:.4f}")    # and at its highest
     sim_s = time.time() - start
 
     hd3_model = model_hd3_dbc(params)

@@ -20,6 +20,10 @@ model_cells: the model bench's sweeps of every writing cell of the loop (id(v), 
 *   ac of the front end's p side alone at biases of +-210 uA: its capacitance against its gate voltage.
 *   op at both DAC codes: DAC1 on P1's gates (ph = 1) and DAC2 on P2's (ph = 0).
 *   noise of the writing gate's differential voltage, 100 kHz to 50 GHz, for both DAC codes (as benches/noise.sp).
+*   tran of one clock with the front end's own phases (model_loop.inc) at 9 constant input currents, the rest of
+*     the loop in phi2 (res1's A_P1 writing on the bus that takes the front end's held output): each side's gate
+*     12.6 ns into the clock (tracking, before p1 falls) and at fe_hd's reading instant 24.9 ns in (holding): the
+*     held gate's step dv(v), the switch's charge less its dummy's and X's step to the dump (model/si.py).
 .include $ROOT/benches/model_loop.inc
 * the operating point of phi1 from benches/model_op.sp as a starting guess (nodeset) for every operating point
 .include nodeset.inc
@@ -118,6 +122,19 @@ ac dec 20 1e5 1e10
 let h = v(xres2.gaq2p) - v(xres2.gaq2n)
 wrdata ac_aq2.txt real(h) imag(h)
 alter @ixq2[acmag]=0
+* the front end's hold step: the gate at the window's end and in the hold, at constant input currents
+foreach idc -210e-6 -157.5e-6 -105e-6 -52.5e-6 0 52.5e-6 105e-6 157.5e-6 210e-6
+alter @ixfe[dc]=$idc
+tran 25p 25n 0 50p
+meas tran gtp find v(xfe.gp) at=12.6n
+meas tran ghp find v(xfe.gp) at=24.9n
+meas tran gtn find v(xfe.gn) at=12.6n
+meas tran ghn find v(xfe.gn) at=24.9n
+let dvp = ghp - gtp
+let dvn = ghn - gtn
+echo "fehold = $idc $&gtp $&dvp $&gtn $&dvn"
+end
+alter @ixfe[dc]=0
 * ================= gaps: every memory switch open, the steering of each phase kept; conductance at X
 foreach phase 0 1
 alterparam ph=$phase

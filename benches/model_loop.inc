@@ -1,6 +1,9 @@
 * model_loop.inc: the loop's analog blocks with DC phases, for the model bench's decks (benches/model_op.sp,
 * benches/model_cells.sp; the method is in model_cells.sp's header). ph selects the phase, gap opens every
-* memory switch, yc is the DAC code.
+* memory switch, yc is the DAC code. The front end has its own phases (fp1, fp1d, fp1db): at DC, AC and .noise they
+* are the loop's (their dc values), and in a transient they run one clock of sd_logic's timing at tt (as
+* benches/phase_sources.inc, without its reset clock: p1 rises 1.13 ns into the clock and falls 12.66 ns into it,
+* p1d 1.36 and 13.08 ns, p1db falls 1.61 ns and rises 12.91 ns in, edges 0.2 ns), the rest of the loop held at ph.
 .param ph=0
 .param gap=0
 .param yc=1
@@ -13,6 +16,9 @@ Vp1db p1db 0 {vdd*ph}
 Vp2   p2   0 {vdd*ph*(1-gap)}
 Vp2d  p2d  0 {vdd*ph}
 Vp2db p2db 0 {vdd*(1-ph)}
+Vfp1   fp1   0 dc {vdd*(1-ph)*(1-gap)} PULSE(0 {vdd} 1.13n 0.2n 0.2n 11.33n 25n)
+Vfp1d  fp1d  0 dc {vdd*(1-ph)}         PULSE(0 {vdd} 1.36n 0.2n 0.2n 11.52n 25n)
+Vfp1db fp1db 0 dc {vdd*ph}             PULSE({vdd} 0 1.61n 0.2n 0.2n 11.10n 25n)
 Vy1   y1   0 {vdd*yc}
 Vy1b  y1b  0 {vdd*(1-yc)}
 Vy2   y2   0 {vdd*yc}
@@ -22,7 +28,10 @@ Rsp  iinp s08 50k
 Csp  iinp s08 0.5p
 Rsn  iinn s08 50k
 Csn  iinn s08 0.5p
-Xfe   iinp iinn u1n u1p p1 p1d p1db vbp vbpc vbn vbnc vdd 0 fe_sh
+Xfe   iinp iinn fop fon fp1 fp1d fp1db vbp vbpc vbn vbnc vdd 0 fe_sh
+* ammeters on the front end's outputs into res1's bus (fe_sh's op into u1n, as cells/sinbpsi.sp joins them)
+Vfop  fop u1n 0
+Vfon  fon u1p 0
 Xres1 u1p u1n u2p u2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
 Xres2 u2p u2n c2p c2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res2
 Xdac  y1 y1b y2 y2b u1p u1n u2p u2n vbp vbpc vbn vbnc vdd 0 dac

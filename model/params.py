@@ -18,6 +18,10 @@ ParameterError that names the file and the key. Units are SI (A, V, s, S, A^2).
                     biases; the front end); one point (cap = [1]) for a capacitance that does not vary
     gains           k1_res1 k2_res1 a2 k1_res2 k2_res2 (copy ratios: the design's, see benches/model.py), a1
                     (front end, from its transient), dac1 dac2 (DAC currents over idac)
+    fe_hold         the front end's held gate against its value at the window's end (one clock's transient at
+                    constant input currents, benches/model_cells.sp; both sides folded as for v and i)
+      v             the gate voltage of one side at the window's end, at least 5 points, increasing
+      dv            the gate's step from there to the hold read (fe_hd's reading instant), V, |dv| < 0.05
     cmp_offset      comparator offset referred to Q2, A
     fe_hd_hd3_dbc   the front end's HD3 at 17fs/64, Mi = 0.5, from the bench's own fe_hd transient, dBc
 """
@@ -27,7 +31,8 @@ import math
 CELL_NAMES = ("fe", "ap1", "bp1", "aq1", "bq1", "ap2", "bp2", "aq2", "bq2")
 CELL_KEYS = ("v", "i", "gm", "tau", "window", "leak", "noise", "cap_v", "cap")
 GAIN_KEYS = ("k1_res1", "k2_res1", "a2", "k1_res2", "k2_res2", "a1", "dac1", "dac2")
-TOP_KEYS = ("corner", "source", "idac", "cells", "gains", "cmp_offset", "fe_hd_hd3_dbc")
+HOLD_KEYS = ("v", "dv")
+TOP_KEYS = ("corner", "source", "idac", "cells", "gains", "fe_hold", "cmp_offset", "fe_hd_hd3_dbc")
 
 
 class ParameterError(ValueError):
@@ -109,6 +114,17 @@ def validate(data, name="parameters"):
         }
     _keys(f"{name}: gains", data["gains"], GAIN_KEYS)
     out["gains"] = {k: _number(f"{name}: gains.{k}", data["gains"][k], positive=True) for k in GAIN_KEYS}
+    where = f"{name}: fe_hold"
+    _keys(where, data["fe_hold"], HOLD_KEYS)
+    v = _series(f"{where}.v", data["fe_hold"]["v"], 5)
+    dv = _series(f"{where}.dv", data["fe_hold"]["dv"], 5)
+    if len(v) != len(dv):
+        raise ParameterError(f"{where}: v has {len(v)} points, dv has {len(dv)}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise ParameterError(f"{where}.v: not increasing")
+    if any(abs(x) >= 0.05 for x in dv):
+        raise ParameterError(f"{where}.dv: a step of 50 mV or more is no hold step")
+    out["fe_hold"] = {"v": v, "dv": dv}
     return out
 
 

@@ -12,7 +12,11 @@ Ron C and, for the front end, the bench's Cs = 0.5 pF. The two sides of a fully 
 
 - The front end (fe) tracks the continuous input through its write window: its input is known ahead and does
   not depend on the loop, so every clock's write is integrated at once (RK4, vectorised over clocks), from the
-  gate voltage held at the end of the clock before. Its held output is a1 times the sample.
+  gate voltage held at the end of the clock before. At the window's end the gate takes the hold step dv(v)
+  (HoldStep): swept from the cell, one clock's transient at each of 9 constant input currents, the gate read
+  before p1 falls and at fe_hd's reading instant in the hold, so it holds the memory switch's channel charge less
+  its dummy's, the phases' feedthrough and X's step to the dump through the gate's coupling to X, each as the
+  cell has them at that gate voltage. The sample is f(v + dv(v)); its held output is a1 times the sample.
 - A resonator cell writes a current that stays constant through its window (held cells, copies, DAC), so its
   write is a map (i_start, i_in) -> i_end, the large-signal settling of the same equation from the current it
   held before; the map's error i_end - i_in is tabulated once on a grid and interpolated bilinearly.
@@ -30,7 +34,7 @@ s(n) = u(n) + s(n-1) from B's held -s(n-1); B copies -s(n) in the other phase.
            B_Q2 <- -A_Q2; y(n) = sign(A_Q2 + offset) (A_Q2 as written in phi2(n-1))
   phi2(n): A_P1 <- a1 x(n) - dac1 y(n-1) - k1 A_Q1 - B_P1; B_Q1 <- -A_Q1; B_P2 <- -A_P2; A_Q2 <- k2 A_P2 - B_Q2
 
-Left out (not modelled): charge injection and clock feedthrough of the switches and their dummies (the resonators'
+Left out (not modelled): charge injection and clock feedthrough of the resonators' switches and their dummies (their
 measured radius, res1_imp and res2_imp, holds them; this model's leak is output conductance alone). The two do not
 agree: the leaks the model bench measures at tt (0.34 to 0.61 % a write in res1; model, tt, extracted res1) put
 res1's radius near 0.990, where res1_imp reads 0.9994 (res1 header, schematic, tt): either the conductance read at
@@ -43,7 +47,8 @@ the copies and of the DAC (ideal currents); the copies' ratio errors, and with t
 (res1_imp and res2_imp hold it on transistors); the comparator's hysteresis and metastability; flicker noise and any
 noise correlated between writes; the non-linearity of the copies (a copy is an exact ratio of the held current);
 the front end's held-output path (its 1/5 split, output switch and res1's bus: a1 is one gain from the bench's
-transient); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).
+transient); whatever in the front end's hold step depends on more than the gate voltage at the window's end (the
+input's slope as the switch opens; X following the input on the dump through the hold); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).
 """
 import math
 
@@ -197,13 +202,46 @@ def cells_from(params):
 TRACK_START = 1.23e-9
 
 
-def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None):
+class HoldStep:
+    """The front end's held gate at the hold read against its value at the window's end: v + dv(v), per side.
+
+    dv(v) is swept from the cell (benches/model_cells.sp, a transient of one clock at each of 9 constant input
+    currents): the gate read at the window's end and in the hold, so it holds the memory switch's channel charge
+    released onto the gate as the switch opens, less what its dummy takes back, the phase's feedthrough, and what
+    the gate takes through its coupling to X when X steps from the gate's voltage to the dump. A least-squares
+    cubic in v through the points, constant past their ends."""
+
+    def __init__(self, v, dv, degree=3):
+        v, dv = np.asarray(v, float), np.asarray(dv, float)
+        self.vlo, self.vhi = float(v[0]), float(v[-1])
+        self.vmid = (self.vlo + self.vhi) / 2
+        self.poly = np.polynomial.Polynomial.fit(v - self.vmid, dv, min(degree, len(v) - 1))
+        self.dpoly = self.poly.deriv()
+
+    def __call__(self, v):
+        return self.poly(np.clip(v, self.vlo, self.vhi) - self.vmid)
+
+    def slope(self, v):
+        """d dv / dv at v: the step's small-signal part."""
+        return float(self.dpoly(min(max(v, self.vlo), self.vhi) - self.vmid))
+
+
+def hold_from(params):
+    """The front end's hold step from a checked parameter table (model.params)."""
+    h = params["fe_hold"]
+    return HoldStep(h["v"], h["dv"])
+
+
+def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None, hold=None):
     """The front end's held samples (A per side, before a1) of a sum of continuous tones.
 
     tones: (amplitude in IDAC units, frequency in Hz, phase) each; the input per side is +x(t) on one side and
     -x(t) on the other, x(t) = idac * sum a sin(2 pi f t + p). The write of clock n runs from n T + TRACK_START
     for the cell's window, from the gate voltage held at the end of clock n-1 (two passes: the first starts
-    each clock from the input's quasi-static voltage)."""
+    each clock from the input's quasi-static voltage). hold: a HoldStep, or None for the gate as tracked. With a
+    hold step the samples are f(v + dv(v)) over the step's small-signal gain at zero input, f'(vq + dv(vq))
+    (1 + dv'(vq)) / f'(vq), so that they stay referred to the input and a1, the transient's held gain, carries that
+    gain once."""
     start = TRACK_START if start is None else start
     dt = cell.tau / 10 if dt is None else dt
 
@@ -222,7 +260,11 @@ def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None):
     for _ in range(1 if length < cell.window else 2):
         v = cell.track(v0, x, t0, length, dt)
         v0 = np.concatenate([v0[:, :1], v[:, :-1]], axis=1)
-    return (cell.f(v[0]) - cell.f(v[1])) / 2
+    if hold is None:
+        return (cell.f(v[0]) - cell.f(v[1])) / 2
+    gain = float(cell.df(cell.vq + hold(cell.vq))) * (1 + hold.slope(cell.vq)) / cell.gm_f
+    v = v + hold(v)
+    return (cell.f(v[0]) - cell.f(v[1])) / 2 / gain
 
 
 class Modulator:
@@ -256,6 +298,7 @@ class Modulator:
         else:
             self.offset = 0.0 if ideal else params["cmp_offset"] / self.idac
         self._fe = {}
+        self.hold = None if ideal else hold_from(params)
         self.maps = {}
         if not ideal:
             for name, span in self.SPAN.items():
@@ -274,7 +317,7 @@ class Modulator:
         fe = self.cells["fe"]
         key = (tuple(map(tuple, tones)), n)
         if key not in self._fe:   # the front end's samples do not depend on the loop: kept for the next run
-            self._fe[key] = fe_samples(fe, tones, n, self.idac) / self.idac
+            self._fe[key] = fe_samples(fe, tones, n, self.idac, hold=self.hold) / self.idac
         x = self._fe[key]
         if self.noise and fe.noise > 0:
             x = x + rng.standard_normal(n) * math.sqrt(fe.noise) / self.idac

@@ -13,7 +13,7 @@ import pytest
 
 from model import params as model_params
 from model.loop import FS, Loop, coherent_tone, sndr_db
-from model.si import TRACK_START, Cell, Modulator, cells_from, fe_samples
+from model.si import TRACK_START, Cell, HoldStep, Modulator, cells_from, fe_samples, hold_from
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TT = CASES / "params_tt.json"
@@ -113,6 +113,13 @@ def corrupt(tmp_path, edit):
     (lambda d: d.update(idac=0), r"idac: 0(\.0)? must be positive"),
     (lambda d: d["cells"]["fe"]["cap"].pop(), r"cells\.fe: cap_v has \d+ points, cap has \d+"),
     (lambda d: d["cells"]["ap2"].update(noise=float("nan")), r"cells\.ap2\.noise: nan is not finite"),
+    (lambda d: d.pop("fe_hold"), r"missing fe_hold"),
+    (lambda d: d["fe_hold"].pop("dv"), r"fe_hold: missing dv"),
+    (lambda d: d["fe_hold"]["dv"].pop(), r"fe_hold: v has \d+ points, dv has \d+"),
+    (lambda d: d["fe_hold"]["v"].reverse(), r"fe_hold\.v: not increasing"),
+    (lambda d: d["fe_hold"]["dv"].__setitem__(0, 0.2), r"fe_hold\.dv: a step of 50 mV or more"),
+    (lambda d: d["fe_hold"].update(v=d["fe_hold"]["v"][:3], dv=d["fe_hold"]["dv"][:3]),
+     r"fe_hold\.v: expected a list of at least 5 numbers"),
 ])
 def test_corrupted_parameter_file_fails_clearly(tmp_path, edit, message):
     with pytest.raises(model_params.ParameterError, match=message):
@@ -129,6 +136,29 @@ def test_unreadable_parameter_file_fails_clearly(tmp_path):
 def test_stored_parameter_file_loads():
     p = model_params.load(TT)
     assert set(cells_from(p)) == set(model_params.CELL_NAMES)
+
+
+# ---- the front end's hold step (model/si.py, HoldStep): the sampler's figures above are the tracked gate's
+
+def test_zero_hold_step_is_the_tracked_gate():
+    cell = tt_fe()
+    v = np.linspace(cell.vlo, cell.vhi, 9)
+    tone = [(0.5, F_HD, 0.0)]
+    plain = fe_samples(cell, tone, 40, IB)
+    held = fe_samples(cell, tone, 40, IB, hold=HoldStep(v, np.zeros_like(v)))
+    assert np.max(np.abs(held - plain)) < 1e-15
+
+
+def test_hold_step_keeps_the_samples_referred_to_the_input():
+    # the stored step's small-signal gain (its slope, and the gm its offset moves the gate to) is divided out: the
+    # fundamental at Mi = 0.1 moves by under 0.1 %, so that a1 (the transient's held gain) carries that gain once
+    p = model_params.load(TT)
+    cell = tt_fe()
+    fund = []
+    for hold in (None, hold_from(p)):
+        held = fe_samples(cell, [(0.1, F_HD, 0.0)], 16 + NREC, IB, hold=hold)[16:]
+        fund.append(np.abs(np.fft.rfft(held))[34])
+    assert abs(fund[1] / fund[0] - 1) < 1e-3, fund
 
 
 # ---- the model with ideal cells against the architecture's ideal-loop figures (Loop section)

@@ -9,8 +9,8 @@ Run by signoff once a corner from the project's root, in $SIGNOFF_DIR, with $SIG
    100 kHz and tau at -3 dB), the conductance its node X sees with no cell writing (leak = that over gm), .noise of
    its gate at both DAC codes (sampled current per side gm^2 S / 4, the noise bench's method: an estimate from
    .noise), the copy gains k1, k2, a2 from the DC sweeps and the DAC currents from operating points at both codes,
-   and the front end's hold step (its gate at the window's end and in the hold, one clock's transient at each of 9
-   constant input currents).
+   and the front end's hold step (its gate at the window's end and in the hold, two clocks' transient at each of 9
+   constant input currents) with the held gate's move as the input moves through the second clock's hold.
 3. benches/fe_hd.sp as it stands (tone at 17fs/64, Ii = 140 uA, 128 samples): the transient's hd3_dbc and a1.
 4. params_<corner>.json in $SIGNOFF_DIR (model/params.py checks it).
 5. The model, fixed seeds, 2^15 clocks: sndr_db (-6 dBFS at the bin nearest fs/4 + 25 kHz, with the cells'
@@ -197,13 +197,28 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
     if len(rows) < 5:
         fail("fehold: the front end's hold step was not printed")
     by_level = {round(r[0] * 1e9): r for r in rows}
-    hold_v, hold_dv = [], []
+    # the held gate's move with the input through the hold: offset k of the ramp (-150 + 50 k uA on the p side, the
+    # opposite on the n side), folded likewise (the n side at -I and offset -o is the p side at +I and offset +o)
+    moves = {}
+    for x in re.findall(r"^fehold_x = (\S+ \S+ \S+ \S+)\s*$", log_cells, re.M):
+        level, k, dxp, dxn = map(float, x.split())
+        moves[(round(level * 1e9), int(round(k)))] = (dxp, dxn)
+    offsets = [-150e-6 + 50e-6 * k for k in range(7)]
+    hold_v, hold_dv, hold_dvx = [], [], []
     for level in sorted(by_level):
         if -level not in by_level:
             fail(f"fehold: no run at {-level * 1e-9} A to fold the n side of {level * 1e-9} A")
         p_side, n_side = by_level[level], by_level[-level]
         hold_v.append((p_side[1] + n_side[3]) / 2)
         hold_dv.append((p_side[2] + n_side[4]) / 2)
+        row = []
+        for k in range(7):
+            if (level, k) not in moves or (-level, 6 - k) not in moves:
+                fail(f"fehold_x: the hold's move at {level * 1e-9} A, offset {offsets[k]} A was not printed")
+            row.append((moves[(level, k)][0] + moves[(-level, 6 - k)][1]) / 2)
+        # less the read at zero offset: what the second clock's gate differs from the first's by without the
+        # ramp (a few uV: Rs Cs on X, 25 ns, has not settled from the operating point after one clock)
+        hold_dvx.append([x - row[3] for x in row])
     # The copies' ratios from these DC sweeps are not used: the method (each cell of an integrator taken to carry
     # half of what X takes, a downstream current read through that cell's swept f) reads k1 k2 of res1 1.7 %
     # low at tt and 11 % low at ss_hot (this bench, extracted res1), where res1_imp's transient fit puts the
@@ -220,7 +235,7 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
         "idac": IDAC,
         "cells": cells,
         "gains": {k: float(v) for k, v in gains.items()},
-        "fe_hold": {"v": hold_v, "dv": hold_dv},
+        "fe_hold": {"v": hold_v, "dv": hold_dv, "offset": offsets, "dvx": hold_dvx},
         "cmp_offset": CMP_OFFSET_Q2.get(corner, max(CMP_OFFSET_Q2.values())),
         "fe_hd_hd3_dbc": hd3_tr,
     }
@@ -308,6 +323,10 @@ def main():
     print(f"fe_hold_slope = {step.slope(vq):.5f}")              # and its small-signal part, d dv / dv
     print(f"fe_hold_dv_lo_mv = {hold['dv'][0] * 1e3:.4f}")     # at the sweep's lowest gate voltage
     print(f"fe_hold_dv_hi_mv = {hold['dv'][-1] * 1e3:.4f}")    # and at its highest
+    mid = len(hold["v"]) // 2                                     # the held gate's move at zero input: slope, bow
+    lo, hi = hold["dvx"][mid][0], hold["dvx"][mid][-1]
+    print(f"fe_hold_dvx_v_per_a = {(hi - lo) / (hold['offset'][-1] - hold['offset'][0]):.4f}")
+    print(f"fe_hold_dvx_bow_uv = {((lo + hi) / 2 - hold['dvx'][mid][len(hold['offset']) // 2]) * 1e6:.3f}")
     sim_s = time.time() - start
 
     hd3_model = model_hd3_dbc(params)

@@ -20,10 +20,13 @@ model_cells: the model bench's sweeps of every writing cell of the loop (id(v), 
 *   ac of the front end's p side alone at biases of +-210 uA: its capacitance against its gate voltage.
 *   op at both DAC codes: DAC1 on P1's gates (ph = 1) and DAC2 on P2's (ph = 0).
 *   noise of the writing gate's differential voltage, 100 kHz to 50 GHz, for both DAC codes (as benches/noise.sp).
-*   tran of one clock with the front end's own phases (model_loop.inc) at 9 constant input currents, the rest of
-*     the loop in phi2 (res1's A_P1 writing on the bus that takes the front end's held output): each side's gate
-*     12.6 ns into the clock (tracking, before p1 falls) and at fe_hd's reading instant 24.9 ns in (holding): the
-*     held gate's step dv(v), the switch's charge less its dummy's and X's step to the dump (model/si.py).
+*   tran of two clocks with the front end's own phases (model_loop.inc) at 9 constant input currents, the rest
+*     of the loop in phi2 (res1's A_P1 writing on the bus that takes the front end's held output): each side's
+*     gate 12.6 ns into the first clock (tracking, before p1 falls) and at fe_hd's reading instant 24.9 ns in
+*     (holding): the held gate's step dv(v), the switch's charge less its dummy's and X's step to the dump. In
+*     the second clock's hold the input moves from 150 uA below the held one to 150 uA above it (Ixfr): the gate
+*     at 7 instants against the first clock's at the same instant of its clock is the held gate's response to
+*     the input while holding, dvx(v, offset) (X follows the input on the dump; model/si.py).
 .include $ROOT/benches/model_loop.inc
 * the operating point of phi1 from benches/model_op.sp as a starting guess (nodeset) for every operating point
 .include nodeset.inc
@@ -125,7 +128,7 @@ alter @ixq2[acmag]=0
 * the front end's hold step: the gate at the window's end and in the hold, at constant input currents
 foreach idc -210e-6 -157.5e-6 -105e-6 -52.5e-6 0 52.5e-6 105e-6 157.5e-6 210e-6
 alter @ixfe[dc]=$idc
-tran 25p 25n 0 50p
+tran 25p 50n 0 50p
 meas tran gtp find v(xfe.gp) at=12.6n
 meas tran ghp find v(xfe.gp) at=24.9n
 meas tran gtn find v(xfe.gn) at=12.6n
@@ -133,6 +136,20 @@ meas tran ghn find v(xfe.gn) at=24.9n
 let dvp = ghp - gtp
 let dvn = ghn - gtn
 echo "fehold = $idc $&gtp $&dvp $&gtn $&dvn"
+* the ramp's offsets -150 -100 -50 0 50 100 150 uA at 39.5 + 10.4 k / 6 ns
+let k = 0
+while k < 7
+  let t1 = 14.5e-9 + 10.4e-9 * k / 6
+  let t2 = t1 + 25e-9
+  meas tran mg1p find v(xfe.gp) at=$&t1
+  meas tran mg2p find v(xfe.gp) at=$&t2
+  meas tran mg1n find v(xfe.gn) at=$&t1
+  meas tran mg2n find v(xfe.gn) at=$&t2
+  let dxp = mg2p - mg1p
+  let dxn = mg2n - mg1n
+  echo "fehold_x = $idc $&k $&dxp $&dxn"
+  let k = k + 1
+end
 end
 alter @ixfe[dc]=0
 * ================= gaps: every memory switch open, the steering of each phase kept; conductance at X

@@ -1,7 +1,7 @@
 * model_loop.inc: the loop's analog blocks with DC phases, for the model bench's decks (benches/model_op.sp,
 * benches/model_cells.sp; the method is in model_cells.sp's header). ph selects the phase, gap opens every
 * memory switch, yc is the DAC code. The front end has its own phases (fp1, fp1d, fp1db): at DC, AC and .noise they
-* are the loop's (their dc values), and in a transient they run one clock of sd_logic's timing at tt (as
+* are the loop's (their dc values), and in a transient they run clocks of sd_logic's timing at tt (as
 * benches/phase_sources.inc, without its reset clock: p1 rises 1.13 ns into the clock and falls 12.66 ns into it,
 * p1d 1.36 and 13.08 ns, p1db falls 1.61 ns and rises 12.91 ns in, edges 0.2 ns), the rest of the loop held at ph.
 .param ph=0
@@ -63,6 +63,10 @@ Ixp1 xres1.xp1n  xres1.xp1p  dc 0 ac 0
 Ixq1 xres1.xq1n  xres1.xq1p  dc 0 ac 0
 Ixp2 xres2.xp2n  xres2.xp2p  dc 0 ac 0
 Ixq2 xres2.xq2n  xres2.xq2p  dc 0 ac 0
+* the front end's input while it holds in the second clock of a transient (nothing at DC, AC or .noise): 0 through
+* the first clock and the second window, then from 38.5 ns -150 uA, rising to +150 uA at 49.9 ns (per side, + into
+* the p side), so that the held gate meets every input 150 uA about the one it holds
+Ixfr iinn iinp dc 0 PWL(0 0 38.5n 0 39.5n -150u 49.9n 150u)
 * the front end's p side alone (AC only): its own gate's admittance at a bias set by Ixfe
 Ixfp 0           iinp        dc 0 ac 0
 .option sparse

@@ -22,6 +22,9 @@ ParameterError that names the file and the key. Units are SI (A, V, s, S, A^2).
                     constant input currents, benches/model_cells.sp; both sides folded as for v and i)
       v             the gate voltage of one side at the window's end, at least 5 points, increasing
       dv            the gate's step from there to the hold read (fe_hd's reading instant), V, |dv| < 0.05
+      offset        the input current per side at the read beyond the one the gate holds, A, at least 3, increasing
+      dvx           the held gate's move at each v (rows) and offset (columns), V, |dvx| < 0.05 (the same
+                    transients' second clock, the input moved through its hold)
     cmp_offset      comparator offset referred to Q2, A
     fe_hd_hd3_dbc   the front end's HD3 at 17fs/64, Mi = 0.5, from the bench's own fe_hd transient, dBc
 """
@@ -31,7 +34,7 @@ import math
 CELL_NAMES = ("fe", "ap1", "bp1", "aq1", "bq1", "ap2", "bp2", "aq2", "bq2")
 CELL_KEYS = ("v", "i", "gm", "tau", "window", "leak", "noise", "cap_v", "cap")
 GAIN_KEYS = ("k1_res1", "k2_res1", "a2", "k1_res2", "k2_res2", "a1", "dac1", "dac2")
-HOLD_KEYS = ("v", "dv")
+HOLD_KEYS = ("v", "dv", "offset", "dvx")
 TOP_KEYS = ("corner", "source", "idac", "cells", "gains", "fe_hold", "cmp_offset", "fe_hd_hd3_dbc")
 
 
@@ -124,7 +127,18 @@ def validate(data, name="parameters"):
         raise ParameterError(f"{where}.v: not increasing")
     if any(abs(x) >= 0.05 for x in dv):
         raise ParameterError(f"{where}.dv: a step of 50 mV or more is no hold step")
-    out["fe_hold"] = {"v": v, "dv": dv}
+    offset = _series(f"{where}.offset", data["fe_hold"]["offset"], 3)
+    if any(b <= a for a, b in zip(offset, offset[1:])):
+        raise ParameterError(f"{where}.offset: not increasing")
+    dvx = data["fe_hold"]["dvx"]
+    if not isinstance(dvx, list) or len(dvx) != len(v):
+        raise ParameterError(f"{where}.dvx: expected {len(v)} rows, one for each v")
+    dvx = [_series(f"{where}.dvx[{k}]", row, len(offset)) for k, row in enumerate(dvx)]
+    if any(len(row) != len(offset) for row in dvx):
+        raise ParameterError(f"{where}.dvx: expected {len(offset)} columns, one for each offset")
+    if any(abs(x) >= 0.05 for row in dvx for x in row):
+        raise ParameterError(f"{where}.dvx: a move of 50 mV or more is no coupling")
+    out["fe_hold"] = {"v": v, "dv": dv, "offset": offset, "dvx": dvx}
     return out
 
 

@@ -16,7 +16,13 @@ Ron C and, for the front end, the bench's Cs = 0.5 pF. The two sides of a fully 
   (HoldStep): swept from the cell, one clock's transient at each of 9 constant input currents, the gate read
   before p1 falls and at fe_hd's reading instant in the hold, so it holds the memory switch's channel charge less
   its dummy's, the phases' feedthrough and X's step to the dump through the gate's coupling to X, each as the
-  cell has them at that gate voltage. The sample is f(v + dv(v)); its held output is a1 times the sample.
+  cell has them at that gate voltage. Through the hold X follows the input on the dump and the held gate follows
+  X: the gate moves by dvx(v, offset), offset = x(t_read) - f(v) per side, the input at fe_hd's reading instant
+  beyond the current the gate holds (zero for a constant input, whose step dv holds). dvx is swept in the same
+  transients, the input moved through the second clock's hold from 150 uA below the held current to 150 uA above
+  it, so it holds the coupling (about 1.4 V/A at tt) and the common mode of X that the differential current
+  through the dump switches and the shared dump sets, which moves both gates alike with the offset's square.
+  The sample is f(v + dv(v) + dvx(v, offset)); its held output is a1 times the sample.
 - A resonator cell writes a current that stays constant through its window (held cells, copies, DAC), so its
   write is a map (i_start, i_in) -> i_end, the large-signal settling of the same equation from the current it
   held before; the map's error i_end - i_in is tabulated once on a grid and interpolated bilinearly.
@@ -47,8 +53,8 @@ the copies and of the DAC (ideal currents); the copies' ratio errors, and with t
 (res1_imp and res2_imp hold it on transistors); the comparator's hysteresis and metastability; flicker noise and any
 noise correlated between writes; the non-linearity of the copies (a copy is an exact ratio of the held current);
 the front end's held-output path (its 1/5 split, output switch and res1's bus: a1 is one gain from the bench's
-transient); whatever in the front end's hold step depends on more than the gate voltage at the window's end (the
-input's slope as the switch opens; X following the input on the dump through the hold); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).
+transient); whatever in the front end's hold step depends on more than the gate voltage at the window's end and the
+input at the hold read (the input's slope as the switch opens, what the input did earlier in the hold); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).
 """
 import math
 
@@ -200,6 +206,8 @@ def cells_from(params):
 # Timing of a clock (benches/phase_sources.inc, sd_logic at tt): phi1's memory switch closes about 1.23 ns into
 # the clock and opens about 12.76 ns into it (50 % points of p1); phi2's 12.5 ns later.
 TRACK_START = 1.23e-9
+# fe_hd reads the held output 24.9 ns into the clock (late in phi2, as res1's A_P1 ends its write of it)
+HOLD_READ = 24.9e-9
 
 
 class HoldStep:
@@ -209,14 +217,26 @@ class HoldStep:
     currents): the gate read at the window's end and in the hold, so it holds the memory switch's channel charge
     released onto the gate as the switch opens, less what its dummy takes back, the phase's feedthrough, and what
     the gate takes through its coupling to X when X steps from the gate's voltage to the dump. A least-squares
-    cubic in v through the points, constant past their ends."""
+    cubic in v through the points, constant past their ends. offset, dvx: the held gate's move dvx[k][j] at the
+    gate voltage v[k] when the input at the read is offset[j] beyond the current it holds (the same transients'
+    second clock); None: the gate does not follow the input through the hold."""
 
-    def __init__(self, v, dv, degree=3):
+    def __init__(self, v, dv, offset=None, dvx=None, degree=3):
         v, dv = np.asarray(v, float), np.asarray(dv, float)
         self.vlo, self.vhi = float(v[0]), float(v[-1])
         self.vmid = (self.vlo + self.vhi) / 2
         self.poly = np.polynomial.Polynomial.fit(v - self.vmid, dv, min(degree, len(v) - 1))
         self.dpoly = self.poly.deriv()
+        # dvx(v, offset): a least-squares polynomial of degree `degree` in each of v and offset through the table
+        self.coupled = dvx is not None
+        if self.coupled:
+            offset, dvx = np.asarray(offset, float), np.asarray(dvx, float)
+            self.olo, self.ohi = float(offset[0]), float(offset[-1])
+            self.vspan, self.ospan = (self.vhi - self.vlo) / 2, (self.ohi - self.olo) / 2
+            self.deg = (min(degree, len(v) - 1), min(degree, len(offset) - 1))
+            u, w = np.meshgrid((v - self.vmid) / self.vspan, offset / self.ospan, indexing="ij")
+            basis = np.polynomial.polynomial.polyvander2d(u.ravel(), w.ravel(), self.deg)
+            self.xcoef = np.linalg.lstsq(basis, dvx.ravel(), rcond=None)[0].reshape(self.deg[0] + 1, self.deg[1] + 1)
 
     def __call__(self, v):
         return self.poly(np.clip(v, self.vlo, self.vhi) - self.vmid)
@@ -225,11 +245,20 @@ class HoldStep:
         """d dv / dv at v: the step's small-signal part."""
         return float(self.dpoly(min(max(v, self.vlo), self.vhi) - self.vmid))
 
+    def moved(self, v, offset):
+        """dvx(v, offset): the held gate's move when the input at the read is `offset` (A, per side) beyond the
+        current it holds; within the table's ranges (clipped to them); 0 without a table."""
+        if not self.coupled:
+            return 0.0
+        u = (np.clip(v, self.vlo, self.vhi) - self.vmid) / self.vspan
+        w = np.clip(offset, self.olo, self.ohi) / self.ospan
+        return np.polynomial.polynomial.polyval2d(u, w, self.xcoef)
+
 
 def hold_from(params):
     """The front end's hold step from a checked parameter table (model.params)."""
     h = params["fe_hold"]
-    return HoldStep(h["v"], h["dv"])
+    return HoldStep(h["v"], h["dv"], h["offset"], h["dvx"])
 
 
 def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None, hold=None):
@@ -238,10 +267,12 @@ def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None, hold=None):
     tones: (amplitude in IDAC units, frequency in Hz, phase) each; the input per side is +x(t) on one side and
     -x(t) on the other, x(t) = idac * sum a sin(2 pi f t + p). The write of clock n runs from n T + TRACK_START
     for the cell's window, from the gate voltage held at the end of clock n-1 (two passes: the first starts
-    each clock from the input's quasi-static voltage). hold: a HoldStep, or None for the gate as tracked. With a
-    hold step the samples are f(v + dv(v)) over the step's small-signal gain at zero input, f'(vq + dv(vq))
+    each clock from the input's quasi-static voltage). hold: a HoldStep (its step, and its move with the input
+    read at HOLD_READ), or None for the gate as tracked. With a
+    hold step the samples are f(v + dv(v) + dvx) over the step's small-signal gain at zero input, f'(vq + dv(vq))
     (1 + dv'(vq)) / f'(vq), so that they stay referred to the input and a1, the transient's held gain, carries that
-    gain once."""
+    gain once. The move dvx through the hold is linear in the input in the main and depends on its frequency: it
+    moves the fundamental at fe_hd's tone by about 0.3 % (tt), which a1 holds as well."""
     start = TRACK_START if start is None else start
     dt = cell.tau / 10 if dt is None else dt
 
@@ -263,7 +294,8 @@ def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None, hold=None):
     if hold is None:
         return (cell.f(v[0]) - cell.f(v[1])) / 2
     gain = float(cell.df(cell.vq + hold(cell.vq))) * (1 + hold.slope(cell.vq)) / cell.gm_f
-    v = v + hold(v)
+    read = x(np.arange(n_clocks) * T + HOLD_READ)
+    v = v + hold(v) + hold.moved(v, np.stack([read, -read]) - cell.f(v))
     return (cell.f(v[0]) - cell.f(v[1])) / 2 / gain
 
 

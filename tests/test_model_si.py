@@ -13,7 +13,7 @@ import pytest
 
 from model import params as model_params
 from model.loop import FS, Loop, coherent_tone, sndr_db
-from model.si import TRACK_START, Cell, HoldStep, Modulator, cells_from, fe_samples, hold_from
+from model.si import TRACK_START, Cell, HoldStep, Modulator, cells_from, fe_samples
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TT = CASES / "params_tt.json"
@@ -120,6 +120,13 @@ def corrupt(tmp_path, edit):
     (lambda d: d["fe_hold"]["dv"].__setitem__(0, 0.2), r"fe_hold\.dv: a step of 50 mV or more"),
     (lambda d: d["fe_hold"].update(v=d["fe_hold"]["v"][:3], dv=d["fe_hold"]["dv"][:3]),
      r"fe_hold\.v: expected a list of at least 5 numbers"),
+    (lambda d: d["fe_hold"].pop("dvx"), r"fe_hold: missing dvx"),
+    (lambda d: d["fe_hold"]["dvx"].pop(), r"fe_hold\.dvx: expected \d+ rows, one for each v"),
+    (lambda d: d["fe_hold"]["dvx"][2].pop(), r"fe_hold\.dvx\[2\]: expected a list of at least 7 numbers"),
+    (lambda d: d["fe_hold"]["dvx"][4].append(0.0), r"fe_hold\.dvx: expected 7 columns, one for each offset"),
+    (lambda d: d["fe_hold"]["dvx"][0].__setitem__(1, "x"), r"fe_hold\.dvx\[0\]\[1\]: expected a number"),
+    (lambda d: d["fe_hold"]["offset"].reverse(), r"fe_hold\.offset: not increasing"),
+    (lambda d: d["fe_hold"]["dvx"][3].__setitem__(0, 0.1), r"fe_hold\.dvx: a move of 50 mV or more"),
 ])
 def test_corrupted_parameter_file_fails_clearly(tmp_path, edit, message):
     with pytest.raises(model_params.ParameterError, match=message):
@@ -149,13 +156,36 @@ def test_zero_hold_step_is_the_tracked_gate():
     assert np.max(np.abs(held - plain)) < 1e-15
 
 
+def test_hold_move_leaves_a_slow_input_alone():
+    # the held gate moves with the input beyond the current it holds: for an input that hardly moves between the
+    # window's end and the hold read (a tone at fs/4000) the stored move changes the samples by under 1e-4 of the
+    # tone, where at fe_hd's tone it changes them by over 1e-3
+    h = model_params.load(TT)["fe_hold"]
+    cell = tt_fe()
+    for f, low, high in ((FS / 4000, 0, 1e-4), (F_HD, 1e-3, 1)):
+        tone = [(0.5, f, 0.0)]
+        plain = fe_samples(cell, tone, 400, IB, hold=HoldStep(h["v"], h["dv"]))
+        moved = fe_samples(cell, tone, 400, IB, hold=HoldStep(h["v"], h["dv"], h["offset"], h["dvx"]))
+        change = np.max(np.abs(moved - plain)) / (0.5 * IB)
+        assert low <= change < high, (f, change)
+
+
+def test_hold_move_reads_the_table():
+    # the least-squares surface through the stored table stays within 2 uV of its points
+    h = model_params.load(TT)["fe_hold"]
+    step = HoldStep(h["v"], h["dv"], h["offset"], h["dvx"])
+    v, o = np.meshgrid(h["v"], h["offset"], indexing="ij")
+    assert np.max(np.abs(step.moved(v, o) - np.array(h["dvx"]))) < 2e-6
+
+
 def test_hold_step_keeps_the_samples_referred_to_the_input():
     # the stored step's small-signal gain (its slope, and the gm its offset moves the gate to) is divided out: the
     # fundamental at Mi = 0.1 moves by under 0.1 %, so that a1 (the transient's held gain) carries that gain once
-    p = model_params.load(TT)
+    # (the move through the hold is left in: its linear part depends on the input's frequency)
+    h = model_params.load(TT)["fe_hold"]
     cell = tt_fe()
     fund = []
-    for hold in (None, hold_from(p)):
+    for hold in (None, HoldStep(h["v"], h["dv"])):
         held = fe_samples(cell, [(0.1, F_HD, 0.0)], 16 + NREC, IB, hold=hold)[16:]
         fund.append(np.abs(np.fft.rfft(held))[34])
     assert abs(fund[1] / fund[0] - 1) < 1e-3, fund

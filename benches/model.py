@@ -217,7 +217,8 @@ def corner_parameters(run, log_cells, hd3_tr, a1_tr):
                 fail(f"fehold_x: the hold's move at {level * 1e-9} A, offset {offsets[k]} A was not printed")
             row.append((moves[(level, k)][0] + moves[(-level, 6 - k)][1]) / 2)
         # less the read at zero offset: what the second clock's gate differs from the first's by without the
-        # ramp (a few uV: Rs Cs on X, 25 ns, has not settled from the operating point after one clock)
+        # ramp (up to 7 uV at tt, model bench, extracted fe_sh: Rs Cs on X, 25 ns, has not settled from the
+        # operating point after one clock)
         hold_dvx.append([x - row[3] for x in row])
     # The copies' ratios from these DC sweeps are not used: the method (each cell of an integrator taken to carry
     # half of what X takes, a downstream current read through that cell's swept f) reads k1 k2 of res1 1.7 %

@@ -19,10 +19,10 @@ Ron C and, for the front end, the bench's Cs = 0.5 pF. The two sides of a fully 
   cell has them at that gate voltage. Through the hold X follows the input on the dump and the held gate follows
   X: the gate moves by dvx(v, offset), offset = x(t_read) - f(v) per side, the input at fe_hd's reading instant
   beyond the current the gate holds (zero for a constant input, whose step dv holds). dvx is swept in the same
-  transients, the input moved through the second clock's hold from 150 uA below the held current to 150 uA above
-  it, so it holds the coupling (about 1.4 V/A at tt) and the common mode of X that the differential current
-  through the dump switches and the shared dump sets, which moves both gates alike with the offset's square.
-  The sample is f(v + dv(v) + dvx(v, offset)); its held output is a1 times the sample.
+  transients, the input moved through the second clock's hold from 150 uA below the held current to 150 uA
+  above it: the coupling, 1.40 V/A at zero input, and how it varies with the held current and the offset
+  (tt: model bench, extracted fe_sh). The sample is f(v + dv(v) + dvx(v, offset)); its held output is a1 times
+  the sample.
 - A resonator cell writes a current that stays constant through its window (held cells, copies, DAC), so its
   write is a map (i_start, i_in) -> i_end, the large-signal settling of the same equation from the current it
   held before; the map's error i_end - i_in is tabulated once on a grid and interpolated bilinearly.
@@ -47,14 +47,18 @@ res1's radius near 0.990, where res1_imp reads 0.9994 (res1 header, schematic, t
 X overstates the loss of a write or the charge the switches and their dummies release makes up for it (the header
 states that the dummies over-take at some corners); open, and the model's leak is the pessimistic side; the second
 node of each cell (X and gate apart through Ron) and the cascode's node inside the tracking loop, except as their
-small-signal part enters C(v); mismatch (both sides share
+small-signal part enters C(v) (a probe of fe_hd reading the gates, tt, extracted fe_sh: the front end's gate 12.6 ns
+into the clock is the transient's within 1.6 uV rms differential and 2.6 uV common); mismatch (both sides share
 one f, so no even-order distortion, no HD2); the common-mode loop (common mode is taken as removed); settling of
 the copies and of the DAC (ideal currents); the copies' ratio errors, and with them the resonators' pole error
 (res1_imp and res2_imp hold it on transistors); the comparator's hysteresis and metastability; flicker noise and any
 noise correlated between writes; the non-linearity of the copies (a copy is an exact ratio of the held current);
 the front end's held-output path (its 1/5 split, output switch and res1's bus: a1 is one gain from the bench's
 transient); whatever in the front end's hold step depends on more than the gate voltage at the window's end and the
-input at the hold read (the input's slope as the switch opens, what the input did earlier in the hold); and any limit of a cell beyond its swept range (f is extended linearly past the sweep's ends).
+input at the hold read: the input's slope as the switch opens (against fe_hd's transient at tt the held gate of
+this model differs by -8.3 uV per uA/ns of the input's slope at the window's end, which leaves 4.5 uV rms; the
+same probe), what the input did earlier in the hold; and any limit of a cell
+beyond its swept range (f is extended linearly past the sweep's ends).
 """
 import math
 
@@ -272,7 +276,7 @@ def fe_samples(cell, tones, n_clocks, idac, dt=None, start=None, hold=None):
     hold step the samples are f(v + dv(v) + dvx) over the step's small-signal gain at zero input, f'(vq + dv(vq))
     (1 + dv'(vq)) / f'(vq), so that they stay referred to the input and a1, the transient's held gain, carries that
     gain once. The move dvx through the hold is linear in the input in the main and depends on its frequency: it
-    moves the fundamental at fe_hd's tone by about 0.3 % (tt), which a1 holds as well."""
+    moves the fundamental at fe_hd's tone by 0.29 % (tests/cases/params_tt.json), which a1 holds as well."""
     start = TRACK_START if start is None else start
     dt = cell.tau / 10 if dt is None else dt
 

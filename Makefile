@@ -40,12 +40,16 @@ extract: gds
 layout-png: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds docs
 
-# The drawn cells' configurations run beside the modulator's, two cores each, niced so that they take the cores
-# its run leaves idle and its top bench starts sooner, each into its own log, printed after it. signoff's
+# The drawn cells' configurations run beside the modulator's, four corners at once, niced so that they take the
+# cores its run leaves idle and its top bench starts sooner, each into its own log, printed after it. signoff's
 # time-outs are in wall time: their benches have 90 minutes (at 30 they starved in the stage's CI run).
+# The modulator's run takes one job more than the machine's cores (MAIN_JOBS): signoff queues the top bench, the
+# longest, after the eight resonator runs (pending ci_order), and with one slot more it starts beside them rather
+# than after the first of them ends (12 minutes a run since the idle run was added to the impulse benches).
+MAIN_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 RUN_ALL = status=0; pids=""; \
-	for c in $(DRAWN); do n=$$(basename $$c .toml); nice -n 19 signoff run $$c -j 2 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
-	signoff run $(CONFIG) || status=1; \
+	for c in $(DRAWN); do n=$$(basename $$c .toml); nice -n 19 signoff run $$c -j 4 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) -j $(MAIN_JOBS) || status=1; \
 	for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(DRAWN); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done
 

@@ -28,10 +28,7 @@ Rsp  iinp s08 50k
 Csp  iinp s08 0.5p
 Rsn  iinn s08 50k
 Csn  iinn s08 0.5p
-Xfe   iinp iinn fop fon fp1 fp1d fp1db vbp vbpc vbn vbnc vdd 0 fe_sh
-* ammeters on the front end's outputs into res1's bus (fe_sh's op into u1n, as cells/sinbpsi.sp joins them)
-Vfop  fop u1n 0
-Vfon  fon u1p 0
+Xfe   iinp iinn u1n u1p fp1 fp1d fp1db vbp vbpc vbn vbnc vdd 0 fe_sh
 Xres1 u1p u1n u2p u2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res1
 Xres2 u2p u2n c2p c2n p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd 0 res2
 Xdac  y1 y1b y2 y2b u1p u1n u2p u2n vbp vbpc vbn vbnc vdd 0 dac

@@ -23,17 +23,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import params as model_params  # noqa: E402
 from model.loop import FS, sndr_db  # noqa: E402
-from model.si import Modulator, cells_from, fe_samples  # noqa: E402
+from model.si import Modulator, cells_from, fe_samples, hold_from  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 N_HD = 128            # fe_hd's record: 128 samples after 16 clocks, coherent
 N_LOOP = 2 ** 15
 
 
-def hd3_dbc(cell, idac, mi, f):
-    """HD3 of the model's front end, coherent tone of bin k in a 128-sample record nearest f."""
+def hd3_dbc(cell, hold, idac, mi, f):
+    """HD3 of the model's front end with its hold step, coherent tone of bin k in a 128-sample record nearest f."""
     k = int(round(f / FS * N_HD)) | 1
-    held = fe_samples(cell, [(mi, k / N_HD * FS, 0.0)], 16 + N_HD, idac)[16:]
+    held = fe_samples(cell, [(mi, k / N_HD * FS, 0.0)], 16 + N_HD, idac, hold=hold)[16:]
     a = np.abs(np.fft.rfft(held))
     k3 = 3 * k % N_HD
     k3 = min(k3, N_HD - k3)
@@ -54,10 +54,10 @@ def main():
     freqs = np.array([1, 3, 5, 7, 9, 10.6, 13, 15, 17, 19]) * 1e6
     for c in CORNERS:
         p = params[c]
-        fe = cells_from(p)["fe"]
-        line, = ax1.plot(mis, [hd3_dbc(fe, p["idac"], m, 17 / 64 * FS) for m in mis], label=f"model {c}")
+        fe, hold = cells_from(p)["fe"], hold_from(p)
+        line, = ax1.plot(mis, [hd3_dbc(fe, hold, p["idac"], m, 17 / 64 * FS) for m in mis], label=f"model {c}")
         ax1.plot([0.5], [p["fe_hd_hd3_dbc"]], "o", color=line.get_color())
-        ax2.plot(freqs / 1e6, [hd3_dbc(fe, p["idac"], 0.5, f) for f in freqs], label=f"model {c}",
+        ax2.plot(freqs / 1e6, [hd3_dbc(fe, hold, p["idac"], 0.5, f) for f in freqs], label=f"model {c}",
                  color=line.get_color())
         ax2.plot([17 / 64 * FS / 1e6], [p["fe_hd_hd3_dbc"]], "o", color=line.get_color())
     ax1.axhline(-60, color="k", lw=0.8, ls="--")

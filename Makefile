@@ -45,7 +45,8 @@ layout-png: gds
 # time-outs are in wall time: their benches have 90 minutes (at 30 they starved in the stage's CI run).
 # The modulator's run takes one job more than the machine's cores (MAIN_JOBS): signoff queues the top bench, the
 # longest, after the eight resonator runs (pending ci_order), and with one slot more it starts beside them rather
-# than after the first of them ends (12 minutes a run since the idle run was added to the impulse benches).
+# than after the first of them ends. In the CI run on 46aa495 it started 18 minutes in but ran 51 minutes among
+# ten jobs, and the whole run took 73 minutes (pending ci_time).
 MAIN_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 RUN_ALL = status=0; pids=""; \
 	for c in $(DRAWN); do n=$$(basename $$c .toml); nice -n 19 signoff run $$c -j 4 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \

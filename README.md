@@ -38,10 +38,11 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 4b16f80 with an empty HOME it took
-3309 s (55 minutes) on 8 cores, within the 60 the project allows, and exited 0; on 9addcd0 (documents changed
-only) 3157 s, with the same figures. Its longest part is the top bench
-(34 minutes at tt), which signoff starts 20 minutes in, after the runs of the rows before power (pending ci_order).
+`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 46aa495 with an empty HOME it
+exited 0 but took 4371 s (73 minutes; `make test`) on 8 cores, past the 60 the project allows (pending ci_time; 3309 s
+on 4b16f80, before the impulse benches' run without impulse and the model's hold-step transients were added). Its
+longest part is the top bench (31 to 34 minutes at tt on its own), which in that run started 18 minutes in and ran
+51 minutes among ten jobs (pending ci_order, ci_time).
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -54,12 +55,11 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 4b16f80
-with an empty HOME (`make test`, 3309 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 46aa495
+with an empty HOME (`make test`, 4371 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
 `models`) simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic;
 signoff marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. It ended `SIGNOFF OPEN`
-(every miss on the pending list); signoff/fe_sh.toml ended `SIGNOFF PASS` and signoff/res1.toml `SIGNOFF OPEN`
-(res1_pole alone with ideal bias, pending). Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C,
+(every miss on the pending list); signoff/fe_sh.toml and signoff/res1.toml ended `SIGNOFF PASS`. Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C,
 ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
@@ -68,13 +68,13 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 | fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
 | fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.29 | -60.23 | -61.48 | -61.78 | met, fe_sh extracted |
 | fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.46 | -67.06 | -59.73 | -70.34 | met, fe_sh extracted |
-| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.304 | 0.372 | 0.090 | 0.323 | met, res1 extracted |
-| res1_radius | res1_imp.radius | >= 0.99 | 0.9962 | 0.9929 | 0.9994 | 0.9915 | met, res1 extracted |
-| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.341 | met (schematic res2) |
+| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.134 | 0.338 | 0.033 | 0.271 | met, res1 extracted |
+| res1_radius | res1_imp.radius | >= 0.99 | 0.9969 | 0.9930 | 1.0004 | 0.9904 | met, res1 extracted |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.340 | met (schematic res2) |
 | res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met (schematic res2) |
-| mod_sndr | model.sndr_db | >= 56 dB | 47.67 | 48.31 | 48.78 | 46.86 | open: thermal noise |
-| mod_im3 | model.im3_dbc | <= -56 dBc | -66.69 | -66.40 | -67.92 | -64.94 | met (model) |
-| model_hd3 | model.hd3_err_db | <= 3 dB | 3.50 | 3.26 | 4.19 | 2.20 | open at tt, ss_hot, ss_cold |
+| mod_sndr | model.sndr_db | >= 56 dB | 47.62 | 48.18 | 48.75 | 46.81 | open: thermal noise |
+| mod_im3 | model.im3_dbc | <= -56 dBc | -66.10 | -65.34 | -67.81 | -64.60 | met (model) |
+| model_hd3 | model.hd3_err_db | <= 3 dB | 2.68 | 3.01 | 3.20 | 1.59 | open at ss_hot, ss_cold after three recorded attempts |
 | thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 48.39 | 49.18 | 49.55 | 47.77 | open |
 | res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 48.73 | 49.50 | 49.91 | 48.09 | open |
 | res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.095 | 0.229 | 0.086 | 0.021 | open on the drawn res1: the common-mode loop's node co slowed by its wiring (schematic 0.0155 at tt) |
@@ -88,13 +88,16 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 | dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |
 | logic rows (project) | logic_rtl.logic_failures; logic_flow slack slow / fast, drc_count | 0; >= 0 ns; 0 | 0 failures; setup 5.814 / 8.197 ns, hold 0.659 / 1.676 ns; 0 DRC | | | | met (one run: the flow's own slow and fast corners) |
 | fe_sh drawn (signoff/fe_sh.toml) | drc, lvs, pex; fe_step_alone.settle_err_pct | clean; <= 0.1 % | clean; 0.0000 | 0.0000 | 0.0000 | 0.0000 | `SIGNOFF PASS` |
-| res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.131 | 0.561 | 2.233 | 0.172 | drc, lvs, pex clean; res1_pole open (pending) |
+| res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.127 | 0.156 | 0.053 | 0.236 | `SIGNOFF PASS` |
 
 Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.8 dB at ff_hot, the worst
 corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (47.9 to 49.7 dB alone, the front end
 66 dB, res2 71 dB). docs/noise.md writes the bound and the recorded attempts; the row stays open with its best
 figure. The model's SNDR takes its thermal part from the same cells' .noise, labelled an estimate, and reads
-46.9 to 48.8 dB (63.0 to 65.5 dB without thermal noise, where the front end's HD3 folded into the band caps it).
+46.8 to 48.8 dB (62.3 to 64.5 dB without thermal noise, where the front end's HD3 folded into the band caps it).
+The resonators' pole and radius are fitted to the response less a run without impulse over the same 100 clocks
+(docs/failures.md, The impulse benches' baseline): the earlier read, against the two samples before the impulse,
+had failed the drawn res1 alone at the slow corners (2.23 % at ss_cold) on an idle wander of its output.
 The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
 transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended.
 

@@ -101,7 +101,10 @@ row, and whether it matters to the loop is the model's question (stage 3).
 | ff_hot_rchigh | 0.316 | 0.9977 | 0.38 | 1.12 |
 
 Each once, `signoff sim signoff/crossed.toml BENCH --corner NAME`, on this stage's res2, dac and cmp (their
-headers). All 13 decisions of cmp_check are right at every crossing. res2's pole misses 0.5 % at sf_cold and
+headers). The resonators' figures in this table and in res1's above were read with the impulse benches' earlier
+baseline, the two samples before the impulse; the run without impulse that the benches now subtract (docs/failures.md,
+The impulse benches' baseline) moved res2's figures at the locked corners by under 0.001 % and the drawn res1's by up
+to 0.17 %; the crossings were not rerun with it. All 13 decisions of cmp_check are right at every crossing. res2's pole misses 0.5 % at sf_cold and
 sf_hot (the first cut read 0.32 / 0.37 % there; the stronger switch dummies that lifted the radius add about
 0.15 %): listed as res2_pole_sf. The comparator's offset (cmp_offset, 30 samples) was not run at the crossings.
 

@@ -36,7 +36,7 @@ memory-switch phases p1, p2 and the delayed steering phases p1d, p2d (and comple
 order of their edges (review R6) is held by kit delay cells and set-reset stages that the RTL instantiates.
 
 ## Results
-All from the stage-3 CI run (`.ci/run` on a clean clone of commit 4b16f80, 3309 s), unless the row says otherwise.
+All from the stage-3 CI run (`.ci/run` on a clean clone of commit 46aa495, 4371 s), unless the row says otherwise.
 "extracted": fe_sh and res1 as drawn, capacitance extracted; the other blocks schematic. Limits are the
 specification's; the project's own rows are marked.
 
@@ -46,12 +46,12 @@ specification's; the project's own rows are marked.
 | front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted |
 | front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.29 | -60.23 | -61.48 | -61.78 | extracted |
 | front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.46 | -67.06 | -59.73 | -70.34 | extracted, mismatch |
-| res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.304 / 0.9962 | 0.372 / 0.9929 | 0.090 / 0.9994 | 0.323 / 0.9915 | extracted |
-| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.227 / 1.0006 | 0.226 / 0.9943 | 0.171 / 0.9975 | 0.341 / 0.9988 | schematic |
-| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.67 | 48.31 | 48.78 | 46.86 | model; NOT MET (thermal noise, an estimate from .noise) |
-| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -66.69 | -66.40 | -67.92 | -64.94 | model |
-| model against the extracted front end, HD3 (dB) | <= 3 | 3.50 | 3.26 | 4.19 | 2.20 | model; NOT MET at three corners |
-| stretch: SNDR >= 62 dB, IM3 <= -62 dBc | printed | 47.67, -66.69 | 48.31, -66.40 | 48.78, -67.92 | 46.86, -64.94 | model; SNDR not met |
+| res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.134 / 0.9969 | 0.338 / 0.9930 | 0.033 / 1.0004 | 0.271 / 0.9904 | extracted |
+| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.227 / 1.0006 | 0.226 / 0.9943 | 0.171 / 0.9975 | 0.340 / 0.9988 | schematic |
+| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.62 | 48.18 | 48.75 | 46.81 | model; NOT MET (thermal noise, an estimate from .noise) |
+| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -66.10 | -65.34 | -67.81 | -64.60 | model |
+| model against the extracted front end, HD3 (dB) | <= 3 | 2.68 | 3.01 | 3.20 | 1.59 | model; NOT MET at ss_hot and ss_cold (three recorded attempts) |
+| stretch: SNDR >= 62 dB, IM3 <= -62 dBc | printed | 47.62, -66.10 | 48.18, -65.34 | 48.75, -67.81 | 46.81, -64.60 | model; SNDR not met |
 | whole-loop thermal SNR (dB, project) | >= 58.5 | 48.39 | 49.18 | 49.55 | 47.77 | .noise, extracted; NOT MET |
 | bitstream notch (dB, project) | >= 30 | 46.51 | | | | transistors, 1024 clocks, the drawn cells extracted |
 | sd_logic edge margin R6 (ns, project) | >= 0.05 | 0.144 | 0.216 | 0.209 | 0.115 | the flow's routed netlist |
@@ -63,7 +63,8 @@ specification's; the project's own rows are marked.
 
 Area of the drawn cells (signoff's lvs): fe_sh 4794 um2 (69 x 70 um), res1 45672 um2 (120 x 383 um, its eight
 gate MIM capacitors 8.2 pF together). Supply current at tt: res1 5.23 mA (res1_imp), the whole modulator 7.23 mA
-(top, 13.02 mW). Logic: 0 failures of the Verilator bench; the flow's setup slack 5.81 / 8.20 ns and hold slack 0.66 /
+(top, 13.02 mW). The resonators' pole and radius are fitted to the response less a run without impulse
+(docs/failures.md, The impulse benches' baseline). Logic: 0 failures of the Verilator bench; the flow's setup slack 5.81 / 8.20 ns and hold slack 0.66 /
 1.68 ns at its slow and fast corners, 0 routing DRC. What is not met is listed with its reason in
 `signoff/pending`.
 
@@ -103,7 +104,9 @@ bench's parameter files of the run above), `python3 tools/plot_top.py build/sign
   noise): an estimate, not a transient noise simulation. The model's SNDR draws each cell's noise as a seeded
   sequence of that size. Flicker noise is not counted.
 - The model rows (SNDR, IM3, the model against the extracted front end) come from the time-domain SI model with
-  each cell's id(v), capacitance, tau, leak and noise swept per corner on the extracted cells; it leaves out charge
-  injection, mismatch, the common-mode loops and the hold-phase output path (model/si.py).
+  each cell's id(v), capacitance, tau, leak and noise swept per corner on the extracted cells, and the front end's
+  hold step and its held gate's move with the input swept from the cell's own transients; it leaves out the
+  resonator cells' charge injection, mismatch, the common-mode loops, the front end's switch opening through p1's
+  fall and its hold-phase output path (model/si.py).
 - Not drawn: res2, cmp, dac, bias and sd_logic's placement in the core; no top-level layout, no wiring between
   blocks, no pads, no ESD; no silicon.

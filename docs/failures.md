@@ -172,6 +172,13 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
   Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.
+- **The run past 60 minutes again (open).** With the impulse benches' run without impulse (below) each resonator run
+  grew from about 8 to 13 to 19 minutes and the drawn res1's own four with it, and the model bench's hold-step
+  transients added about 2 minutes a corner. A CI run on 2162afb, with design runs beside it, had top start 30
+  minutes in and was stopped at 38 minutes. Giving the modulator's run one job more than the cores (Makefile
+  MAIN_JOBS, so that top takes a slot beside the eight resonator runs) started top 18 minutes in, but among ten
+  jobs and the drawn cells' niced runs it ran 51 minutes, against 31 to 34 on its own, and the drawn res1's runs
+  ended 71 minutes in: `.ci/run` on 46aa495 took 4371 s, exit 0. Open (pending ci_time, with the levers left).
 - **The impulse benches' baseline.** res1_imp, res1_imp_alone and res2_imp took each response as the run's
   output less the mean of its two samples before the impulse. On the drawn res1 alone on ideal bias lines the idle
   output is not constant: at ss_cold it settles about 0.5 uA (differential) away from those samples and wanders by

@@ -59,7 +59,8 @@ Every figure below comes from one run unless it says otherwise: `.ci/run` on a c
 with an empty HOME (`make test`, 4371 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
 `models`) simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic;
 signoff marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. It ended `SIGNOFF OPEN`
-(every miss on the pending list); signoff/fe_sh.toml and signoff/res1.toml ended `SIGNOFF PASS`. Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C,
+(every miss on the pending list); signoff/fe_sh.toml and signoff/res1.toml ended `SIGNOFF PASS`.
+Corners: tt 1.8 V 27 C, ss_hot 1.7 V 85 C, ss_cold 1.7 V -40 C,
 ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch samples at each corner.
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |

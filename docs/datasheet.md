@@ -64,8 +64,8 @@ specification's; the project's own rows are marked.
 Area of the drawn cells (signoff's lvs): fe_sh 4794 um2 (69 x 70 um), res1 45672 um2 (120 x 383 um, its eight
 gate MIM capacitors 8.2 pF together). Supply current at tt: res1 5.23 mA (res1_imp), the whole modulator 7.23 mA
 (top, 13.02 mW). The resonators' pole and radius are fitted to the response less a run without impulse
-(docs/failures.md, The impulse benches' baseline). Logic: 0 failures of the Verilator bench; the flow's setup slack 5.81 / 8.20 ns and hold slack 0.66 /
-1.68 ns at its slow and fast corners, 0 routing DRC. What is not met is listed with its reason in
+(docs/failures.md, The impulse benches' baseline). Logic: 0 failures of the Verilator bench; the flow's setup
+slack 5.81 / 8.20 ns and hold slack 0.66 / 1.68 ns at its slow and fast corners, 0 routing DRC. What is not met is listed with its reason in
 `signoff/pending`.
 
 ## Curves

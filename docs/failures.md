@@ -109,9 +109,9 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   to 0.81 V); J two units larger in each integrator (Q1's loop settles, co 0.82 to 1.10 V; P1's still cycles, 0.30
   to 0.87 V); 1 pF on the loops' reference vbr, which moves up to 10 mV with the cycle on the drawn cell
   (extracted, on the old read below): res1_imp_alone 0.342 % at ss_cold and 0.673 % at ss_hot against 2.233 and
-  0.561 % without, one better and one worse. On the drawn cell the held gates' couplings to nets that carry this common mode
-  (X, the other cells' drains, the dump) differ between the p and n sides by up to 3 fF, which turns the cycle
-  into the idle output's differential wander (The impulse benches' baseline, below). res1's rows meet; open as
+  0.561 % without, one better and one worse. On the drawn cell the held gates' couplings to nets that carry this
+  common mode (X, the other cells' drains, the dump) differ between the p and n sides by up to 3 fF, which turns the
+  cycle into the idle output's differential wander (The impulse benches' baseline, below). res1's rows meet; open as
   res1_cm_cycle: a loop that settles within a phase is the mend.
 
 ## fe_sh

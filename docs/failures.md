@@ -190,7 +190,9 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   benches/res_imp.py subtracts it from both responses, sample by sample. Its first step is half the others'
   (tstep 0.025 ns): at 0.05 ns it stopped on 'timestep too small' at a p2d edge 66 clocks in, res1 alone at tt.
   The subtraction moves the pole figure by up to 0.12 % with the idle run's step (0.05 against 0.025 ns), the
-  numerical part of the wander. With the bias block (res1_imp) the figures move less: 0.304 / 0.372 / 0.090 /
+  numerical part of the wander; KLU in place of the default solver moves res1_imp by as much (tt / ff_hot: pole
+  0.134 / 0.271 % to 0.157 / 0.192 %, radius 0.9969 / 0.9904 to 0.9964 / 0.9923; design runs on the CI run's decks),
+  so the figures carry about that much numerical spread, and res1_radius at ff_hot (0.9904) sits inside it. With the bias block (res1_imp) the figures move less: 0.304 / 0.372 / 0.090 /
   0.323 % to 0.134 / 0.338 / 0.033 / 0.271 %, radius 0.9962 / 0.9929 / 0.9994 / 0.9915 to 0.9969 / 0.9930 /
   1.0004 / 0.9904; res2_imp's by under 0.001 %. (Runs of each deck's idle transient on copies of the run folders
   of signoff sim at this commit; the CI run confirms them.) A faster common-mode loop was judged on the old read

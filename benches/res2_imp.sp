@@ -4,8 +4,9 @@
 * (clock 2, phi1); the comparator copy -Q2 into op/on is sampled once a clock at 12.0 ns + n T (end of
 * phi1, where A_Q2 holds and op/on are valid) over 100 clocks. A second run puts the same impulse into ip
 * and in with the same sign (common mode), and a third runs the 100 clocks with no impulse: the post script
-* subtracts its output from both responses, sample by sample (benches/res1_imp.sp says why). benches/res_imp.py fits and prints pole_err_pct, radius, cm_decay. The block's
-* supply current, averaged over clocks 40 to 80 of the first run, is printed in mA.
+* subtracts its output from both responses, sample by sample (benches/res1_imp.sp says why). benches/res_imp.py
+* fits and prints pole_err_pct, radius, cm_decay. The block's supply current, averaged over clocks 40 to 80 of the
+* first run, is printed in mA.
 * op/on are loaded by the comparator itself, as in the top (res2's op into cmp's in, on into ip), through
 * 0 V sources that read the currents: the copy's drains sit where the comparator's inputs sit at each corner
 * (about 0.85 V at tt, 0.92 V at ss_cold; cmp's header) and see its bridge and its kickback (review C5: the first
@@ -40,8 +41,8 @@ alter vmode dc=1
 tran 0.05n 700n 0 0.05n
 wrdata imp_cm.txt vop#branch von#branch
 * the run without impulse, as long as the first: the post script subtracts it from both responses. Its first
-* step is half the others' (tstep 0.025 ns): with 0.05 ns it stopped on 'timestep too small' at p2d's edge
-* 66 clocks in on res1 alone at tt (res1_imp_alone, design run), where the runs with an impulse pass.
+* step is half the others' (tstep 0.025 ns), as in benches/res1_imp_meas.inc, whose idle run stopped on
+* 'timestep too small' with 0.05 ns (res1 alone at tt).
 alter vamp dc=0
 tran 0.025n 2640n 0 0.05n
 wrdata imp_none.txt vop#branch von#branch

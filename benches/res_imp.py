@@ -20,19 +20,20 @@ T0 = 12.0e-9
 NFIT = 100
 
 
-def samples(path, mode):
-    d = np.loadtxt(path)
-    t, ip, inn = d[:, 0], d[:, 1], d[:, 3]
+def samples(data, mode):
+    """Once-a-clock samples of one run's differential or common-mode output; data: the run's wrdata table."""
+    t, ip, inn = data[:, 0], data[:, 1], data[:, 3]
     y = (ip - inn) / 2 if mode == "diff" else (ip + inn) / 2
     n = np.arange(int((t[-1] - T0) / T) + 1)
     return np.interp(T0 + n * T, t, y)
 
 
 def response(run, none, mode, count):
-    """The run's samples less the idle run's, from the first that carries the response."""
-    s, s0 = samples(run, mode), samples(none, mode)
+    """The run's samples less the idle run's (paths and wrdata tables), from the first that carries the
+    response."""
+    s, s0 = samples(run[1], mode), samples(none[1], mode)
     if len(s0) < len(s):
-        raise SystemExit(f"{none}: {len(s0)} clocks, shorter than {run} ({len(s)})")
+        raise SystemExit(f"{none[0]}: {len(s0)} clocks, shorter than {run[0]} ({len(s)})")
     y = s - s0[:len(s)]
     first = int(np.argmax(np.abs(y[3:]) > 0.2 * np.max(np.abs(y[3:])))) + 3
     return y[first:first + count]
@@ -46,8 +47,12 @@ def fit(y):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    none = os.path.join(run, "imp_none.txt")
-    y = response(os.path.join(run, "imp_diff.txt"), none, "diff", NFIT)
+    def table(name):
+        path = os.path.join(run, name)
+        return path, np.loadtxt(path)
+
+    none = table("imp_none.txt")  # read once: both responses subtract it
+    y = response(table("imp_diff.txt"), none, "diff", NFIT)
     if len(y) < NFIT:
         print(f"only {len(y)} samples of the response", file=sys.stderr)
         return 1
@@ -57,7 +62,7 @@ def main():
     print(f"pole_err_pct = {100 * abs(angle / (np.pi / 2) - 1):.4f}")
     print(f"radius = {radius:.5f}")
     print(f"first_amp_ua = {1e6 * np.max(np.abs(y[:8])):.4f}")
-    ycm = response(os.path.join(run, "imp_cm.txt"), none, "cm", 20)
+    ycm = response(table("imp_cm.txt"), none, "cm", 20)
     d1, d2 = fit(ycm)
     print(f"cm_decay = {np.max(np.abs(np.roots([1, -d1, -d2]))):.4f}")
     return 0

@@ -74,6 +74,11 @@ def _series(where, values, least=8):
     return [_number(f"{where}[{k}]", x) for k, x in enumerate(values)]
 
 
+def _increasing(where, values, what="not increasing"):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ParameterError(f"{where}: {what}")
+
+
 def validate(data, name="parameters"):
     """Check a parameter table as read from JSON; return it with numbers as floats."""
     _keys(name, data, TOP_KEYS)
@@ -95,16 +100,13 @@ def validate(data, name="parameters"):
         i = _series(f"{where}.i", c["i"])
         if len(v) != len(i):
             raise ParameterError(f"{where}: v has {len(v)} points, i has {len(i)}")
-        if any(b <= a for a, b in zip(v, v[1:])):
-            raise ParameterError(f"{where}.v: not increasing")
-        if any(b <= a for a, b in zip(i, i[1:])):
-            raise ParameterError(f"{where}.i: id(v) not increasing with v")
+        _increasing(f"{where}.v", v)
+        _increasing(f"{where}.i", i, "id(v) not increasing with v")
         cap_v = _series(f"{where}.cap_v", c["cap_v"], 1)
         cap = _series(f"{where}.cap", c["cap"], 1)
         if len(cap_v) != len(cap):
             raise ParameterError(f"{where}: cap_v has {len(cap_v)} points, cap has {len(cap)}")
-        if any(b <= a for a, b in zip(cap_v, cap_v[1:])):
-            raise ParameterError(f"{where}.cap_v: not increasing")
+        _increasing(f"{where}.cap_v", cap_v)
         if any(x <= 0 for x in cap):
             raise ParameterError(f"{where}.cap: not positive")
         out["cells"][cell] = {
@@ -123,13 +125,11 @@ def validate(data, name="parameters"):
     dv = _series(f"{where}.dv", data["fe_hold"]["dv"], 5)
     if len(v) != len(dv):
         raise ParameterError(f"{where}: v has {len(v)} points, dv has {len(dv)}")
-    if any(b <= a for a, b in zip(v, v[1:])):
-        raise ParameterError(f"{where}.v: not increasing")
+    _increasing(f"{where}.v", v)
     if any(abs(x) >= 0.05 for x in dv):
         raise ParameterError(f"{where}.dv: a step of 50 mV or more is no hold step")
     offset = _series(f"{where}.offset", data["fe_hold"]["offset"], 3)
-    if any(b <= a for a, b in zip(offset, offset[1:])):
-        raise ParameterError(f"{where}.offset: not increasing")
+    _increasing(f"{where}.offset", offset)
     dvx = data["fe_hold"]["dvx"]
     if not isinstance(dvx, list) or len(dvx) != len(v):
         raise ParameterError(f"{where}.dvx: expected {len(v)} rows, one for each v")

@@ -40,16 +40,15 @@ extract: gds
 layout-png: gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds docs
 
-# The drawn cells' configurations run beside the modulator's, four corners at once, niced so that they take the
-# cores its run leaves idle and its top bench starts sooner, each into its own log, printed after it. signoff's
-# time-outs are in wall time: their benches have 90 minutes (at 30 they starved in the stage's CI run).
-# The modulator's run takes one job more than the machine's cores (MAIN_JOBS): signoff queues the top bench, the
-# longest, after the eight resonator runs (pending ci_order), and with one slot more it starts beside them rather
-# than after the first of them ends. In the CI run on 46aa495 it started 18 minutes in but ran 51 minutes among
-# ten jobs, and the whole run took 73 minutes (pending ci_time).
-MAIN_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# The drawn cells' configurations run beside the modulator's, four corners at once, in the idle scheduling class
+# (chrt --idle), so that they take only cores that the modulator's run leaves idle and yield them to its runs
+# at once; each writes its own log, printed after it. signoff's time-outs are in wall time: their benches have
+# 125 and 90 minutes. The modulator's run takes as many jobs as the machine has cores (MAIN_JOBS): in the CI run
+# on 46aa495 one job more, with the drawn runs niced rather than idle, left the top bench 51 minutes among the
+# others against 31 to 34 on a core of its own (docs/failures.md, The run past 60 minutes again).
+MAIN_JOBS ?= $(shell nproc)
 RUN_ALL = status=0; pids=""; \
-	for c in $(DRAWN); do n=$$(basename $$c .toml); nice -n 19 signoff run $$c -j 4 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	for c in $(DRAWN); do n=$$(basename $$c .toml); chrt --idle 0 signoff run $$c -j 4 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	signoff run $(CONFIG) -j $(MAIN_JOBS) || status=1; \
 	for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(DRAWN); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done

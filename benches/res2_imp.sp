@@ -32,19 +32,24 @@ Bin 0 in I=14u*v(imp)*v(mode)*v(amp)
 .control
 set num_threads=1
 save vop#branch von#branch vsup#branch
-tran 0.05n 2640n 0 0.05n
+* maximum step 0.1 ns: against 0.05 ns pole_err_pct and radius agree within 0.003 % and 0.0001 at every corner
+* (0.2278 / 0.2258 / 0.1711 / 0.3426 % and 1.0005 / 0.9942 / 0.9975 / 0.9987 against the CI run on 46aa495's
+* 0.227 / 0.226 / 0.171 / 0.340 % and 1.0006 / 0.9943 / 0.9975 / 0.9988; design runs of this stage), 5 to 6
+* minutes a run beside five to seven other runs. res1_imp keeps 0.05 ns: its radius at ff_hot fell from
+* 0.9904 to 0.9877 at 0.1 ns (design run), so its step still moves it.
+tran 0.05n 2640n 0 0.1n
 wrdata imp_diff.txt vop#branch von#branch
 meas tran isup avg vsup#branch from=1000n to=2000n
 let i_res2_ma = 1e3 * isup
 print i_res2_ma
 alter vmode dc=1
-tran 0.05n 700n 0 0.05n
+tran 0.05n 700n 0 0.1n
 wrdata imp_cm.txt vop#branch von#branch
 * the run without impulse, as long as the first: the post script subtracts it from both responses. Its first
 * step is half the others' (tstep 0.025 ns), as in benches/res1_imp_meas.inc, whose idle run stopped on
 * 'timestep too small' with 0.05 ns (res1 alone at tt).
 alter vamp dc=0
-tran 0.025n 2640n 0 0.05n
+tran 0.025n 2640n 0 0.1n
 wrdata imp_none.txt vop#branch von#branch
 .endc
 .end

@@ -48,15 +48,19 @@ XRMn rdn  rgn  0 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 
 XRCn rxnm vbnc rdn 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=48 ad=14.4 as=14.4 pd=96 ps=96
 .control
 set num_threads=1
+* maximum step 0.05 ns: against 0.02 ns the settle_err_pct figures agree within 0.0005 % at every corner (0.0949 /
+* 0.2289 / 0.0861 / 0.0206 against 0.095 / 0.229 / 0.086 / 0.021 %, extracted res1; design runs of this stage
+* and the CI run on 46aa495), 3 to 4 minutes a run beside five to seven other runs, where 0.02 ns took 11 to 12
+* minutes a run in that CI run
 save i(Vrp) i(Vrn)
-tran 0.02n 230n 0 0.02n
+tran 0.02n 230n 0 0.05n
 let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran w7 find ia at=199.9n
 meas tran w8 find ia at=224.9n
 alterparam tfrz=214n
 reset
 save i(Vrp) i(Vrn)
-tran 0.02n 314n 0 0.02n
+tran 0.02n 314n 0 0.05n
 let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran s8 find ia at=313.8n
 meas tran h8a find ia at=227.2n
@@ -65,7 +69,7 @@ alterparam tfrz=189n
 alterparam th7=189n
 reset
 save i(Vrp) i(Vrn)
-tran 0.02n 289n 0 0.02n
+tran 0.02n 289n 0 0.05n
 let ia = (i(Vrp) - i(Vrn)) / 2
 meas tran s7 find ia at=288.8n
 let e7 = abs(tran1.w7 - s7)

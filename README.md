@@ -38,11 +38,11 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 46aa495 with an empty HOME it
-exited 0 but took 4371 s (73 minutes; `make test`) on 8 cores, past the 60 the project allows (pending ci_time; 3309 s
-on 4b16f80, before the impulse benches' run without impulse and the model's hold-step transients were added). Its
-longest part is the top bench (31 to 34 minutes at tt on its own), which in that run started 18 minutes in and ran
-51 minutes among ten jobs (pending ci_order, ci_time).
+`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit ce866cb with an empty HOME it
+exited 0 in 48 minutes on 8 cores (`make test` 2858 s), within the 60 the project allows. Its longest part is the
+top bench (28.9 minutes at tt), which signoff starts after the rows before power (pending ci_order): 18.5 minutes in.
+The modulator's run takes one job a core, and the drawn cells' runs wait in the idle scheduling class for the cores
+it leaves idle (Makefile); the run on 46aa495, with one job more and the drawn runs niced, took 73 minutes.
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -55,8 +55,8 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 46aa495
-with an empty HOME (`make test`, 4371 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit ce866cb
+with an empty HOME (`make test`, 2858 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
 `models`) simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic;
 signoff marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. It ended `SIGNOFF OPEN`
 (every miss on the pending list); signoff/fe_sh.toml and signoff/res1.toml ended `SIGNOFF PASS`.
@@ -71,8 +71,8 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 | fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.46 | -67.06 | -59.73 | -70.34 | met, fe_sh extracted |
 | res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.134 | 0.338 | 0.033 | 0.271 | met, res1 extracted |
 | res1_radius | res1_imp.radius | >= 0.99 | 0.9969 | 0.9930 | 1.0004 | 0.9904 | met, res1 extracted |
-| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.227 | 0.226 | 0.171 | 0.340 | met (schematic res2) |
-| res2_radius | res2_imp.radius | >= 0.99 | 1.0006 | 0.9943 | 0.9975 | 0.9988 | met (schematic res2) |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.228 | 0.226 | 0.171 | 0.343 | met (schematic res2) |
+| res2_radius | res2_imp.radius | >= 0.99 | 1.0005 | 0.9942 | 0.9975 | 0.9987 | met (schematic res2) |
 | mod_sndr | model.sndr_db | >= 56 dB | 47.62 | 48.18 | 48.75 | 46.81 | open: thermal noise |
 | mod_im3 | model.im3_dbc | <= -56 dBc | -66.10 | -65.34 | -67.81 | -64.60 | met (model) |
 | model_hd3 | model.hd3_err_db | <= 3 dB | 2.68 | 3.01 | 3.20 | 1.59 | open at ss_hot, ss_cold after three recorded attempts |

@@ -36,7 +36,7 @@ memory-switch phases p1, p2 and the delayed steering phases p1d, p2d (and comple
 order of their edges (review R6) is held by kit delay cells and set-reset stages that the RTL instantiates.
 
 ## Results
-All from the stage-3 CI run (`.ci/run` on a clean clone of commit 46aa495, 4371 s), unless the row says otherwise.
+All from the CI run on a clean clone of commit ce866cb (`.ci/run`, `make test` 2858 s), unless the row says otherwise.
 "extracted": fe_sh and res1 as drawn, capacitance extracted; the other blocks schematic. Limits are the
 specification's; the project's own rows are marked.
 
@@ -47,7 +47,7 @@ specification's; the project's own rows are marked.
 | front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.29 | -60.23 | -61.48 | -61.78 | extracted |
 | front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.46 | -67.06 | -59.73 | -70.34 | extracted, mismatch |
 | res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.134 / 0.9969 | 0.338 / 0.9930 | 0.033 / 1.0004 | 0.271 / 0.9904 | extracted |
-| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.227 / 1.0006 | 0.226 / 0.9943 | 0.171 / 0.9975 | 0.340 / 0.9988 | schematic |
+| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.228 / 1.0005 | 0.226 / 0.9942 | 0.171 / 0.9975 | 0.343 / 0.9987 | schematic |
 | modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.62 | 48.18 | 48.75 | 46.81 | model; NOT MET (thermal noise, an estimate from .noise) |
 | modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -66.10 | -65.34 | -67.81 | -64.60 | model |
 | model against the extracted front end, HD3 (dB) | <= 3 | 2.68 | 3.01 | 3.20 | 1.59 | model; NOT MET at ss_hot and ss_cold (three recorded attempts) |

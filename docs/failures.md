@@ -131,11 +131,13 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **The first cut's memory cascode cost HD3 (stage 2).** W=50 L=0.35 put its pole and drain capacitance inside
   the tracking loop; a bigger split raised HD3 further (W=300 L=0.2: +1.5 dB at ss_hot, scratch runs). Fix:
   W=25 L=0.2 cascodes, about 2 dB back (ss_hot -61.2 dBc). C3's -61.5 dBc is still 0.3 dB away there (listed).
-- **The fine-settings run stops at ss_cold (stage 2, open).** fe_num's run at a tenth of the reltol (1e-6) and half
+- **The fine-settings run stopped at ss_cold (stage 2).** fe_num's run at a tenth of the reltol (1e-6) and half
   the step stops on 'timestep too small' at node vbpc during p1's falling edge, also with a 25 ps print step,
   trtol=1, every tolerance at a tenth, rshunt, a larger gmin, trap or maxord 2; it completes only with chgtol
   1e-16, looser than the first run's 1e-17 (and then agrees within 0.004 dB), so the charge tolerance at reltol
-  1e-6 is what stalls on vbp. fe_num gives no value at ss_cold (listed).
+  1e-6 is what stalls on vbp. Fix (stage 3): fe_hd's own settings moved to reltol 3e-4 (Benches and the whole
+  modulator, below), so fe_num's fine run is at 3e-5, which completes at every corner: 0.031 / 0.010 / 0.005 /
+  0.179 dB (tt / ss_hot / ss_cold / ff_hot; CI runs on 4b16f80, 46aa495 and ce866cb alike).
 - **A breakpoint stopped fe_hd.** With the phi2 phases in the deck, the end of p2's fall at 75.36 ns ended the
   transient on 'timestep too small' at any maximum step (fe_hd, tt). fe_sh uses no phi2 phase: its benches now
   leave those sources out (benches/phases.inc without phases2.inc).
@@ -172,13 +174,24 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
 - **Block benches read past the switch's opening.** With phases that did not carry sd_logic's 0.26 ns buffer
   delay, res_step read the written current after p2 had begun to fall and saw the hold step (1.0 % at tt).
   Fix: benches/phases.inc carries sd_logic's timing, and res_step reads 0.1 ns before phi2 falls.
-- **The run past 60 minutes again (open).** With the impulse benches' run without impulse (below) each resonator run
+- **The run past 60 minutes again.** With the impulse benches' run without impulse (below) each resonator run
   grew from about 8 to 13 to 19 minutes and the drawn res1's own four with it, and the model bench's hold-step
   transients added about 2 minutes a corner. A CI run on 2162afb, with design runs beside it, had top start 30
   minutes in and was stopped at 38 minutes. Giving the modulator's run one job more than the cores (Makefile
   MAIN_JOBS, so that top takes a slot beside the eight resonator runs) started top 18 minutes in, but among ten
   jobs and the drawn cells' niced runs it ran 51 minutes, against 31 to 34 on its own, and the drawn res1's runs
-  ended 71 minutes in: `.ci/run` on 46aa495 took 4371 s, exit 0. Open (pending ci_time, with the levers left).
+  ended 71 minutes in: `.ci/run` on 46aa495 took 4371 s, exit 0. With nine jobs on eight cores one core holds
+  two runs, and a pair stays together until one of them ends, so top could share a core for long stretches.
+  Fixes: the modulator's run at the cores' count, and the drawn cells' runs in the idle scheduling class
+  (chrt --idle), where they take only idle cores and give them back at once (a probe of busy loops beside six
+  ngspice runs: the idle-class loops got under 1 % of a core each, the others 85 to 99 %); res_step at a 0.05 ns
+  maximum step (3 to 4 minutes a run, figures within 0.0005 % of 0.02 ns at every corner) and res2_imp at 0.1 ns
+  (within 0.003 % and 0.0001; res1_imp keeps 0.05 ns, as its ff_hot radius fell from 0.9904 to 0.9877 at 0.1 ns;
+  design runs). `.ci/run` on ce866cb: `make test` 2858 s, exit 0; fe_hd's 124 runs took 38 s each rather than 62,
+  top started 18.5 minutes in and ran 28.9 minutes, the drawn cells' runs ended 41 minutes in. Probes of the top
+  deck's own settings, not taken (40 clocks and whole runs at tt, design runs): trtol 50 cut its time by about a
+  tenth and read notch 44.7 dB (46.5) and indicative SNDR 60.8 dB (62.7); reltol 5e-4 with trtol 50 about a
+  third, 40.3 dB and 56.9 dB, power 13.03 mW: a numerical floor rising in the band, as reltol 1e-3 showed.
 - **The impulse benches' baseline.** res1_imp, res1_imp_alone and res2_imp took each response as the run's
   output less the mean of its two samples before the impulse. On the drawn res1 alone on ideal bias lines the idle
   output is not constant: at ss_cold it settles about 0.5 uA (differential) away from those samples and wanders by

@@ -43,10 +43,11 @@ layout-png: gds
 # The drawn cells' configurations run beside the modulator's, four corners at once, in the idle scheduling class
 # (chrt --idle), so that they take only cores that the modulator's run leaves idle and yield them to its runs
 # at once; each writes its own log, printed after it. signoff's time-outs are in wall time: their benches have
-# twice the wall time they took in the CI run on ce866cb, waits included. The modulator's run takes as many jobs as the machine has cores (MAIN_JOBS): in the CI run
-# on 46aa495 one job more, with the drawn runs niced rather than idle, left the top bench 51 minutes among the
-# others against 31 to 34 on a core of its own, and at the cores' count with the drawn runs idle it ran 28.9
-# minutes in the run on ce866cb (docs/failures.md, The run past 60 minutes again).
+# twice the wall time they took in the CI run on ce866cb, waits included. The modulator's run takes as many jobs
+# as the machine has cores (MAIN_JOBS): in the CI run on 46aa495 one job more, with the drawn runs niced rather
+# than idle, left the top bench 51 minutes among the others against 31 to 34 on a core of its own; at the cores'
+# count with the drawn runs idle it ran 28.9 minutes in the run on ce866cb (docs/failures.md, The run past 60
+# minutes again).
 MAIN_JOBS ?= $(shell nproc)
 RUN_ALL = status=0; pids=""; \
 	for c in $(DRAWN); do n=$$(basename $$c .toml); chrt --idle 0 signoff run $$c -j 4 > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \

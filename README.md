@@ -39,7 +39,8 @@ fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
 `.ci/run` installs what it uses and calls `make test`: on a clean clone of commit ce866cb with an empty HOME it
-exited 0 in 48 minutes on 8 cores (`make test` 2858 s), within the 60 the project allows. Its longest part is the
+exited 0 in 48 minutes on 8 cores (`make test` 2858 s; 2843 s on 9f6fea8, the same figures), within the 60 the
+project allows. Its longest part is the
 top bench (28.9 minutes at tt), which signoff starts after the rows before power (pending ci_order): 18.5 minutes in.
 The modulator's run takes one job a core, and the drawn cells' runs wait in the idle scheduling class for the cores
 it leaves idle (Makefile); the run on 46aa495, with one job more and the drawn runs niced, took 73 minutes.
@@ -100,7 +101,9 @@ The resonators' pole and radius are fitted to the response less a run without im
 (docs/failures.md, The impulse benches' baseline): the earlier read, against the two samples before the impulse,
 had failed the drawn res1 alone at the slow corners (2.23 % at ss_cold) on an idle wander of its output.
 The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
-transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended.
+transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended. The drawn
+res1 stops working at fs_cold (its common-mode cycle grows to the rails with co's wiring) and misses its pole at
+fs_hot and its radius at sf_hot, where its schematic meets: listed (res1_drawn_crossings), not mended.
 
 The top bench converts a -6 dBFS tone at fs/4 + 39 kHz in transistors (fe_sh, res1, res2, cmp, dac, bias and
 sd_logic's kit-cell transistors) and its bitstream shows the notch at 10 MHz, close to the ideal loop's

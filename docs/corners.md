@@ -108,6 +108,35 @@ to 0.17 %; the crossings were not rerun with it. All 13 decisions of cmp_check a
 sf_hot (the first cut read 0.32 / 0.37 % there; the stronger switch dummies that lifted the radius add about
 0.15 %): listed as res2_pole_sf. The comparator's offset (cmp_offset, 30 samples) was not run at the crossings.
 
+### The resonators again, with the run without impulse; res1 drawn
+
+Each once, `signoff sim signoff/crossed.toml res1_imp|res2_imp --corner NAME` on a clean clone of commit 9f6fea8
+(its CI run's extraction), the decks as signed off there: the response less the run without impulse, res1
+extracted (capacitance, fingers merged) with the bias block, res2 on the schematic at its 0.1 ns step. The three
+crossings where the drawn res1 misses were also run on res1's schematic (`--schematic`).
+
+| crossing | res1 drawn pole % | radius | cm_decay | res1 schematic pole % / radius | res2 pole % | radius |
+|---|---|---|---|---|---|---|
+| ff_hot_lowv | 0.489 | 0.9927 | 0.60 | | 0.460 | 0.9958 |
+| ss_cold_highv | 0.157 | 0.9978 | 0.57 | | 0.022 | 1.0035 |
+| sf_cold | 0.296 | 0.9964 | 0.52 | | **0.507** | 0.9998 |
+| sf_hot | 0.383 | **0.9899** | 0.36 | 0.157 / 0.9963 | **0.517** | 0.9936 |
+| fs_cold | **no response** | **0** | 0.45 | 0.041 / 1.0023 | 0.179 | 0.9999 |
+| fs_hot | **0.507** | 0.9922 | **0.997** | 0.079 / 0.9979 | 0.170 | 0.9958 |
+| ss_hot_rclow | 0.318 | 0.9945 | 0.48 | | 0.252 | 0.9952 |
+| ff_hot_rchigh | 0.081 | 0.9933 | 0.49 | | 0.317 | 0.9976 |
+
+The drawn res1 fails at three crossings where its schematic meets: at fs_cold it stops working (the impulse of
+28 uA leaves no response above the run's 0.2 uA of noise, and the fit reads radius 0), at fs_hot its pole misses
+0.5 % and its common-mode response barely decays (0.997 a clock), at sf_hot its radius falls to 0.9899. Diagnosis
+(hand runs of the fs_cold deck, 16 clocks without impulse, drawn against schematic, not sign-off runs): on the
+drawn cell P1's common-mode node co swings from 1.50 V at the end of phi1 to 0.004 V at the end of phi2, and
+P1's node X falls to 0.16 V and its memory gate to 0.17 V, so the cell is off for part of each clock; on the
+schematic co swings 0.18 to 0.89 V and X holds at 0.71 V. It is the two-phase common-mode cycle of pending
+res1_cm_cycle grown to the rails by the drawn co's wiring, the same capacitance that slows res_settle. Not
+mended: listed as res1_drawn_crossings. res2 at the crossings reads as before within 0.014 % (its pole at sf_cold
+and sf_hot stays listed as res2_pole_sf).
+
 ## Each corner's own edges against the block benches' tt edges (review C5)
 
 Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and

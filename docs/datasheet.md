@@ -98,8 +98,9 @@ bench's parameter files of the run above), `python3 tools/plot_top.py build/sign
   parallel fingers merged into one multi-finger device); res2, cmp, dac, bias are schematic; sd_logic is the
   OpenROAD flow's routed gate netlist of kit cells, without its wiring.
 - The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs at -40 and 85 C,
-  passives against transistors) ran once per block outside CI, on the schematic (docs/corners.md); fe_hd at sf_hot
-  also on the extracted front end.
+  passives against transistors) ran once per block outside CI, on the schematic (docs/corners.md); fe_step (and
+  fe_hd at sf_hot) also on the extracted front end, and res1_imp on the extracted res1, which stops working at
+  fs_cold and misses its pole at fs_hot and its radius at sf_hot (listed, res1_drawn_crossings).
 - Noise: sampled thermal noise from .noise of each writing cell, referred to the input by the loop's weights (bench
   noise): an estimate, not a transient noise simulation. The model's SNDR draws each cell's noise as a seeded
   sequence of that size. Flicker noise is not counted.

@@ -113,6 +113,13 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   common mode (X, the other cells' drains, the dump) differ between the p and n sides by up to 3 fF, which turns the
   cycle into the idle output's differential wander (The impulse benches' baseline, below). res1's rows meet; open as
   res1_cm_cycle: a loop that settles within a phase is the mend.
+- **The drawn res1 stops at fs_cold (open).** res1_imp on the extracted res1 at the crossings (crossed.toml, the
+  decks of 9f6fea8 with the run without impulse) gives no response at fs_cold, pole 0.507 % with a common-mode
+  decay of 0.997 a clock at fs_hot and radius 0.9899 at sf_hot, where the schematic meets at all three
+  (docs/corners.md). Cause (hand runs of the fs_cold deck, drawn against schematic): the cycle above grows to the
+  rails on the drawn cell, P1's co swinging 1.50 to 0.004 V each clock, and P1's node X and memory gate fall to
+  0.16 and 0.17 V, so the cell is off for part of each clock; the drawn co's wiring is the difference, as in
+  res_settle. Open as res1_drawn_crossings, with the same mend.
 
 ## fe_sh
 - **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against

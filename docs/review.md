@@ -25,4 +25,4 @@ corner where the row has them), schematic.
 | C3 | Front-end HD3 has 0.6 dB for extraction. | fe_hd3 on the schematic: -63.4 / -61.4 / -62.8 / -62.8 dBc (stage-2 runs); on the drawn, extracted fe_sh: -62.29 / -60.23 / -61.48 / -61.78 dBc (CI run on 4b16f80; -62.33 / -60.25 / -61.49 / -61.97 at reltol 1e-5 on 4b6f960), -59.95 dBc at the crossing sf_hot (fe_hd on crossed.toml, design run). | the specification's -60 dBc holds extracted at every locked corner, by 0.23 dB at ss_hot; C3's -61.5 dBc on the schematic was missed by 0.08 dB, and the crossing sf_hot misses -60 by 0.05 dB: listed (fe_hd3_margin). |
 | C4 | CI time: the top bench ran past its 90 minutes on another machine; the run took 7257 s. | The top bench runs at tt only, with KLU, reltol 3e-4, trtol 25 and device bypass (benches/top.sp: 34 minutes on the drawn cells, where reltol 1e-4 took about 5 s a clock); fe_hd at reltol 3e-4, trtol 14 and 200 ps (about a third of its Newton iterations; fe_num checks it at a tenth of the reltol); top's `minutes` is twice its measured time (60 for 28.9 minutes in the run on ce866cb). `.ci/run` on a clean clone of 4b16f80: 3309 s on 8 cores, exit 0 (the stage-3 run on 4b6f960 had run past 90 minutes). After the impulse benches' run without impulse, the model's hold-step transients and one job more than the cores, `.ci/run` on a clean clone of 46aa495 took 4371 s, exit 0: top started 18 minutes in and ran 51 minutes among ten jobs. Then res_step at a 0.05 ns step and res2_imp at 0.1 ns (figures within 0.0005 % and 0.003 % of the 46aa495 run), the modulator's run at the cores' count and the drawn cells' runs in the idle scheduling class: `.ci/run` on a clean clone of ce866cb, `make test` 2858 s (48 minutes), exit 0, top 28.9 minutes from 18.5 minutes in. | closed by the CI run on ce866cb: 48 minutes against the 60 allowed; every bench's `minutes` is twice its time there. signoff starts top after the rows before power (tool row ci_order). The top's notch rests on two in-band bins, so it scatters by several dB between runs that differ numerically (top.sp). |
 | C5 | Benches: the floor on the cell itself, top's SNDR label, res2_imp's load, fe_bench.inc's replica, tt edges at every corner. | fe_num (fe_hd at a tenth of the reltol, half the step and the default trtol, project row fe_num max 0.5 dB): 0.031 / 0.010 / 0.005 / 0.179 dB on the extracted fe_sh (CI run on 4b16f80; on 4b6f960 the fine run at reltol 1e-6 stopped at every corner); top prints sndr_indicative_db (its tone's HD3 folds 117 kHz from fs/4, outside the band); res2_imp loads op/on with the comparator itself; fe_bench.inc copies res1's P1 of stage 2 (W=96, 24 units); docs/corners.md runs each timing-dependent bench with each corner's own edges: only res_step moved (0.72 to 0.52 % at ss_cold), so it now runs sd_logic itself. | done: fe_num gives a value at every corner (0.031 / 0.010 / 0.005 / 0.179 dB, CI runs on 4b16f80, 46aa495 and ce866cb alike). |
-| C6 | Crossings of the specification's ranges were not run. | signoff/crossed.toml holds ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs at -40 and 85 C, and ss / ff against low / high passives; each block's shortest bench ran once at each (docs/corners.md). sd_logic failed at sf_cold (r6_margin -0.053 ns) and was mended (delay cell dlygate4sd2_1); res2's pole misses at sf_cold / sf_hot (0.505 / 0.516 %), the bias unit is 8 % low at sf_cold, fe_hd3 reads -60.6 dBc at sf_hot. | the failures are mended or listed (res2_pole_sf, bias_sf_cold, fe_hd3_margin); issue 5. |
+| C6 | Crossings of the specification's ranges were not run. | signoff/crossed.toml holds ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs at -40 and 85 C, and ss / ff against low / high passives; each block's shortest bench ran once at each (docs/corners.md). sd_logic failed at sf_cold (r6_margin -0.053 ns) and was mended (delay cell dlygate4sd2_1); res2's pole misses at sf_cold / sf_hot (0.505 / 0.516 %), the bias unit is 8 % low at sf_cold, fe_hd3 reads -60.6 dBc at sf_hot. With the run without impulse (design runs on a clean clone of 9f6fea8): res2's pole 0.507 / 0.517 % there; the drawn res1 stops working at fs_cold (its common-mode cycle grows to the rails with co's wiring), misses its pole at fs_hot (0.507 %) and its radius at sf_hot (0.9899), where its schematic meets. | the failures are mended or listed (res2_pole_sf, bias_sf_cold, fe_hd3_margin, res1_drawn_crossings); issue 5. |

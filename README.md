@@ -39,9 +39,10 @@ fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
 `.ci/run` installs what it uses and calls `make test`: on a clean clone of commit ce866cb with an empty HOME it
-exited 0 in 48 minutes on 8 cores (`make test` 2858 s; 2843 s on 9f6fea8, the same figures), within the 60 the
-project allows. Its longest part is the
-top bench (28.9 minutes at tt), which signoff starts after the rows before power (pending ci_order): 18.5 minutes in.
+exited 0 in 48 minutes on 8 cores (`make test` 2858 s; 2843 s on 9f6fea8 and 3001 s on 78aef53, with two design
+runs in the idle scheduling class beside the latter, the same figures), within the 60 the project allows. Its
+longest part is the top bench (28.9 minutes at tt), which signoff starts after the rows before power (pending
+ci_order): 18.5 minutes in (21.8 on 78aef53).
 The modulator's run takes one job a core, and the drawn cells' runs wait in the idle scheduling class for the cores
 it leaves idle (Makefile); the run on 46aa495, with one job more and the drawn runs niced, took 73 minutes.
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,

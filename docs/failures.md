@@ -120,6 +120,12 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   rails on the drawn cell, P1's co swinging 1.50 to 0.004 V each clock, and P1's node X and memory gate fall to
   0.16 and 0.17 V, so the cell is off for part of each clock; the drawn co's wiring is the difference, as in
   res_settle. Open as res1_drawn_crossings, with the same mend.
+- **res1_imp's radius moves with the step (open question).** On the extracted res1 with the bias block the
+  radius reads 0.9877 / 0.9904 / 0.9940 at ff_hot and - / 0.9969 / 0.9978 at tt for maximum steps of 0.1 / 0.05 /
+  0.025 ns (pole 0.197 / 0.271 / 0.201 % at ff_hot, 0.134 % at tt for the last two; design runs of the signed-off
+  deck with only the step changed, about 14 minutes a run at 0.025 ns). The figure rises as the step falls and
+  has not settled at 0.025 ns, so the integration damps the resonance a little: the signed-off 0.05 ns reads the
+  radius low, on the safe side of the row, and the crossings' radii (sf_hot 0.9899) carry the same error.
 
 ## fe_sh
 - **The bias stand-in set the PMOS unit 5 % low** (a diode-connected vbp reference at 1.37 V of VSD against

@@ -47,7 +47,7 @@
 * differential gate voltage while tracking (100 kHz to 50 GHz, bias block, bench Rs and Cs, replica load;
 * per side gm^2 S / 4, 1/100 in band, against a -6 dBFS tone; design run at tt, schematic): 65.4 dB with
 * this cell (gm 6.34 mS, gate 255 fF), 62.8 dB with the first cut's (gm 4.48 mS, gate 60 fF) in the same
-* deck. The lead's whole-loop noise bench counts it.
+* deck. The whole-loop noise bench (noise) counts it.
 *
 * Switch overdrive at ss_cold 1.7 V -40 C (R3), VGS - VT with body effect from the operating point at the
 * node's peak (X at +140 uA per side while tracking: 0.656 V, first cut 0.74 V; design operating point):

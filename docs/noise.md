@@ -12,17 +12,21 @@ cells/res1.sp; a figure of the circuit kept comes from `signoff sim` itself.
 benches/res1_noise.sp sets each phase as DC levels, so that each of the four memory cells (A_P1, B_P1, A_Q1, B_Q1)
 is in turn the writing cell with everything that feeds its node X: J, the held cell, the copies into its bus (k1
 into P1, k2 into Q1), the common-mode feedback, the memory switch and, since stage 2, its gate capacitor. .noise of
-the differential gate voltage from 100 kHz to 50 GHz, times gm^2 / 4, is the sampled current per side (A^2 a write).
+the differential gate voltage from 100 kHz to 50 GHz, times gm^2 / 4, is the figure per side (A^2 a write): half of
+one side's sampled current noise, since each side's gate holds half of the differential voltage's noise power
+(design review, Review of stage 3, D2). The weights below are applied to this figure as the bench does.
 Referred to the modulator input (architecture, Budgets, Noise): P cells by 1/a1 (power x 25), Q cells by
 sqrt 2 / (k2 a1) (power x 50); white sampled noise puts 200 kHz / 20 MHz = 1/100 in band; the -6 dBFS tone is
 (140 uA)^2 / 2 = 9.8e-9 A^2 per side. The front end, the DAC, res2 and the bench's Rs are not in this count: the
-whole-loop bench (`noise`) is the lead's.
+whole-loop bench (`noise`) counts them.
 
 ## The bound
 
-Per cell and side, a diode-connected cell tracking with time constant tau = C_track / gm samples
+Per cell and side, a diode-connected cell tracking with time constant tau = C_track / gm samples F kT gm / tau;
+the bench's per-side figure (gm^2 S / 4 of the differential gate voltage) is half of that (design review, Review of
+stage 3, D2, which corrected this note's first statement of the bound by that factor of two):
 
-    N = F kT gm / tau        (A^2 a write)
+    N = F kT gm / (2 tau)    (A^2 a write, the bench's figure)
 
 where F = gamma (1 + sum of gm_k / gm over every other device that puts channel noise into X, the held cell
 included) plus the switch's share. The weights give
@@ -32,22 +36,25 @@ included) plus the switch's share. The weights give
 
 For 58.5 dB the in-band sum must be 1.39e-14 A^2, so
 
-    F (0.5 gm_P + gm_Q) / tau0 <= 1.39e-14 / kT = 3.4e6 S/s   (kT = 4.14e-21 J at 27 C)
+    F (0.5 gm_P + gm_Q) / (2 tau0) <= 1.39e-14 / kT = 3.4e6 S/s   (kT = 4.14e-21 J at 27 C)
 
 With tau0 at the large-signal limit of review R4 (0.8 ns at ss_hot) and F = 1.5 (the architecture's figure), that is
-0.5 gm_P + gm_Q <= 1.8 mS; with the design's currents (P 492, Q 246 uA per side, below) it asks gm/ID <= 3.6 for
-every memory device; with the F measured below (about 3) it asks gm/ID near 1.8. The design's memory devices run at
-gm/ID 12.5 (P and Q) at tt: gm_P = 6.14 mS, gm_Q = 3.07 mS (res1_noise, tt). At gm/ID 12.5 the bound with
-F = 1.5 and tau0 = 0.8 ns is 53.1 dB; with F = 3, 50.1 dB. A device at gm/ID near 4 needs VGS - VT near 0.35 V:
+0.5 gm_P + gm_Q <= 3.6 mS; with the design's currents (P 492, Q 246 uA per side, below) it asks gm/ID <= 7.3 for
+every memory device; with the F measured below (about 5 to 7) it asks gm/ID near 2. The design's memory devices run
+at gm/ID 12.5 (P and Q) at tt: gm_P = 6.14 mS, gm_Q = 3.07 mS (res1_noise, tt). At gm/ID 12.5 the bound with
+F = 1.5 and tau0 = 0.8 ns is 56.2 dB; with F = 6, 50.2 dB. A device at gm/ID near 7 needs VGS - VT near 0.2 V, and
+near 4 about 0.35 V:
 the memory gate (and X) would sit near 1.0 V at ss_cold 1.7 V, where the lvt memory switch has no overdrive left
 (review R3: 0.16 V of overdrive now at X's peak). So 58.5 dB from res1 alone is out of reach of this architecture's
 class-A cells without a boosted memory-switch drive, which is not in res1 (the phases come from sd_logic).
 
-Why F is about 3 and not 1.5: the held cell B of the same integrator is a full memory device on X (its channel
-noise counts as much as the writing cell's), J (50 or 26 PMOS units in strong inversion, VSG 1.37 V at 20 uA) adds
-about as much again, and the k1 copy into P1's bus (ratio 2 of A_Q1, with its PMOS bias) adds more. These are
-intrinsic to the two-cell integrator and the coefficient copies; J's share could only fall with a different J
-unit (the bias contract's), which is bias.sp's and the design note's, not res1's.
+Why F is about 5 to 7 and not 1.5: the held cell of the same integrator is a full memory device on X (its channel
+noise counts as much as the writing cell's), J (50 or 26 PMOS units in strong inversion, VSG 1.37 V at 20 uA) and its
+cascodes add about as much again, and the k1 copy into P1's bus (ratio 2 of A_Q1, with its PMOS bias) adds more.
+The design review's split of B_P1's noise at tt (Review of stage 3, D2, per device from .noise): writing cell 34 %,
+held partner 34 %, J's cascodes 14 % (W=8 L=1 units put about 2.5 pF on J's source), J's units 11 %, memory
+cascodes 4 %, common-mode sinks 2 %, switch 2 %. The two cells are intrinsic to the two-cell integrator; J's
+cascodes are a lever (stage 4, a smaller size once nothing kicks a write).
 
 ## Where the design sits
 
@@ -69,10 +76,11 @@ res_step unmet at three corners) was 48.4 dB at ff_hot.
 Small-signal tau of the tracking loop, kept circuit before the k2 copy's +0.5 % trim (AC probe of the res1_noise
 deck, design run: differential current into X,
 -3 dB of gm times the gate's response, tau = 1 / (2 pi f)): P1 0.38 / 0.44 / 0.36 / 0.38 ns, Q1 0.53 / 0.66 / 0.52 /
-0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / tau is 6.71e-14 A^2 for a P1 cell and 2.38e-14 A^2 for
-a Q1 cell, so the measured cells have F = 2.88 (A_P1), 2.43 (B_P1), 3.41 (A_Q1), 2.33 (B_Q1). With F = 1.5 at the
-same gm and tau the count would read 50.6 dB; with F = 1.5 at R4's 0.8 ns, 53.1 dB: the design sits 2.7 dB below
-the bound at its own tau (its F), and P1's tau0 (0.44 ns at ss_hot) is set by res_step, not by R4's 0.8 ns.
+0.53 ns (tt / ss_hot / ss_cold / ff_hot). At tt, kT gm / (2 tau) is 3.36e-14 A^2 for a P1 cell and 1.19e-14 A^2
+for a Q1 cell, so the measured cells have F = 5.8 (A_P1), 4.9 (B_P1), 6.8 (A_Q1), 4.7 (B_Q1) (design review, D2;
+this note first read them as 2.88 / 2.43 / 3.41 / 2.33 against kT gm / tau). With F = 1.5 at the same gm and tau
+the count would read 53.6 dB; with F = 1.5 at R4's 0.8 ns, 56.2 dB: the design sits about 6 dB below the bound at
+its own tau (its F), and P1's tau0 (0.44 ns at ss_hot) was set by res_step, not by R4's 0.8 ns.
 
 ## Attempts
 
@@ -167,8 +175,8 @@ This stage's circuits, `signoff sim signoff/sinbpsi.toml noise --corner tt,ss_ho
 
 (each part as the SNR it alone would give). The first cut, same bench, tt: fe_sh 62.7, res1 41.0, res2 64.2, whole
 loop 40.96 dB. res1 decides the row; fe_sh and res2 together would still allow about 64 dB, so the whole loop
-reaches 58.5 dB only if res1 alone gives about 60 dB, above the class-A bound written above (53 dB at F = 1.5 and
-tau0 = 0.8 ns at these currents). thermal_snr stays unmet, best 47.1 dB at ff_hot (worst corner), 11.4 dB short;
+reaches 58.5 dB only if res1 alone gives about 60 dB, above the class-A bound written above (56 dB at F = 1.5 and
+tau0 = 0.8 ns at these currents, D2's corrected figure). thermal_snr stays unmet, best 47.1 dB at ff_hot (worst corner), 11.4 dB short;
 no limit is eased. Where the noise comes from, by .noise's device contributions (scratch decks from the noise
 bench's run at tt, first cut): in fe_sh the memory switch's channel noise on the 60 fF gate was about two thirds;
 in res1's B_P1 the held cell A and the writing cell B each about 30 %, the switch 12 %, J 10 %; in res2's A_P2

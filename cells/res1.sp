@@ -106,6 +106,11 @@ XKAd  sa   odb  cd  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 XKBm  sb   odb  cm  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B's sense to cm unless B writes
 XKBd  sb   wdb  cd  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ B's sense to the dummy unless A writes
 XMD   md1  cm   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 m={md} $ mirror diode: md = ws/2 units carry one sense pair at one unit each; lvt W=1.4 L=0.35 (W/L of the contract's unit): cm near 0.7 V at ss_cold, above the sense cascode's knee, and an eighth of W=4 L=1's gate (cm's speed)
+* Sizing of ws and md (hand estimate): cm's time constant is cm's capacitance over the diode's gm. P1's cm
+* carries 99 units of W=1.4 L=0.35 (48 feedforward, 48 of k2, 3 diode) at about 3.4 fF each, 0.34 pF; three
+* diode units in triode at ss_cold give about 190 uS: 1.8 ns, within the 2 ns asked (Q1's cm, 78 units, 1.4
+* ns). ws = 6 (md = 3) costs 2 x 3 units per integrator, what the feedback cost (2 units of J per side, the
+* sense and the mirror's output); ws = 8 would add 4 units to the block, ws = 4 makes cm 1.5 times slower.
 XMDc  cm   vbpc md1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={md} $ its cascode as J's (wide-swing diode, gate on the cascode drain): the unit's VSD equals that of every unit on cm
 XMX   dd1  cd   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 m={md} $ dummy diode, as the mirror's: takes the sense of the writing cell
 XMXc  cd   vbpc dd1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m={md}

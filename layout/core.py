@@ -526,17 +526,25 @@ def fe_sh():
 
 # ---------------------------------------------------------------------------------------------------------
 # res1 (cells/res1.sp), flat: the integrators XP1 and XQ1 (res1_int), the copies XK1, XK2 and XA2 (res1_copy),
-# the dump and the common-mode reference. Nets carry the schematic's flat names (XP1's jp is xp1_jp).
+# the dump and vbpc's capacitor. Nets carry the schematic's flat names (XP1's jp is xp1_jp).
+
+# sizes of the common-mode feedforward (cells/res1.sp): the sense device (2 um fingers), the mirror's unit (on cm)
+# with its cascode, the mirror and dummy diodes' units, the steering switch
+FF = dict(ws=6, nfs=3, unit=(1.4, 0.35), ucas=(8, 1), md=3, wsw=2)
+
 
 def res1():
     n, p = "n", "p"
-    # integrator: tag (X nodes tag+p, tag+n), bus, A's and B's write phases, steering, dumps, A's and B's gates
-    P1 = dict(t="xp1", u=["ip", "in"], w="p2", o="p1", wd="p2d", wdb="p2db", odb="p1db", a="gap1", b="gbp1")
-    Q1 = dict(t="xq1", u=["uq1p", "uq1n"], w="p1", o="p2", wd="p1d", wdb="p1db", odb="p2db", a="gaq1", b="gbq1")
-    # copies: tag, output pins (K2's crossed), the memory gate it copies
-    K1 = dict(t="xk1", o=["ip", "in"], g="gaq1")
-    K2 = dict(t="xk2", o=["uq1n", "uq1p"], g="gap1")
-    A2 = dict(t="xa2", o=["op", "on"], g="gbq1")
+    # integrator: tag (X nodes tag+p, tag+n), bus, A's and B's write phases, steering and dumps, A's and B's gates,
+    # I_b in units, its mirror node (a port of res1_int)
+    P1 = dict(t="xp1", u=["ip", "in"], w="p2", o="p1", wd="p2d", wdb="p2db", odb="p1db", a="gap1", b="gbp1",
+              nI=24, cm="cmp1")
+    Q1 = dict(t="xq1", u=["uq1p", "uq1n"], w="p1", o="p2", wd="p1d", wdb="p1db", odb="p2db", a="gaq1", b="gbq1",
+              nI=12, cm="cmq1")
+    # copies: tag, output pins (K2's crossed), the memory gate it copies, the mirror its sources take
+    K1 = dict(t="xk1", o=["ip", "in"], g="gaq1", cm="cmq1")
+    K2 = dict(t="xk2", o=["uq1n", "uq1p"], g="gap1", cm="cmp1")
+    A2 = dict(t="xa2", o=["op", "on"], g="gbq1", cm="cmq1")
     swap = {"Ap": "An", "An": "Ap", "Bp": "Bn", "Bn": "Bp", "Kp": "Kn", "Kn": "Kp"}
 
     def units(tokens, I, K):
@@ -549,6 +557,11 @@ def res1():
                 out.append((f"{I['t']}_d{u[0].lower()}{u[1]}", I[u[0].lower()] + u[1]))
         return out
 
+    def sense(I, c, s):
+        """The sense of cell c (a or b), side s: nfs fingers of the memory's 2 um finger on the cell's gate."""
+        t = I["t"]
+        return mos(f"{t}R{c.upper()}{s}", n, FF["ws"], 0.5, FF["nfs"], f"{t}_s{c}{s}", I[c] + s, "vss", True)
+
     # Memory arrays, 2 um fingers of L = 0.5 in pairs on one drain (cells/res1.sp), two dummy fingers on vss at
     # each end of a row. P1: MAp MBp MAn MBn (24 pairs each) in two rows of 48 pairs, row 1 a half and its mirror
     # with the sides exchanged, row 2 row 1 reversed, so each device's centroid is the array's centre. K2 (ratio 1,
@@ -559,7 +572,9 @@ def res1():
     # B's. A2 (ratio 1/8, three fingers a side, odd, so no pair on the shared diffusion) stands on its own
     # diffusion at the left end of Q1's first row (p) and the right end of its second (n): the two are point
     # images about the array's centre, so a gradient moves A2p and A2n oppositely and leaves the differential
-    # copy; A2 is the gain into res2, not part of res1's pole.
+    # copy; A2 is the gain into res2, not part of res1's pole. The senses of the common-mode feedforward (three
+    # fingers, odd, like A2) stand on their own diffusions at the ends of the rows of their cell's array, on the
+    # same gate tracks: A's p sense and B's n sense on the first row, B's p and A's n on the second, point images.
     half = ["Ap", "Bn", "An", "Bp"] * 6
     p1_row = half + [swap[u] for u in reversed(half)]
     half = ["Kp", "Ap", "Kp", "Bp", "Kn", "An", "Kn", "Bn"] * 3
@@ -572,13 +587,15 @@ def res1():
     gP1 = ["gap1p", "gap1n", "vss", "gbp1p", "gbp1n"]
     gQ1 = ["gaq1p", "gaq1n", "vss", "gbq1p", "gbq1n"]
     mem = [
-        Row([array_row("memP1a", units(p1_row, P1, K2), 2.0, 0.5)], g_order=gP1),
+        Row([sense(P1, "a", "p"), array_row("memP1a", units(p1_row, P1, K2), 2.0, 0.5), sense(P1, "b", "n")],
+            g_order=gP1),
         Row([array_row("copyK2", units(["Kp", "Kn", "Kn", "Kp"] * 12, P1, K2), 2.01, 0.5)],
             g_order=["gap1p", "gap1n", "vss"]),
-        Row([array_row("memP1b", units(p1_row[::-1], P1, K2), 2.0, 0.5)], g_order=gP1),
-        Row([mos("A2p", n, 6, 0.5, 3, "xa2_np", "gbq1p", "vss", True),
-             array_row("memQ1a", units(q1_row, Q1, K1), 2.0, 0.5)], g_order=gQ1),
-        Row([array_row("memQ1b", units(q1_row[::-1], Q1, K1), 2.0, 0.5),
+        Row([sense(P1, "b", "p"), array_row("memP1b", units(p1_row[::-1], P1, K2), 2.0, 0.5), sense(P1, "a", "n")],
+            g_order=gP1),
+        Row([mos("A2p", n, 6, 0.5, 3, "xa2_np", "gbq1p", "vss", True), sense(Q1, "a", "p"),
+             array_row("memQ1a", units(q1_row, Q1, K1), 2.0, 0.5), sense(Q1, "b", "n")], g_order=gQ1),
+        Row([sense(Q1, "b", "p"), array_row("memQ1b", units(q1_row[::-1], Q1, K1), 2.0, 0.5), sense(Q1, "a", "n"),
              mos("A2n", n, 6, 0.5, 3, "xa2_nn", "gbq1n", "vss", True)], g_order=gQ1),
     ]
 
@@ -592,6 +609,18 @@ def res1():
     def copy_cascodes(K, wk, nf):
         return [mos(f"{K['t']}Nc{s}", n, wk, 0.5, nf, K["o"][i], "vbnc", f"{K['t']}_n{s}", True)
                 for i, s in enumerate("pn")]
+
+    def feedforward_n(I):
+        """The senses' cascodes (A's drains joined at sa, B's at sb) and the four steering switches: A's sense to
+        cm on wdb and to the dummy cd on odb, B's to cm on odb and to cd on wdb."""
+        t, w = I["t"], FF["wsw"]
+        out = [mos(f"{t}RC{c.upper()}{s}", n, FF["ws"], 0.5, FF["nfs"], f"{t}_s{c}", "vbnc", f"{t}_s{c}{s}", True)
+               for c in "ab" for s in "pn"]
+        out += [mos(f"{t}KAm", n, w, 0.15, 1, f"{t}_sa", I["wdb"], I["cm"], True),
+                mos(f"{t}KAd", n, w, 0.15, 1, f"{t}_sa", I["odb"], f"{t}_cd", True),
+                mos(f"{t}KBm", n, w, 0.15, 1, f"{t}_sb", I["odb"], I["cm"], True),
+                mos(f"{t}KBd", n, w, 0.15, 1, f"{t}_sb", I["wdb"], f"{t}_cd", True)]
+        return out
 
     def switches(I):
         t, out = I["t"], []
@@ -607,20 +636,6 @@ def res1():
             out += side if s == "p" else side[::-1]
         return out
 
-    def cmfb_n(I):
-        """co's devices (its gate capacitor, the correction sinks, the reference cascode) first, so that co's
-        tracks stay short: co is the common-mode loop's dominant pole, drawn for about 25 fF in all (cells/res1.sp);
-        then the sense pair on one diffusion (ca between its cascodes), the sinks' cascodes and the reference."""
-        t = I["t"]
-        return [[Device(f"{t}Co", n, 0.42, 2, ["vss", "vss"], [t + "_co"]),
-                 Device(f"{t}Q", n, 2, 0.25, [t + "_qp", "vss", t + "_qn"], [t + "_co"] * 2),
-                 mos(f"{t}Rc", n, 4, 0.5, 1, t + "_co", "vbnc", t + "_rs", True)],
-                [Device(f"{t}S", n, 2, 0.5, ["vss", t + "_sp", t + "_ca", t + "_sn", "vss"],
-                        [t + "p", "vbnc", "vbnc", t + "n"], lvt=True),
-                 mos(f"{t}Qcp", n, 4, 0.5, 1, t + "p", "vbnc", t + "_qp", True),
-                 mos(f"{t}Qcn", n, 4, 0.5, 1, t + "n", "vbnc", t + "_qn", True),
-                 mos(f"{t}Rs", n, 2, 1, 1, t + "_rs", "vbr", "vss")]]
-
     rows_n = mem + [
         Row(cascodes(P1, 96, "a")),
         Row(cascodes(P1, 96, "b")),
@@ -628,81 +643,79 @@ def res1():
         Row(cascodes(Q1, 48, "a") + cascodes(Q1, 48, "b")),
         Row(copy_cascodes(K1, 96, 48)),
         Row(copy_cascodes(A2, 6, 3) + [mos("DD", n, 20, 0.5, 2, "dmp", "dmp", "vss", True)]),
+        Row(feedforward_n(P1) + feedforward_n(Q1)),
         # switches: each cell's gates on their own pair of tracks, vss between them and the X nodes and buses
         Row(switches(P1) + switches(Q1),
             sd_order=["gap1p", "gap1n", "vss", "gbp1p", "gbp1n", "vss", "gaq1p", "gaq1n", "vss", "gbq1p", "gbq1n",
                       "vss", "xp1p", "xp1n", "xq1p", "xq1n", "ip", "in", "uq1p", "uq1n", "dmp"]),
-        # the common-mode loops: co (the high-impedance node) and ca (the mirror's) of each integrator on tracks
-        # of their own with vss between them and the X nodes (the first draw coupled co to one X 5 fF, co to ca
-        # 9 fF and P1's ca to Q1's 7 fF: radius 0.95 at tt, res1_imp extracted)
-        Row(cmfb_n(P1)[0] + cmfb_n(Q1)[0] + cmfb_n(P1)[1] + cmfb_n(Q1)[1]
-            + [mos("RDc", n, 4, 0.5, 1, "vbr", "vbnc", "rd", True), mos("RD", n, 2, 1, 1, "rd", "vbr", "vss")],
-            sd_order=["vss", "xp1_co", "vss", "xp1_ca", "vss", "xq1_co", "vss", "xq1_ca", "vss",
-                      "xp1_qp", "xp1_qn", "xp1_rs", "xp1_sp", "xp1_sn", "xq1_qp", "xq1_qn", "xq1_rs", "xq1_sp",
-                      "xq1_sn", "vbr", "rd", "vss", "xp1p", "xp1n", "vss", "xq1p", "xq1n"],
-            g_order=["xp1_co", "vss", "xq1_co", "vss", "vbnc", "vbr", "vss", "xp1p", "xp1n", "vss", "xq1p", "xq1n"]),
     ]
 
-    # PMOS: unit sources (W = 4, L = 1) and cascodes as fingers of W = 8, each row under 80 um
-    def J(I, nj, s):
-        t = I["t"]
-        return mos(f"{t}J{s}", p, 4 * nj, 1, nj, f"{t}_j{s}", "vbp", "vdd")
+    # PMOS: unit sources J (W = 4, L = 1) at vbp, the mirror's units on cm (FF["unit"]), each under its own
+    # cascode (FF["ucas"] a unit: J's W = 8, L = 1), each row under 80 um
+    uw, ul = FF["unit"]
+    cw, cl = FF["ucas"]
 
-    def Jc(I, nj, s):
-        t = I["t"]
-        return mos(f"{t}Jc{s}", p, 8 * nj, 1, nj, t + s, "vbpc", f"{t}_j{s}")
+    def J(I, s):
+        t, k = I["t"], I["nI"]
+        return [mos(f"{t}J{s}", p, 4 * k, 1, k, f"{t}_j{s}", "vbp", "vdd"),
+                mos(f"{t}F{s}", p, uw * k, ul, k, f"{t}_f{s}", I["cm"], "vdd", True)]
+
+    def Jc(I, s):
+        t, k = I["t"], I["nI"]
+        return [mos(f"{t}Jc{s}", p, 8 * k, 1, k, t + s, "vbpc", f"{t}_j{s}"),
+                mos(f"{t}Fc{s}", p, cw * k, cl, k, t + s, "vbpc", f"{t}_f{s}")]
 
     def Pk(K, nk, s):
-        return mos(f"{K['t']}P{s}", p, 4 * nk, 1, nk, f"{K['t']}_p{s}", "vbp", "vdd")
+        return mos(f"{K['t']}P{s}", p, uw * nk, ul, nk, f"{K['t']}_p{s}", K["cm"], "vdd", True)
 
     def Pkc(K, nk, s, i):
-        return mos(f"{K['t']}Pc{s}", p, 4 * nk, 0.5, nk, K["o"][i], "vbpc", f"{K['t']}_p{s}")
+        return mos(f"{K['t']}Pc{s}", p, cw * nk, cl, nk, K["o"][i], "vbpc", f"{K['t']}_p{s}")
 
-    def cmfb_p(I):
-        """Mirror pair on one diffusion (vdd between) and its two cascodes, first in their row: ca and co short."""
-        t = I["t"]
-        return [Device(f"{t}P", p, 4, 0.5, [t + "_pa", "vdd", t + "_po"], [t + "_ca"] * 2, lvt=True),
-                mos(f"{t}Pac", p, 4, 0.5, 1, t + "_ca", "vbpc", t + "_pa"),
-                mos(f"{t}Poc", p, 4, 0.5, 1, t + "_co", "vbpc", t + "_po")]
+    def mirror(I):
+        """The integrator's mirror diode (on cm) and its dummy (cd), each md units under md cascodes, wide-swing
+        (the gate on the cascode's drain)."""
+        t, md = I["t"], FF["md"]
+        return [mos(f"{t}MD", p, uw * md, ul, md, f"{t}_md1", I["cm"], "vdd", True),
+                mos(f"{t}MDc", p, cw * md, cl, md, I["cm"], "vbpc", f"{t}_md1"),
+                mos(f"{t}MXc", p, cw * md, cl, md, f"{t}_cd", "vbpc", f"{t}_dd1"),
+                mos(f"{t}MX", p, uw * md, ul, md, f"{t}_dd1", f"{t}_cd", "vdd", True)]
 
+    # vbpc's capacitor (cells/res1.sp, XCv): 24 fingers of W = 10, L = 5 with drain, source and bulk on vdd,
+    # in three rows of eight
+    cv = [Row([mos(f"Cv{k}", p, 80, 5, 8, "vdd", "vbpc", "vdd")]) for k in range(3)]
     rows_p = [
-        # the common-mode mirrors: co and ca as in the NMOS row, vdd between
-        Row(cmfb_p(P1) + cmfb_p(Q1)
-            + [mos("xa2Pp", p, 6, 1, 1, "xa2_pp", "vbp", "vdd"), mos("xa2Pcp", p, 6, 0.5, 1, "op", "vbpc", "xa2_pp"),
-               mos("xa2Pn", p, 6, 1, 1, "xa2_pn", "vbp", "vdd"), mos("xa2Pcn", p, 6, 0.5, 1, "on", "vbpc", "xa2_pn"),
-               mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj"),
-               mos("RJ", p, 4, 1, 1, "rj", "vbp", "vdd"), mos("RJc", p, 4, 0.5, 1, "vbr", "vbpc", "rj")],
-            sd_order=["vdd", "xp1_co", "vdd", "xp1_ca", "vdd", "xq1_co", "vdd", "xq1_ca", "vdd",
-                      "xp1_pa", "xp1_po", "xq1_pa", "xq1_po", "xa2_pp", "xa2_pn", "op", "on", "dj", "dmp", "rj",
-                      "vbr"],
-            g_order=["xp1_ca", "vdd", "xq1_ca", "vdd", "vbpc", "vbp"]),
-        Row([J(P1, 50, "p")]),
-        Row([J(P1, 50, "n")]),
-        Row([Jc(P1, 50, "p")]),
-        Row([Jc(P1, 50, "n")]),
-        Row([J(Q1, 26, "p"), J(Q1, 26, "n")]),
-        Row([Jc(Q1, 26, "p"), Jc(Q1, 26, "n")]),
-        Row([Pk(K1, 24, "p"), Pk(K1, 24, "n")]),
-        Row([Pk(K2, 24, "p"), Pk(K2, 24, "n")]),
-        Row([Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1), Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
-    ]
+        Row(mirror(P1) + mirror(Q1)
+            + [mos("xa2Pp", p, 2.1, 0.35, 1, "xa2_pp", "cmq1", "vdd", True),
+               mos("xa2Pcp", p, 12, 1, 1, "op", "vbpc", "xa2_pp"),
+               mos("xa2Pn", p, 2.1, 0.35, 1, "xa2_pn", "cmq1", "vdd", True),
+               mos("xa2Pcn", p, 12, 1, 1, "on", "vbpc", "xa2_pn"),
+               mos("DJ", p, 20, 1, 5, "dj", "vbp", "vdd"), mos("DJc", p, 20, 0.5, 5, "dmp", "vbpc", "dj")]),
+        Row(J(P1, "p")),
+        Row(J(P1, "n")),
+        Row(Jc(P1, "p")),
+        Row(Jc(P1, "n")),
+        Row(J(Q1, "p") + J(Q1, "n")),
+        Row(Jc(Q1, "p") + Jc(Q1, "n")),
+        Row([Pk(K1, 24, "p"), Pk(K1, 24, "n"), Pk(K2, 24, "p"), Pk(K2, 24, "n")]),
+        Row([Pkc(K1, 24, "p", 0), Pkc(K1, 24, "n", 1)]),
+        Row([Pkc(K2, 24, "p", 0), Pkc(K2, 24, "n", 1)]),
+    ] + cv
     # gate MIMs (top plate on the gate, bottom plate on vss): P1's 32 um, Q1's 28 um, in rows of two
     caps = [[("gap1p", 32), ("gap1n", 32)], [("gbp1p", 32), ("gbp1n", 32)],
             [("gaq1p", 28), ("gaq1n", 28)], [("gbq1p", 28), ("gbq1n", 28)]]
     ports = ["ip", "in", "op", "on", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "vbp", "vbpc", "vbn", "vbnc",
              "vdd", "vss"]
-    # spines, left to right: supplies, biases and phases outside, the memory's gates and drains nearer the rows,
-    # the common-mode loop's nodes nearest
+    # spines, left to right: supplies, biases and phases outside, the memory's gates and drains nearer the rows
+    ff = ["cmp1", "cmq1"] + [f"{t}_{x}" for t in ("xp1", "xq1")
+                             for x in ("cd", "sa", "sb", "sap", "san", "sbp", "sbn", "fp", "fn")]
     spines = ["vdd", "vbn", "vbp", "vbpc", "p1", "p2", "p1d", "p2d", "p1db", "p2db", "op", "on", "ip", "in",
-              "uq1p", "uq1n", "dmp", "vbr", "xp1_jp", "xp1_jn", "xq1_jp", "xq1_jn", "xk1_pp", "xk1_pn", "xk2_pp",
-              "xk2_pn", "vbnc", "xp1p", "xp1n", "xq1p", "xq1n", "vss",
+              "uq1p", "uq1n", "dmp", "xp1_jp", "xp1_jn", "xq1_jp", "xq1_jn", "xk1_pp", "xk1_pn", "xk2_pp",
+              "xk2_pn", "xa2_pp", "xa2_pn", "vbnc", "xp1p", "xp1n", "xq1p", "xq1n", "vss"] + ff + [
               "xp1_dap", "xp1_dbp", "xp1_dan", "xp1_dbn", "xk2_np", "xk2_nn", "xq1_dap", "xq1_dbp", "xq1_dan",
               "xq1_dbn", "xk1_np", "xk1_nn", "xa2_np", "xa2_nn",
-              "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n",
-              "xp1_ca", "xq1_ca", "xp1_co", "xq1_co"]
+              "gap1p", "gbp1p", "gap1n", "gbp1n", "gaq1p", "gbq1p", "gaq1n", "gbq1n"]
     return layout_rows("res1", ports, rows_n, rows_p, spines, caps=caps, pack=True,
-                       shield=["xp1_co", "xp1_ca", "xq1_co", "xq1_ca",
-                               "gap1p", "gap1n", "gbp1p", "gbp1n", "gaq1p", "gaq1n", "gbq1p", "gbq1n"])
+                       shield=["gap1p", "gap1n", "gbp1p", "gbp1n", "gaq1p", "gaq1n", "gbq1p", "gbq1n"])
 
 
 def main():

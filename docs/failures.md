@@ -286,3 +286,51 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   the extracted netlist only: co's gate capacitor left out (about 8 fF less on co): 0.085 / 0.220 / 0.074 %
   (tt / ss_hot / ff_hot). A faster loop helps ss_hot and hurts ff_hot, so no loop speed alone meets both.
   Open after three recorded attempts (pending res_settle).
+
+## Common mode fed forward (stage 4, issue 13)
+Design runs on the schematic unless said, each `signoff sim` at the corner named.
+- **The planned mirror sat at vbp.** A wide-swing diode of the bias contract's PMOS unit (W=4 L=1) puts its gate
+  near vbp: 0.22 V at ss_cold (bias_check), below the sense cascodes' knee (about 0.45 V); PMOS steering switches
+  with their gates at 0 V then had no drive and res2's supply fell to 0.37 mA at tt, 0.25 mA at ss_cold (the
+  senses had no path). Fix: lvt mirror units (res1 W=1.4 L=0.35, res2 W=4 L=0.75): cm at 0.71 / 0.96 / 1.24 V
+  (res1, ss_cold / tt / ff_hot), and NMOS steering switches on the dumps' phases (wdb, odb), which tie cm and the
+  dummy in the non-overlap gaps as the planned switches would have.
+- **The mirror was slow.** With 99 units on res1's P1 cm, W=4 L=1 lvt units gave 11.7 ns and W=2 L=0.5 3.7 ns at
+  ss_cold (AC, phases held). Fix: W=1.4 L=0.35 units, 2.2 ns (P1) and 1.6 ns (Q1).
+- **Units under J's shared cascodes ran off the diode.** The feedforward units sharing J's cascodes read 0.75 %
+  low at ss_cold (res1; their VSD 2.5 mV off, near triode), and in res2 the mirror's gain rose above one (10 % of
+  a common-mode impulse left in B_P2 at tt). Fix: every unit on cm under its own cascode of the diode's kind (W=8
+  L=1 a unit); the copies' PMOS halves too (with W=4 L=0.5 cascodes they ran 8 % above the diode, an alternation
+  of 39 / 32 uA at tt).
+- **A common-mode impulse kicked vbpc.** The cascodes whose current follows the common mode kicked the shared
+  vbpc through their Cgs: 15.7 to 16.4 % of a 20 uA impulse left a clock later at ss_cold (res1). With vbpc ideal
+  3.3 %. Fix: a 10 pF MOS capacitor on vbpc in res1 (7.2 %).
+- **Two-phase alternation above 1 uA (open).** By construction the writing cell A writes I_b plus its bus's common
+  mode and B writes I_b, so the alternation equals the bus's common mode: each copy's PMOS half (from cm) less its
+  NMOS half. About 500 uA flow in k1 and k2, so 1 uA asks 0.2 %. res1 read 1.0 to 8.7 uA (P1 / Q1: +1.88 / -1.01
+  at tt, -4.22 / -7.61 at ss_cold, +8.75 / +6.13 at ff_hot; a probe deck of the writing cells' replicas), res2
+  0.3 to 1.56 uA (P2 +1.56 at ff_hot). Causes found: the kit's model wrapper scales the corner threshold shift
+  with an instance's total w (`0.017*7/w + 0.983` in nfet_01v8_lvt's delvto), so a 3-finger sense reads its
+  48-finger cell 1.1 % low per um at ss_cold and 1.07 % high at ff_hot (0 at tt); the copies' PMOS units near
+  triode see the bus's voltage against the diode's (+0.3 % at tt, +0.8 % at ff_hot); k2's +0.5 % NMOS trim that its
+  PMOS half lacks (-2.4 uA on Q1). Recorded attempts, res1 schematic, a probe deck of the same read-out as
+  res1_imp's (P1 / Q1 in uA per side):
+  1. the committed cut: +1.88 / -1.01 (tt), -2.63 / -5.60 (ss_hot), -4.22 / -7.61 (ss_cold), +8.75 / +6.13 (ff_hot);
+  2. k2's PMOS half trimmed +0.5 % as its NMOS half, and every cascode under a unit on cm at W=32 L=2 (nearer
+     saturation): -3.61 / +1.98, -5.45 / -8.00, +5.67 / +6.43 (tt / ss_cold / ff_hot), and the slower cascodes
+     left 25 % of the impulse a clock later (ss_cold): dropped. The lvt unit's saturation voltage is 0.42 to
+     0.53 V, and at ff_hot it has 0.69 V of VSG: no cascode on vbpc takes it out of triode at every corner;
+  3. the matched devices (memory, senses, copies' NMOS halves and their cascodes) written as single 2 um fingers
+     (w=2, nf=1, m=N, every W from a parameter: a literal w and a parameter w gave different corner currents in
+     the kit's wrapper), so that the wrapper's total-w term is the same for all, with k2's trim in both halves:
+     +1.64 / +1.47, +0.81 / +0.69, +0.04 / -0.44, +4.26 / +4.30, pole, radius, res_step and the impulse's residue
+     kept (3.6 to 6.9 %). Not taken: the extraction merges each device's fingers into one w again
+     (layout/merge_fingers.py), which restores the term on the drawn cell that the rows judge, and tt and ff_hot
+     still miss;
+  4. W=16 L=2 cascodes on every unit on cm: 2.18 / 0.59, 0.19 / -0.68, 1.97 / 2.62, residue 11.9 to 16.4 %; on the
+     diode, the dummy and the copies only: 3.68 / 0.60 (tt), supply 5.32 mA against 5.17: dropped.
+  What is left after 3 (static check of the k1 path, tt / ss_cold / ff_hot): the copy's PMOS half against the
+  diode +0.28 / +0.03 / +0.82 %, the sense against its cell +0.07 / -0.02 / +0.16 %, both growing with cm's
+  voltage above X's. Open: pending cm_cycle_alt and res2_cm_cycle_alt.
+- **Two runs of one bench shared a folder.** `signoff sim` empties its output folder first; two corners of one
+  bench run at once clobbered each other. Fix: `--out` a folder per run.

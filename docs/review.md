@@ -26,3 +26,18 @@ corner where the row has them), schematic.
 | C4 | CI time: the top bench ran past its 90 minutes on another machine; the run took 7257 s. | The top bench runs at tt only, with KLU, reltol 3e-4, trtol 25 and device bypass (benches/top.sp: 34 minutes on the drawn cells, where reltol 1e-4 took about 5 s a clock); fe_hd at reltol 3e-4, trtol 14 and 200 ps (about a third of its Newton iterations; fe_num checks it at a tenth of the reltol); top's `minutes` is twice its measured time (60 for 28.9 minutes in the run on ce866cb). `.ci/run` on a clean clone of 4b16f80: 3309 s on 8 cores, exit 0 (the stage-3 run on 4b6f960 had run past 90 minutes). After the impulse benches' run without impulse, the model's hold-step transients and one job more than the cores, `.ci/run` on a clean clone of 46aa495 took 4371 s, exit 0: top started 18 minutes in and ran 51 minutes among ten jobs. Then res_step at a 0.05 ns step and res2_imp at 0.1 ns (figures within 0.0005 % and 0.003 % of the 46aa495 run), the modulator's run at the cores' count and the drawn cells' runs in the idle scheduling class: `.ci/run` on a clean clone of ce866cb, `make test` 2858 s (48 minutes), exit 0, top 28.9 minutes from 18.5 minutes in. | closed by the CI run on ce866cb: 48 minutes against the 60 allowed; every bench's `minutes` is twice its time there. signoff starts top after the rows before power (tool row ci_order). The top's notch rests on two in-band bins, so it scatters by several dB between runs that differ numerically (top.sp). |
 | C5 | Benches: the floor on the cell itself, top's SNDR label, res2_imp's load, fe_bench.inc's replica, tt edges at every corner. | fe_num (fe_hd at a tenth of the reltol, half the step and the default trtol, project row fe_num max 0.5 dB): 0.031 / 0.010 / 0.005 / 0.179 dB on the extracted fe_sh (CI run on 4b16f80; on 4b6f960 the fine run at reltol 1e-6 stopped at every corner); top prints sndr_indicative_db (its tone's HD3 folds 117 kHz from fs/4, outside the band); res2_imp loads op/on with the comparator itself; fe_bench.inc copies res1's P1 of stage 2 (W=96, 24 units); docs/corners.md runs each timing-dependent bench with each corner's own edges: only res_step moved (0.72 to 0.52 % at ss_cold), so it now runs sd_logic itself. | done: fe_num gives a value at every corner (0.031 / 0.010 / 0.005 / 0.179 dB, CI runs on 4b16f80, 46aa495 and ce866cb alike). |
 | C6 | Crossings of the specification's ranges were not run. | signoff/crossed.toml holds ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs at -40 and 85 C, and ss / ff against low / high passives; each block's shortest bench ran once at each (docs/corners.md). sd_logic failed at sf_cold (r6_margin -0.053 ns) and was mended (delay cell dlygate4sd2_1); res2's pole misses at sf_cold / sf_hot (0.505 / 0.516 %), the bias unit is 8 % low at sf_cold, fe_hd3 reads -60.6 dBc at sf_hot. With the run without impulse (design runs on a clean clone of 9f6fea8): res2's pole 0.507 / 0.517 % there; the drawn res1 stops working at fs_cold (its common-mode cycle grows to the rails with co's wiring), misses its pole at fs_hot (0.507 %) and its radius at sf_hot (0.9899), where its schematic meets. | the failures are mended or listed (res2_pole_sf, bias_sf_cold, fe_hd3_margin, res1_drawn_crossings); issue 5. |
+
+## Review of stage 3 (D1 to D7)
+
+The findings of the design review's "Review of stage 3". "Design runs" are `signoff sim` of this stage's cells at
+the corner named (extracted res1 where signoff/design.toml draws it); the CI run is named where it gave the figure.
+
+| id | finding | shown by | status |
+|---|---|---|---|
+| D1 | res1's common-mode loop has no authority at the corners (the drawn res1 stopped at fs_cold; res_settle 0.229 % at ss_hot; a two-phase cycle at ss_cold). | The loop is gone from res1 and res2: each cell's cascoded sense pair on its own gates feeds one wide-swing mirror per integrator (cm), steered so that the mirror reads the cell that holds; J falls to I_b per side and I_b units on cm supply the held partner's common mode into X; the copies' PMOS halves sit on the cm of the integrator holding their cell (cells/res1.sp, cells/res2.sp headers; the departures from the review's sketch, one mirror per integrator with the senses steered instead of a mirror per cell with its output dumped, which would have cost about 1.3 mA past 14 mW, and lvt units with NMOS switches, in docs/failures.md). On the drawn, extracted res1 (design runs): res_step 0.0103 % at tt, 0.0082 % at ss_cold; res1_imp pole 0.168 / 0.013 %, radius 0.9940 / 0.9954 at tt / ss_cold; cm_cycle_left 3.7 / 4.7 %. Crossings: docs/corners.md. | the loop and its window are gone; the alternation row cm_cycle_alt misses (pending). |
+| D2 | The noise bound is off by two; the SNDR row is out of reach of this architecture. | docs/noise.md, The bound: the bench's per-side figure is F kT gm / (2 tau), F 4.7 to 6.8, the bound 56 dB at F 1.5 and tau0 0.8 ns; mod_sndr carries out_of_reach in the lock. res1_noise on the drawn res1 with the feedforward: 49.12 dB at tt (48.73 before), noise 48.74 dB (48.39), design runs. | corrected; the noise levers are stage 4's second issue. |
+| D3 | res1_imp's cm_decay cannot fail. | cm_decay is gone; res1_imp and res2_imp read every writing cell's common-mode current at the end of its write (replicas on its gates and X) and print cm_alt_ua (the idle run's two-phase alternation) and cm_left_pct (what is left a clock after a 20 uA common-mode impulse): rows cm_cycle_alt, cm_cycle_left, res2_cm_cycle_alt, res2_cm_cycle_left, every locked corner. On the stage-3 res1 the row reads 64.15 uA and 24.5 % at ss_cold (design run): it sees the fault. | built. |
+| D4 | Q1's large-signal write is not benched. | res_step writes A_Q1 Q1's two real steps at -3 dBFS (the largest, 265 uA, and the one to Q1's peak, 230 uA, from the ideal loop's record), row res_settle_q (max 0.05 %). | built; misses (pending res_settle_q). |
+| D5 | signoff judges every modulator row "on the schematic". | Stage 5 (issue 15). | open. |
+| D6 | CI order: top started 13 to 18 minutes into the run. | The lock's first row is power (copied from the lock). | see the README's CI run. |
+| D7 | Cell headers carry run figures and stale claims; documents speak of a role. | res1.sp and res2.sp headers rewritten: function, ports, topology, bias, each size's reason beside its device, no run figures; docs/noise.md and fe_sh.sp name the bench, not a role. The other cells' headers are stage 5's. | done for res1 and res2. |

@@ -66,7 +66,7 @@ XFcp  xp   vbpc fp  vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XMAp  dap  gap  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory A: lvt keeps the gate, and so the switch source, low (R3); L=0.5 for gm/gds near 60 (copy ratios); about 5 uA/um (gm/ID near 13); 2 um fingers so that a sense or copy of whole fingers is an exact scaled copy; half the W could not write at ss_cold (docs/noise.md, attempt 3)
 XCAp  xp   vbnc dap vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode A: lvt L=0.5 at vbnc leaves the memory above its saturation voltage at 1.9 I_b and itself saturated at X's trough; L=0.15 let X's swing reach the held gate (a leak)
 XSAp  xp   w    gap vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ memory switch A: W=8 L=0.15, Ron C of the gate MIM well inside tau at ss_cold, where the switch has least drive
-XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch A: fd W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step (with the gate MIM most of the switch's channel charge goes to the gate: 0.5 left a leak, 0.8 a radius above 1; 0.63 in res1 for the drawn cell's wiring)
+XUAp  gap  wdb  gap vss sky130_fd_pr__nfet_01v8_lvt w={fd*wsw} l=0.15 ad={0.29*fd*wsw} as={0.29*fd*wsw} pd={2*fd*wsw+0.58} ps={2*fd*wsw+0.58} $ dummy of switch A: fd W, both ends on the gate, turns on 0.4 ns after the switch opens and takes back its channel charge and overlap step (with the gate MIM most of the switch's channel charge goes to the gate, and the rest of the overcorrection cancels the cell's leaks: J's and the feedforward units' output conductance and the drawn cell's wiring on the held gates; fd 0.72 in res1: at 0.63 the drawn cell's radius fell to 0.9874 at sf_hot and 0.9856 at ff_hot_lowv, crossings)
 XGAp  gap  vss sky130_fd_pr__cap_mim_m3_1 w={wcg} l={wcg} $ memory gate MIM (wcg um square, about 2 fF/um2 plus edge: 2.1 pF at 32, 1.6 pF at 28); top plate (c0) on the gate, bottom plate on vss: the sampled gate dominates its tracking node (noise), Q1's smaller so that its tau, at its lower gm, stays within R4's 0.8 ns at ss_hot
 XMBp  dbp  gbp  vss vss sky130_fd_pr__nfet_01v8_lvt w={wm} l=0.5 nf={nfm} ad={0.15*wm} as={0.15*wm} pd={wm} ps={wm} $ memory B
 XCBp  xp   vbnc dbp vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.5 nf={nfc} ad={0.15*wc} as={0.15*wc} pd={wc} ps={wc} $ cascode B
@@ -134,10 +134,10 @@ XNn   nn   gn   vss vss sky130_fd_pr__nfet_01v8_lvt w={wk} l=0.5 nf={nfk} ad={0.
 .subckt res1 ip in op on p1 p2 p1d p2d p1db p2db vbp vbpc vbn vbnc vdd vss
 * P1: A writes in phi2, B in phi1; bus U_P1 = ip/in onto X in p2d, to the dump in p2db.
 XP1 xp1p xp1n ip in dmp p2 p1 p2d p2db p1db gap1p gap1n gbp1p gbp1n cmp1 vbp vbpc vbnc vdd vss res1_int
-+ wm=96 nfm=48 wc=96 nfc=48 nj=24 ws=6 nfs=3 md=3 wsw=8 wst=10 wcg=32 fd=0.63
++ wm=96 nfm=48 wc=96 nfc=48 nj=24 ws=6 nfs=3 md=3 wsw=8 wst=10 wcg=32 fd=0.72
 * Q1: A writes in phi1, B in phi2; bus U_Q1 onto X in p1d, to the dump in p1db.
 XQ1 xq1p xq1n uq1p uq1n dmp p1 p2 p1d p1db p2db gaq1p gaq1n gbq1p gbq1n cmq1 vbp vbpc vbnc vdd vss res1_int
-+ wm=48 nfm=24 wc=48 nfc=24 nj=12 ws=6 nfs=3 md=3 wsw=8 wst=10 wcg=28 fd=0.63
++ wm=48 nfm=24 wc=48 nfc=24 nj=12 ws=6 nfs=3 md=3 wsw=8 wst=10 wcg=28 fd=0.72
 * k1 copy of A_Q1 (holds Q1 in phi2), ratio 2, into U_P1: -k1 Q1; its PMOS on Q1's cm (reads A_Q1 in phi2).
 XK1 gaq1p gaq1n ip in cmq1 vbpc vbnc vdd vss res1_copy wk=96 nfk=48 wkc=96 nfkc=48 nk=24
 * k2 copy of A_P1 (holds P1 in phi1), ratio 1 (trimmed +0.5 %: k2's device), into U_Q1 with p and n crossed:

@@ -626,11 +626,11 @@ def res1():
         t, out = I["t"], []
         for i, s in enumerate("pn"):
             x, ga, gb, u = t + s, I["a"] + s, I["b"] + s, I["u"][i]
-            # the dummies at 0.63 of the switch (cells/res1.sp, fd)
-            side = [mos(f"{t}UA{s}", n, 5.04, 0.15, 1, ga, I["wdb"], ga, True),
+            # the dummies at 0.72 of the switch (cells/res1.sp, fd)
+            side = [mos(f"{t}UA{s}", n, 5.76, 0.15, 1, ga, I["wdb"], ga, True),
                     mos(f"{t}SA{s}", n, 8, 0.15, 1, x, I["w"], ga, True),
                     mos(f"{t}SB{s}", n, 8, 0.15, 1, x, I["o"], gb, True),
-                    mos(f"{t}UB{s}", n, 5.04, 0.15, 1, gb, I["odb"], gb, True),
+                    mos(f"{t}UB{s}", n, 5.76, 0.15, 1, gb, I["odb"], gb, True),
                     mos(f"{t}T{s}", n, 10, 0.15, 1, u, I["wd"], x, True),
                     mos(f"{t}D{s}", n, 10, 0.15, 1, u, I["wdb"], "dmp", True)]
             out += side if s == "p" else side[::-1]

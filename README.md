@@ -9,12 +9,16 @@ is the z^-1 -> -z^-2 image of a second-order lowpass loop: two LDI-loop resonato
 sample-and-hold (a1 = 1/5), a coupling a2 = 1/8, a current-mode comparator and a 1-bit SI DAC;
 NTF = (1 + z^-2)^2, STF = z^-3.
 
-This is stage 3 of the architecture, built on stage 2 (its misses listed): every block in transistors, every transistor row of
-the specification benched at the four locked corners and under mismatch, the whole loop's thermal noise counted
-by one bench, the crossings of the specification's ranges run once outside CI (docs/corners.md); fe_sh and res1
-drawn (layout/core.py), checked by signoff's drc, lvs and pex, and their rows judged on the extracted netlists;
-the time-domain SI model of the modulator with its rows (model/); the logic as RTL through an OpenROAD flow on
-sky130hd, whose routed netlist the benches simulate (rtl/, flow/); and the datasheet (docs/datasheet.md). What
+This is stage 4 of the architecture, its first part (the resonators' common mode), built on stage 3: every block in
+transistors, every transistor row of the specification benched at the four locked corners and under mismatch, the
+whole loop's thermal noise counted by one bench, the crossings of the specification's ranges run once outside CI
+(docs/corners.md); fe_sh and res1 drawn (layout/core.py), checked by signoff's drc, lvs and pex, and their rows
+judged on the extracted netlists; the time-domain SI model of the modulator with its rows (model/); the logic as
+RTL through an OpenROAD flow on sky130hd, whose routed netlist the benches simulate (rtl/, flow/); and the
+datasheet (docs/datasheet.md). Stage 4 replaced the resonators' common-mode feedback by feedforward (design review,
+Review of stage 3, D1): each memory cell's sense pair on its own gates feeds one mirror per integrator that reads
+the cell that holds, J falls to I_b per side and the mirror supplies the held partner's common mode into X, and the
+coefficient copies take their PMOS halves from the same mirror (cells/res1.sp, cells/res2.sp). What
 is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ```

@@ -18,19 +18,23 @@ of the switch charge (cell headers).
 Two memory cells A and B share one node X per side. A's switch closes in the integrator's write phase, B's in the
 other phase; the inputs of the integrator are summed on a bus U per side that a pair of steering switches
 joins to X in A's write phase (delayed phase) and to the block's dump otherwise (complement of the delayed
-phase), so each input enters only while A writes. With J = 2 Ib on X:
+phase), so each input enters only while A writes. With 2 Ib on X (J and the common-mode feedforward, below):
 - A writes: s_A(n) = u(n) + s_A(n-1)  (B holds -s_A(n-1) and returns +s_A(n-1));
 - B writes: s_B = -s_A.
 A coefficient (k1, k2, a2, comparator) is an output copy: an NMOS device on a memory gate, ratio r of M (same
-L), cascoded, with its own cascoded PMOS bias r Ib, so the copy delivers -r s into its destination bus. A copy
-is read only in its owner's hold phase; its destination bus is steered so that this holds.
-Common mode: each integrator has a common-mode feedback (R7). X is always the diode node of the cell that
-writes, so two sense devices with gates on X+ and X-, each one finger of the memory device with its own
-cascode and drains joined, carry a fixed fraction of id+ + id- of the writing cell and no differential
-current; a PMOS mirror sets that current against a reference unit on a high-impedance node, which drives one
-small cascoded correction sink per side. The loop holds id+ + id- = 2 I_b within every write, so the memory
-bias is set by the sense ratio, and J carries 2 I_b plus the sinks' nominal current. The resonator benches
-print the common-mode decay.
+L), cascoded, with a cascoded PMOS half of r Ib from its integrator's mirror (below), so the copy delivers -r s
+into its destination bus. A copy is read only in its owner's hold phase; its destination bus is steered so that
+this holds.
+Common mode (R7; design review, Review of stage 3, D1): fed forward, with no loop inside any write. Each cell has
+a sense pair on its own memory gates (whole fingers of the memory device, each with its own cascode, drains
+joined), which carries a fixed fraction of its cell's id+ + id-. One wide-swing PMOS mirror per integrator (node
+cm) reads the sense of the cell that holds: NMOS switches on the dumps' phases steer each sense to cm or to a
+matched dummy diode, so cm reads A while B writes and B while A writes (both, tied to the dummy, in the
+non-overlap gaps). X per side gets J = I_b on vbp plus I_b units on cm, i.e. I_b + the held partner's common mode,
+so the writing cell writes I_b + its bus's common mode whatever its partner's (loop gain 0 instead of -1). The
+copies take their PMOS halves from the cm of the integrator that holds their cell while they are read, so the
+buses carry no common mode but the copies' mismatch to the mirror. The resonator benches read every writing
+cell's common mode at the end of its write (rows cm_cycle_alt, cm_cycle_left and res2's).
 
 ## Phases (sd_logic, R6)
 The bench drives `phi1`, `phi2` (T = 25 ns, each high 11.5 ns at the 50 % points, 1.0 ns gaps, 0.2 ns edges,

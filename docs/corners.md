@@ -137,6 +137,64 @@ res1_cm_cycle grown to the rails by the drawn co's wiring, the same capacitance 
 mended: listed as res1_drawn_crossings. res2 at the crossings reads as before within 0.014 % (its pole at sf_cold
 and sf_hot stays listed as res2_pole_sf).
 
+### The resonators with the common mode fed forward (stage 4)
+
+Each once, `signoff sim signoff/crossed.toml res1_imp|res2_imp --corner NAME --out FOLDER` on this stage's cells
+(design runs, commit named below): res1 drawn and extracted (capacitance, fingers merged) with the bias block,
+res2 on the schematic. Besides pole and radius, the benches now print the writing cells' common mode: cm_alt_ua,
+the idle two-phase alternation, and cm_left_pct, what a 20 uA common-mode impulse leaves a clock later (rows at
+the locked corners: 1 uA and 10 %; not judged here).
+
+res2 (commit e4930e5's cell):
+
+| crossing | pole % | radius | cm_alt uA | cm_left % | supply mA |
+|---|---|---|---|---|---|
+| ff_hot_lowv | 0.408 | 0.9972 | 1.52 | 3.37 | 1.075 |
+| ss_cold_highv | 0.001 | 1.0039 | 0.77 | 1.55 | 1.054 |
+| sf_cold | 0.398 | 1.0020 | 1.16 | 2.90 | 0.973 |
+| sf_hot | 0.426 | 0.9962 | 1.33 | 1.54 | 1.035 |
+| fs_cold | 0.029 | 1.0009 | 1.03 | 2.98 | 1.010 |
+| fs_hot | 0.123 | 0.9971 | 0.76 | 2.41 | 1.046 |
+| ss_hot_rclow | 0.178 | 0.9974 | 0.59 | 1.57 | |
+| ff_hot_rchigh | 0.298 | 0.9979 | 1.58 | 1.38 | |
+
+res2's pole is now within 0.5 % at sf_cold and sf_hot (0.507 / 0.517 % with the feedback): pending res2_pole_sf
+closes.
+
+The drawn res1 with its switch dummies at 0.63 of the switch (commit 7516586's cell, six crossings; the last two
+were stopped when the dummies changed):
+
+| crossing | pole % | radius | cm_alt uA | cm_left % |
+|---|---|---|---|---|
+| ff_hot_lowv | 0.191 | **0.9856** | 6.34 | 10.41 |
+| ss_cold_highv | 0.093 | 0.9994 | 3.79 | 1.12 |
+| sf_cold | 0.047 | 0.9977 | 12.31 | 6.86 |
+| sf_hot | 0.322 | **0.9874** | 11.39 | 9.02 |
+| fs_cold | 0.112 | 0.9977 | 12.36 | 5.79 |
+| fs_hot | 0.079 | 0.9925 | 8.74 | 11.27 |
+
+It works at fs_cold now (it stopped there with the feedback), but its radius fell below 0.99 at ff_hot_lowv and
+sf_hot. The feedforward units under their cascodes (near triode, cells/res1.sp) leak more on X than J's did, and the
+drawn wiring adds its own; the switch dummies' overcorrection is the lever that has cancelled such leaks since
+stage 2: at 0.68 of the switch sf_hot read 0.9944 and ff_hot 0.9964, at 0.72 0.9955 and 0.9990 (design runs,
+res1_imp). The cell keeps 0.72; its crossings:
+
+| crossing | pole % | radius | cm_alt uA | cm_left % | supply mA |
+|---|---|---|---|---|---|
+| ff_hot_lowv | 0.317 | 0.9969 | 6.32 | **12.41** | 5.031 |
+| ss_cold_highv | 0.059 | 1.0050 | 3.80 | 1.07 | 5.333 |
+| sf_cold | 0.092 | 1.0044 | 12.28 | 7.61 | 4.862 |
+| sf_hot | 0.190 | 0.9955 | 11.36 | 9.19 | 5.069 |
+| fs_cold | 0.061 | 1.0028 | 12.40 | 6.19 | 4.690 |
+| fs_hot | 0.136 | 0.9978 | 8.78 | **10.39** | 4.839 |
+| ss_hot_rclow | 0.197 | 0.9986 | 3.96 | 8.74 | 4.902 |
+| ff_hot_rchigh | 0.050 | 0.9973 | 7.29 | 3.30 | 5.423 |
+
+(commit 69a02b3's cell.) The drawn res1 works and meets pole and radius at every crossing: pending
+res1_drawn_crossings closes. The common mode that an impulse leaves a clock later passes 10 % at ff_hot_lowv and
+fs_hot (12.4 and 10.4 %; 3.7 to 6.9 % at the locked corners), and the idle alternation is 3.8 to 12.4 uA, as at
+the locked corners (pending cm_cycle_alt): listed (res1_cm_crossings).
+
 ## Each corner's own edges against the block benches' tt edges (review C5)
 
 Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and

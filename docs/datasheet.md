@@ -15,8 +15,9 @@ schematic, the extracted netlist or the model.
 ```
 The loop is the z^-1 -> -z^-2 image of a second-order lowpass loop: NTF = (1 + z^-2)^2, STF = z^-3, with
 k1 = 2, k2 = 1 (poles at fs/4 from integer mirror ratios), a1 = 1/5, a2 = 1/8. Each resonator is an LDI loop of
-two fully differential SI integrators, each integrator two memory cells writing on alternate phases; every cell
-removes its input's common mode within its write phase (review R7). The front end tracks the continuous input
+two fully differential SI integrators, each integrator two memory cells writing on alternate phases; each cell's
+common mode is fed forward (design review, Review of stage 3, D1): the writing cell writes its bias plus its bus's
+common mode whatever its partner's, with no loop inside a write (review R7's divergence cannot start). The front end tracks the continuous input
 current in phi1 and holds it in phi2 (a split memory device delivers a1 of it).
 
 ## Ports (top `cells/sinbpsi.sp`)
@@ -99,15 +100,16 @@ bench's parameter files of the run above), `python3 tools/plot_top.py build/sign
   OpenROAD flow's routed gate netlist of kit cells, without its wiring.
 - The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs at -40 and 85 C,
   passives against transistors) ran once per block outside CI, on the schematic (docs/corners.md); fe_step (and
-  fe_hd at sf_hot) also on the extracted front end, and res1_imp on the extracted res1, which stops working at
-  fs_cold and misses its pole at fs_hot and its radius at sf_hot (listed, res1_drawn_crossings).
+  fe_hd at sf_hot) also on the extracted front end, and res1_imp on the extracted res1 with the common mode fed
+  forward, which meets pole and radius at every crossing (0.32 % and 0.9955 at worst; design runs of this stage),
+  res2_imp on the schematic res2 (0.43 %, 0.996 at worst).
 - Noise: sampled thermal noise from .noise of each writing cell, referred to the input by the loop's weights (bench
   noise): an estimate, not a transient noise simulation. The model's SNDR draws each cell's noise as a seeded
   sequence of that size. Flicker noise is not counted.
 - The model rows (SNDR, IM3, the model against the extracted front end) come from the time-domain SI model with
   each cell's id(v), capacitance, tau, leak and noise swept per corner on the extracted cells, and the front end's
   hold step and its held gate's move with the input swept from the cell's own transients; it leaves out the
-  resonator cells' charge injection, mismatch, the common-mode loops, the front end's switch opening through p1's
+  resonator cells' charge injection, mismatch, the common mode, the front end's switch opening through p1's
   fall and its hold-phase output path (model/si.py).
 - Not drawn: res2, cmp, dac, bias and sd_logic's placement in the core; no top-level layout, no wiring between
   blocks, no pads, no ESD; no silicon.

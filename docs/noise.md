@@ -11,10 +11,11 @@ cells/res1.sp; a figure of the circuit kept comes from `signoff sim` itself.
 
 benches/res1_noise.sp sets each phase as DC levels, so that each of the four memory cells (A_P1, B_P1, A_Q1, B_Q1)
 is in turn the writing cell with everything that feeds its node X: J, the held cell, the copies into its bus (k1
-into P1, k2 into Q1), the common-mode feedback, the memory switch and, since stage 2, its gate capacitor. .noise of
-the differential gate voltage from 100 kHz to 50 GHz, times gm^2 / 4, is the figure per side (A^2 a write): half of
-one side's sampled current noise, since each side's gate holds half of the differential voltage's noise power
-(design review, Review of stage 3, D2). The weights below are applied to this figure as the bench does.
+into P1, k2 into Q1), the common-mode feedback (since stage 4 the feedforward), the memory switch and, since stage 2,
+its gate capacitor. .noise of the differential gate voltage from 100 kHz to 50 GHz, times gm^2 / 4, is the figure
+per side (A^2 a write): half of one side's sampled current noise, since each side's gate holds half of the
+differential voltage's noise power (design review, Review of stage 3, D2). The weights below are applied to this
+figure as the bench does.
 Referred to the modulator input (architecture, Budgets, Noise): P cells by 1/a1 (power x 25), Q cells by
 sqrt 2 / (k2 a1) (power x 50); white sampled noise puts 200 kHz / 20 MHz = 1/100 in band; the -6 dBFS tone is
 (140 uA)^2 / 2 = 9.8e-9 A^2 per side. The front end, the DAC, res2 and the bench's Rs are not in this count: the
@@ -186,3 +187,15 @@ res2's gates) took the switch's share down.
 Levers left, each with its cost: a boosted memory-switch drive in sd_logic, so that the memory devices can run at
 gm/ID 6 to 8 (attempt 3 above, 2 to 4 dB); k1 = 1, k2 = 2 (about 1 dB, changes the loop's coefficients); class-AB
 or rescaled cells with a larger a1 (a new architecture). None is inside 14 mW and this stage.
+
+## Stage 4: the common mode fed forward
+
+The common-mode feedback of each integrator (its sense on X, mirror, correction sinks) gave way to feedforward
+(design review, Review of stage 3, D1; cells/res1.sp): J per side is now I_b units on vbp plus I_b lvt units on
+the integrator's mirror node cm, each under a cascode of its own, and the senses sit on the memory gates. The
+sense and mirror noise is common to both sides; the units on cm add channel noise per side as J's did, at a
+higher gm per unit (lvt W=1.4 L=0.35 against J's W=4 L=1), and the correction sinks are gone. This was not one of
+the noise levers; its effect, on the same benches as before (res1 extracted, design runs at tt of this stage):
+res1_noise 49.12 dB (48.73 in the CI run on ce866cb), noise 48.74 dB (48.39), so no worse; the README's results
+table has the four corners from the CI run of this stage. The noise levers that the feedforward frees (P1's tau0,
+J's cascodes, gm/ID, the power left) are stage 4's second issue.

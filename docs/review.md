@@ -39,5 +39,5 @@ the corner named (extracted res1 where signoff/design.toml draws it); the CI run
 | D3 | res1_imp's cm_decay cannot fail. | cm_decay is gone; res1_imp and res2_imp read every writing cell's common-mode current at the end of its write (replicas on its gates and X) and print cm_alt_ua (the idle run's two-phase alternation) and cm_left_pct (what is left a clock after a 20 uA common-mode impulse): rows cm_cycle_alt, cm_cycle_left, res2_cm_cycle_alt, res2_cm_cycle_left, every locked corner. On the stage-3 res1 the row reads 64.15 uA and 24.5 % at ss_cold (design run): it sees the fault. | built. |
 | D4 | Q1's large-signal write is not benched. | res_step writes A_Q1 Q1's two real steps at -3 dBFS (the largest, 265 uA, and the one to Q1's peak, 230 uA, from the ideal loop's record), row res_settle_q (max 0.05 %). | built; misses (pending res_settle_q). |
 | D5 | signoff judges every modulator row "on the schematic". | Stage 5 (issue 15). | open. |
-| D6 | CI order: top started 13 to 18 minutes into the run. | The lock's first row is power (copied from the lock). | see the README's CI run. |
+| D6 | CI order: top started 13 to 18 minutes into the run. | The lock's first row is power (copied from the lock): in the CI run on bb8c6d8 top started with fe_step when the sign-off began (18:11:30) and ran 33 minutes; pending ci_order closed. That run took about 62 minutes with the heavier stage-4 benches (pending ci_time). | closed (ci_order); the run's time is open. |
 | D7 | Cell headers carry run figures and stale claims; documents speak of a role. | res1.sp and res2.sp headers rewritten: function, ports, topology, bias, each size's reason beside its device, no run figures; docs/noise.md and fe_sh.sp name the bench, not a role. The other cells' headers are stage 5's. | done for res1 and res2. |

@@ -42,13 +42,11 @@ Both first draw the core (`make gds`: layout/core.py writes build/gds/fe_sh.gds 
 fingers) and run the logic's flow (`make logic-netlist`: flow/sd_logic on sky130hd, its routed netlist written
 as SPICE), then run `signoff run` on signoff/sinbpsi.toml (the modulator's rows, kind `models`) and, beside it,
 on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and one row on each drawn cell alone).
-`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit ce866cb with an empty HOME it
-exited 0 in 48 minutes on 8 cores (`make test` 2858 s; 2843 s on 9f6fea8 and 3001 s on 78aef53, with two design
-runs in the idle scheduling class beside the latter, the same figures), within the 60 the project allows. Its
-longest part is the top bench (28.9 minutes at tt), which signoff starts after the rows before power (pending
-ci_order): 18.5 minutes in (21.8 on 78aef53).
-The modulator's run takes one job a core, and the drawn cells' runs wait in the idle scheduling class for the cores
-it leaves idle (Makefile); the run on 46aa495, with one job more and the drawn runs niced, took 73 minutes.
+`.ci/run` installs what it uses and calls `make test`: on a clean clone of commit 69667a9 with an empty HOME it
+exited 0 in 60 minutes on 8 cores (`make test` 3587 s), at the 60 the project allows (pending ci_time: the run on
+bb8c6d8 ran past them). The top bench starts first (the lock's first row is power; 33 minutes at tt), the
+modulator's sign-off took 2452 s, and the drawn cells' runs, which wait in the idle scheduling class for the cores
+it leaves idle (Makefile), ended about 14 minutes after it.
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,
@@ -61,8 +59,8 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit ce866cb
-with an empty HOME (`make test`, 2858 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
+Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 69667a9
+with an empty HOME (`make test`, 3587 s), whose modulator sign-off (`signoff run signoff/sinbpsi.toml`, kind
 `models`) simulated fe_sh and res1 as extracted (capacitance, fingers merged) and the other blocks as schematic;
 signoff marks such rows "on the schematic", since bias, res2, cmp and dac have no layout. It ended `SIGNOFF OPEN`
 (every miss on the pending list); signoff/fe_sh.toml and signoff/res1.toml ended `SIGNOFF PASS`.
@@ -71,44 +69,52 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| power | top.power_mw | <= 14 mW (tt) | 13.02 | | | | met, fe_sh and res1 extracted, sd_logic from the flow |
+| power | top.power_mw | <= 14 mW (tt) | 13.04 |  |  |  | met, fe_sh and res1 extracted, sd_logic from the flow |
 | fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
 | fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.29 | -60.23 | -61.48 | -61.78 | met, fe_sh extracted |
 | fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.46 | -67.06 | -59.73 | -70.34 | met, fe_sh extracted |
-| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.134 | 0.338 | 0.033 | 0.271 | met, res1 extracted |
-| res1_radius | res1_imp.radius | >= 0.99 | 0.9969 | 0.9930 | 1.0004 | 0.9904 | met, res1 extracted |
-| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.228 | 0.226 | 0.171 | 0.343 | met (schematic res2) |
-| res2_radius | res2_imp.radius | >= 0.99 | 1.0005 | 0.9942 | 0.9975 | 0.9987 | met (schematic res2) |
-| mod_sndr | model.sndr_db | >= 56 dB | 47.62 | 48.18 | 48.75 | 46.81 | open: thermal noise |
-| mod_im3 | model.im3_dbc | <= -56 dBc | -66.10 | -65.34 | -67.81 | -64.60 | met (model) |
-| model_hd3 | model.hd3_err_db | <= 3 dB | 2.68 | 3.01 | 3.20 | 1.59 | open at ss_hot, ss_cold after three recorded attempts |
-| thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 48.39 | 49.18 | 49.55 | 47.77 | open |
-| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 48.73 | 49.50 | 49.91 | 48.09 | open |
-| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.095 | 0.229 | 0.086 | 0.021 | open on the drawn res1: the common-mode loop's node co slowed by its wiring (schematic 0.0155 at tt) |
+| res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.002 | 0.178 | 0.000 | 0.057 | met, res1 extracted |
+| res1_radius | res1_imp.radius | >= 0.99 | 1.0014 | 0.9984 | 1.0026 | 0.9990 | met, res1 extracted |
+| res2_pole | res2_imp.pole_err_pct | <= 0.5 % | 0.192 | 0.159 | 0.057 | 0.311 | met (schematic res2) |
+| res2_radius | res2_imp.radius | >= 0.99 | 1.0012 | 0.9964 | 1.0002 | 0.9987 | met (schematic res2) |
+| mod_sndr | model.sndr_db | >= 56 dB | 47.98 | 49.01 | 49.15 | 47.35 | open: thermal noise; out_of_reach in the lock |
+| mod_im3 | model.im3_dbc | <= -56 dBc | -67.36 | -66.26 | -67.78 | -66.16 | met (model) |
+| model_hd3 | model.hd3_err_db | <= 3 dB | 2.73 | 3.39 | 3.20 | 1.83 | open at ss_hot, ss_cold after three recorded attempts |
+| thermal_snr (project, C1) | noise.thermal_snr_db | >= 58.5 dB | 48.75 | 49.88 | 50.02 | 48.23 | open |
+| res1_snr (project, R5) | res1_noise.thermal_snr_db | >= 58.5 dB | 49.12 | 50.27 | 50.42 | 48.59 | open |
+| res_settle (project, R4) | res_step.settle_err_pct | <= 0.05 % | 0.0077 | 0.0113 | 0.0117 | 0.0037 | met, res1 extracted |
+| res_settle_q (project, D4) | res_step.settle_q_err_pct | <= 0.05 % | 0.264 | 0.181 | 0.263 | 0.225 | open: the settled reference's input moves (pending) |
+| cm_cycle_alt (project, D3) | res1_imp.cm_alt_ua | <= 1 uA | 2.12 | 3.94 | 5.39 | 7.27 | open: the copies' common-mode error (pending) |
+| cm_cycle_left (project, D3) | res1_imp.cm_left_pct | <= 10 % | 3.11 | 7.87 | 5.36 | 3.11 | met, res1 extracted |
+| res2_cm_cycle_alt (project, D3) | res2_imp.cm_alt_ua | <= 1 uA | 0.31 | 0.60 | 0.87 | 1.57 | open at ff_hot (pending) |
+| res2_cm_cycle_left (project, D3) | res2_imp.cm_left_pct | <= 10 % | 2.44 | 1.59 | 3.29 | 1.48 | met |
 | fe_floor (project) | fe_hd.floor_dbc | <= -90 dBc | -116.2 | -115.0 | -117.1 | -107.6 | met |
 | fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | 0.031 | 0.010 | 0.005 | 0.179 | met, fe_sh extracted |
-| top_notch (project) | top.notch_db | >= 30 dB (tt) | 46.51 | | | | met |
-| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 62.70 | | | | printed, not binding |
+| top_notch (project) | top.notch_db | >= 30 dB (tt) | 47.19 |  |  |  | met |
+| top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 63.47 |  |  |  | printed, not binding |
 | r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.144 | 0.216 | 0.209 | 0.115 | met |
 | cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 1.18 | 1.32 | 1.30 | 1.12 | met |
 | cmp_offset (project) | cmp_offset.offset_hyst_q2_ua, worst of 30 samples | <= 1.4 uA | 0.82 | 0.51 | 0.35 | 1.05 | met |
 | dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |
 | logic rows (project) | logic_rtl.logic_failures; logic_flow slack slow / fast, drc_count | 0; >= 0 ns; 0 | 0 failures; setup 5.814 / 8.197 ns, hold 0.659 / 1.676 ns; 0 DRC | | | | met (one run: the flow's own slow and fast corners) |
 | fe_sh drawn (signoff/fe_sh.toml) | drc, lvs, pex; fe_step_alone.settle_err_pct | clean; <= 0.1 % | clean; 0.0000 | 0.0000 | 0.0000 | 0.0000 | `SIGNOFF PASS` |
-| res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.127 | 0.156 | 0.053 | 0.236 | `SIGNOFF PASS` |
+| res1 drawn (signoff/res1.toml) | drc, lvs, pex; res1_imp_alone.pole_err_pct | clean; <= 0.5 % | clean; 0.092 | 0.130 | 0.031 | 0.242 | `SIGNOFF PASS` |
 
-Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 47.8 dB at ff_hot, the worst
-corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (47.9 to 49.7 dB alone, the front end
-66 dB, res2 71 dB). docs/noise.md writes the bound and the recorded attempts; the row stays open with its best
-figure. The model's SNDR takes its thermal part from the same cells' .noise, labelled an estimate, and reads
-46.8 to 48.8 dB (62.3 to 64.5 dB without thermal noise, where the front end's HD3 folded into the band caps it).
-The resonators' pole and radius are fitted to the response less a run without impulse over the same 100 clocks
-(docs/failures.md, The impulse benches' baseline): the earlier read, against the two samples before the impulse,
-had failed the drawn res1 alone at the slow corners (2.23 % at ss_cold) on an idle wander of its output.
-The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
-transistors) were run once per block outside CI: docs/corners.md, with what failed and what was mended. The drawn
-res1 stops working at fs_cold (its common-mode cycle grows to the rails with co's wiring) and misses its pole at
-fs_hot and its radius at sf_hot, where its schematic meets: listed (res1_drawn_crossings), not mended.
+Thermal noise, the design's principal risk: the whole loop's count (bench noise) gives 48.2 dB at ff_hot, the worst
+corner, against the 58.5 dB that the SNDR row needs from it; res1 decides it (48.6 to 50.4 dB alone). docs/noise.md
+writes the bound (56 dB at F 1.5 and tau0 0.8 ns, design review D2) and the recorded attempts; the row stays open
+with its best figure, and mod_sndr carries out_of_reach in the lock. The model's SNDR takes its thermal part from
+the same cells' .noise, labelled an estimate, and reads 47.4 to 49.2 dB.
+The resonators' common mode is fed forward (design review, Review of stage 3, D1; cells/res1.sp): each write's
+common mode is its bias plus its bus's, so no loop rides a write. The rows cm_cycle_left (a 20 uA impulse leaves
+3.1 to 7.9 % a clock later) and res_settle (0.004 to 0.012 % on the drawn res1, 0.095 to 0.229 % with the
+feedback) are met; cm_cycle_alt misses (2.1 to 7.3 uA against 1 uA: what the copies' PMOS halves miss of their
+NMOS halves' common mode is written into one cell of each integrator and not the other), and so does res_settle_q
+(0.18 to 0.26 %: most of it is the settled reference's input moving over its 100 ns), both listed with their
+attempts. The crossings of the specification's ranges (ff 85 C 1.7 V, ss -40 C 1.9 V, sf and fs, passives against
+transistors) were run once per block outside CI: docs/corners.md. The drawn res1 with the feedforward works and
+meets pole and radius at every crossing (it stopped at fs_cold with the feedback); its impulse residue passes 10 %
+at two crossings (listed).
 
 The top bench converts a -6 dBFS tone at fs/4 + 39 kHz in transistors (fe_sh, res1, res2, cmp, dac, bias and
 sd_logic's kit-cell transistors) and its bitstream shows the notch at 10 MHz, close to the ideal loop's
@@ -120,8 +126,8 @@ sd_logic's kit-cell transistors) and its bitstream shows the notch at 10 MHz, cl
 SNDR rest on the two in-band bins beside the tone in a 1024-point record, so they scatter by several dB between
 runs that differ only numerically (benches/top.sp); the tone's HD3 folds outside the band there.
 
-Block currents at tt (the run above): res1 5.23 mA (res1_imp), res2 1.02 mA (res2_imp), dac 0.19 mA and cmp
-0.03 mA (their headers); the whole modulator, sd_logic and Iref included, draws 7.23 mA (top: 13.02 mW at 1.8 V).
+Block currents at tt (the run above): res1 5.20 mA (res1_imp), res2 1.07 mA (res2_imp), dac 0.19 mA and cmp
+0.03 mA (their headers); the whole modulator, sd_logic and Iref included, draws 7.24 mA (top: 13.04 mW at 1.8 V).
 What is not met, with its reason, is in `signoff/pending`; the review table is `docs/review.md`.
 
 ## Repository

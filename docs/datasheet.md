@@ -37,34 +37,39 @@ memory-switch phases p1, p2 and the delayed steering phases p1d, p2d (and comple
 order of their edges (review R6) is held by kit delay cells and set-reset stages that the RTL instantiates.
 
 ## Results
-All from the CI run on a clean clone of commit ce866cb (`.ci/run`, `make test` 2858 s), unless the row says otherwise.
+All from the CI run on a clean clone of commit 69667a9 (`.ci/run`, `make test` 3587 s), unless the row says otherwise.
 "extracted": fe_sh and res1 as drawn, capacitance extracted; the other blocks schematic. Limits are the
 specification's; the project's own rows are marked.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | basis |
 |---|---|---|---|---|---|---|
-| power (mW) | <= 14 | 13.02 | | | | transistors, top bench, with the drawn cells extracted and the flow's sd_logic |
+| power (mW) | <= 14 | 13.04 |  |  |  | transistors, top bench, with the drawn cells extracted and the flow's sd_logic |
 | front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted |
 | front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.29 | -60.23 | -61.48 | -61.78 | extracted |
 | front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.46 | -67.06 | -59.73 | -70.34 | extracted, mismatch |
-| res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.134 / 0.9969 | 0.338 / 0.9930 | 0.033 / 1.0004 | 0.271 / 0.9904 | extracted |
-| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.228 / 1.0005 | 0.226 / 0.9942 | 0.171 / 0.9975 | 0.343 / 0.9987 | schematic |
-| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.62 | 48.18 | 48.75 | 46.81 | model; NOT MET (thermal noise, an estimate from .noise) |
-| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -66.10 | -65.34 | -67.81 | -64.60 | model |
-| model against the extracted front end, HD3 (dB) | <= 3 | 2.68 | 3.01 | 3.20 | 1.59 | model; NOT MET at ss_hot and ss_cold (three recorded attempts) |
-| stretch: SNDR >= 62 dB, IM3 <= -62 dBc | printed | 47.62, -66.10 | 48.18, -65.34 | 48.75, -67.81 | 46.81, -64.60 | model; SNDR not met |
-| whole-loop thermal SNR (dB, project) | >= 58.5 | 48.39 | 49.18 | 49.55 | 47.77 | .noise, extracted; NOT MET |
-| bitstream notch (dB, project) | >= 30 | 46.51 | | | | transistors, 1024 clocks, the drawn cells extracted |
+| res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.002 / 1.0014 | 0.178 / 0.9984 | 0.000 / 1.0026 | 0.057 / 0.9990 | extracted |
+| res2 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.192 / 1.0012 | 0.159 / 0.9964 | 0.057 / 1.0002 | 0.311 / 0.9987 | schematic |
+| modulator SNDR, -6 dBFS, 200 kHz (dB) | >= 56 | 47.98 | 49.01 | 49.15 | 47.35 | model; NOT MET (thermal noise, an estimate from .noise; out_of_reach in the lock) |
+| modulator IM3, 2 x 0.25 IDAC (dBc) | <= -56 | -67.36 | -66.26 | -67.78 | -66.16 | model |
+| model against the extracted front end, HD3 (dB) | <= 3 | 2.73 | 3.39 | 3.20 | 1.83 | model; NOT MET at ss_hot and ss_cold (three recorded attempts) |
+| whole-loop thermal SNR (dB, project) | >= 58.5 | 48.75 | 49.88 | 50.02 | 48.23 | .noise, extracted; NOT MET |
+| bitstream notch (dB, project) | >= 30 | 47.19 |  |  |  | transistors, 1024 clocks, the drawn cells extracted |
 | sd_logic edge margin R6 (ns, project) | >= 0.05 | 0.144 | 0.216 | 0.209 | 0.115 | the flow's routed netlist |
 | comparator offset + hysteresis at Q2 (uA, project) | <= 1.4 | 0.82 | 0.51 | 0.35 | 1.05 | schematic, mismatch |
 | comparator decision at 0.5 uA (ns, project) | <= 2 | 1.18 | 1.32 | 1.30 | 1.12 | schematic |
 | DAC settling (ns, project) | <= 3 | 0.57 | 1.08 | 0.66 | 0.38 | schematic |
-| resonator large-signal settling (%, project) | <= 0.05 | 0.095 | 0.229 | 0.086 | 0.021 | extracted; NOT MET (the common-mode loop's node co slowed by its wiring; schematic 0.0155 at tt) |
+| resonator large-signal settling, P1 (%, project) | <= 0.05 | 0.0077 | 0.0113 | 0.0117 | 0.0037 | extracted |
+| resonator large-signal settling, Q1 (%, project) | <= 0.05 | 0.264 | 0.181 | 0.263 | 0.225 | extracted; NOT MET (the settled reference's input moves: pending) |
+| res1 common-mode alternation (uA per side, project) | <= 1 | 2.12 | 3.94 | 5.39 | 7.27 | extracted; NOT MET (the copies' common-mode error) |
+| res1 common mode left a clock after 20 uA (%, project) | <= 10 | 3.11 | 7.87 | 5.36 | 3.11 | extracted |
+| res2 common-mode alternation (uA per side, project) | <= 1 | 0.31 | 0.60 | 0.87 | 1.57 | schematic; NOT MET at ff_hot |
+| res2 common mode left a clock after 20 uA (%, project) | <= 10 | 2.44 | 1.59 | 3.29 | 1.48 | schematic |
 | front end's own numerical floor (dB, project) | <= 0.5 | 0.031 | 0.010 | 0.005 | 0.179 | extracted |
 
-Area of the drawn cells (signoff's lvs): fe_sh 4794 um2 (69 x 70 um), res1 45672 um2 (120 x 383 um, its eight
-gate MIM capacitors 8.2 pF together). Supply current at tt: res1 5.23 mA (res1_imp), the whole modulator 7.23 mA
-(top, 13.02 mW). The resonators' pole and radius are fitted to the response less a run without impulse
+Area of the drawn cells (signoff's lvs): fe_sh 4794 um2 (69 x 70 um), res1 53774 um2 (126 x 427 um, its eight
+gate MIM capacitors 8.2 pF together, and vbpc's 10 pF MOS capacitor). Supply current at tt: res1 5.20 mA
+(res1_imp), res2 1.07 mA (res2_imp), the whole modulator 7.24 mA (top, 13.04 mW). The resonators' pole and radius
+are fitted to the response less a run without impulse
 (docs/failures.md, The impulse benches' baseline). Logic: 0 failures of the Verilator bench; the flow's setup
 slack 5.81 / 8.20 ns and hold slack 0.66 / 1.68 ns at its slow and fast corners, 0 routing DRC. What is not met is listed with its reason in
 `signoff/pending`.
@@ -88,8 +93,9 @@ Layout of the drawn core, fe_sh (left) and res1 (right; its eight gate MIM capac
 
 ![fe_sh](layout_fe_sh.png) ![res1](layout_res1.png)
 
-Generators: `python3 tools/plot_datasheet.py build/signoff/sinbpsi/spec/model docs` (HD3, SNDR; from the model
-bench's parameter files of the run above), `python3 tools/plot_top.py build/signoff/sinbpsi/spec/top/tt`
+Generators: `python3 tools/plot_datasheet.py build/signoff/sinbpsi/spec/model docs` (HD3 from the model
+bench's parameter files of the run above; the SNDR curve is still the one drawn from the CI run on ce866cb's, as its
+model runs were not redone at this stage), `python3 tools/plot_top.py build/signoff/sinbpsi/spec/top/tt`
 (spectrum), `make layout-png` (layout).
 
 ## What was simulated and what was not

@@ -44,18 +44,18 @@ CELLS = {
 }
 
 
-def samples(data, mode):
-    """Once-a-clock samples of one run's differential or common-mode output; data: the run's wrdata table."""
+def samples(data):
+    """Once-a-clock samples of one run's differential output; data: the run's wrdata table."""
     t, ip, inn = data[:, 0], data[:, 1], data[:, 3]
-    y = (ip - inn) / 2 if mode == "diff" else (ip + inn) / 2
+    y = (ip - inn) / 2
     n = np.arange(int((t[-1] - T0) / T) + 1)
     return np.interp(T0 + n * T, t, y)
 
 
-def response(run, none, mode, count):
+def response(run, none, count):
     """The run's samples less the idle run's (paths and wrdata tables), from the first that carries the
     response."""
-    s, s0 = samples(run[1], mode), samples(none[1], mode)
+    s, s0 = samples(run[1]), samples(none[1])
     if len(s0) < len(s):
         raise SystemExit(f"{none[0]}: {len(s0)} clocks, shorter than {run[0]} ({len(s)})")
     y = s - s0[:len(s)]
@@ -83,6 +83,12 @@ def writes(data, cells):
     return out
 
 
+def idle_stretch(t, v):
+    """The writes of the idle run's steady stretch (IDLE_FROM to IDLE_TO): their end times and values."""
+    keep = (t >= IDLE_FROM) & (t <= IDLE_TO)
+    return t[keep], v[keep]
+
+
 def common_mode(run, res):
     """Prints cm_alt_ua, cm_left_pct, cm_imp_write_ua and the cells' idle means; False if it cannot."""
     cells, (imp_cell, imp_end) = CELLS[res]
@@ -97,9 +103,8 @@ def common_mode(run, res):
         seq = []
         for name, ig, _ in cells:
             if ig == integ:
-                t, v = idle[name]
-                keep = (t >= IDLE_FROM) & (t <= IDLE_TO)
-                seq += list(zip(t[keep], v[keep], [name] * int(keep.sum())))
+                t, v = idle_stretch(*idle[name])
+                seq += list(zip(t, v, [name] * len(t)))
         seq.sort()
         names = [s[2] for s in seq]
         if len(seq) < 20 or any(a == b for a, b in zip(names, names[1:])):
@@ -130,9 +135,7 @@ def common_mode(run, res):
         print("common mode: the impulse's write is not in the run", file=sys.stderr)
         return False
     for name, _, _ in cells:
-        t, v = idle[name]
-        keep = (t >= IDLE_FROM) & (t <= IDLE_TO)
-        print(f"cm_mean_{name.lower()}_ua = {1e6 * np.mean(v[keep]):.3f}")
+        print(f"cm_mean_{name.lower()}_ua = {1e6 * np.mean(idle_stretch(*idle[name])[1]):.3f}")
     print(f"cm_alt_ua = {1e6 * max(alt):.4f}")
     print(f"cm_imp_write_ua = {1e6 * own:.4f}")
     print(f"cm_left_pct = {100 * max(left) / CM_AMP:.4f}")
@@ -148,7 +151,7 @@ def main():
         return path, np.loadtxt(path)
 
     none = table("imp_none.txt")
-    y = response(table("imp_diff.txt"), none, "diff", NFIT)
+    y = response(table("imp_diff.txt"), none, NFIT)
     if len(y) < NFIT:
         print(f"only {len(y)} samples of the response", file=sys.stderr)
         return 1

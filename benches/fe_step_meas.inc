@@ -1,5 +1,5 @@
-* fe_step_meas.inc: fe_step's stimulus, load ammeters and read-out, shared by fe_step (fe_sh in the modulator's
-* surroundings: bias block, res1's P1 replica) and fe_step_alone (fe_sh alone, ideal bias and load).
+* fe_step_meas.inc: fe_step's stimulus, load ammeters and read-out, shared by fe_step (fe_sh with the bias block
+* alone on the bias lines and res1's P1 replica as load) and fe_step_alone (fe_sh alone, ideal bias and load).
 * A step of Ibias/2 per side at 97.95 ns (during phi1); the held output is read at the end of the following
 * holds: after one write (124.9 ns) and after forty (1099.9 ns, settled); settle_err_pct is their difference
 * over a1 times the step.

@@ -23,7 +23,7 @@
 * only after the memory switches have opened. inv_6 on p1db: inv_4 left its rise at 0.43 ns (tt) and 0.63 ns
 * (ss_cold) on 109 fF.
 *
-* Edge order of review finding R6, in one clock (50 % points), tt:
+* Edge order of review finding R6, in one clock (50 % points), tt, on the first cut's switch loads:
 *   p1 rises; p1d rises 0.23 ns later and p1db falls 0.25 ns after p1d (dumps open after the steering closes);
 *   p1 falls and the phi1 memory switches open; p1db rises 0.25 ns later and the dumps close; p1d falls 0.17 ns
 *   after that (steering opens, the comparator regenerates); p2 rises 1.0 ns after p1 falls (bench phases);
@@ -35,13 +35,16 @@
 * Margins (bench logic_edges; a switch counts as open below 0.5 V on its gate, a steering gate as moving once
 * it leaves 90 % of vdd; r6_margin_min is the least of: memory switch open to steering moving, memory switch
 * open to dump closing, each for both phases, and one phase's steering open to the other phase's memory
-* switches closing). Locked corners (signoff sim signoff/sinbpsi.toml) and crossings (signoff/crossed.toml):
+* switches closing), all on the first cut's switch loads (Loads, below). On the present loads r6_margin_min
+* falls below the row's 0.05 ns at tt and ff_hot; the four locked corners' margins are withdrawn (pending
+* r6_loads).
+* Locked corners (signoff sim signoff/sinbpsi.toml) and crossings (signoff/crossed.toml):
 *   corner         p1d delay    p2d delay    p1db MBB     p2db MBB     memory open to   r6_margin_min
 *                  rise/fall    rise/fall    rise/fall    rise/fall    dump closing
-*   tt             0.23/0.42    0.24/0.41    0.25/0.17    0.18/0.17    0.14 ns          0.14 ns (p2 off to p2db)
-*   ff_hot         0.18/0.34    0.19/0.32    0.18/0.12    0.13/0.12    0.12 ns          0.12 ns (p2 off to p2db)
-*   ss_cold        0.32/0.60    0.33/0.58    0.36/0.24    0.26/0.24    0.21 ns          0.21 ns (p1d off to p2 on)
-*   ss_hot         0.34/0.59    0.35/0.57    0.34/0.24    0.25/0.24    0.22 ns          0.22 ns (p2 off to p2db)
+*   tt             0.23/0.42    0.24/0.41    0.25/0.17    0.18/0.17    withdrawn        withdrawn
+*   ff_hot         0.18/0.34    0.19/0.32    0.18/0.12    0.13/0.12    withdrawn        withdrawn
+*   ss_cold        0.32/0.60    0.33/0.58    0.36/0.24    0.26/0.24    withdrawn        withdrawn
+*   ss_hot         0.34/0.59    0.35/0.57    0.34/0.24    0.25/0.24    withdrawn        withdrawn
 *   ff_hot_lowv    0.22/0.40    0.22/0.38    0.22/0.15    0.16/0.15    0.14 ns          0.14 ns (p2 off to p2db)
 *   ss_cold_highv  0.24/0.46    0.25/0.44    0.27/0.18    0.19/0.18    0.15 ns          0.15 ns (p2 off to p2db)
 *   sf_cold        0.27/0.56    0.28/0.54    0.31/0.20    0.22/0.19    0.22 ns          0.22 ns (p2 off to p2db)
@@ -50,13 +53,14 @@
 *   fs_hot         0.28/0.46    0.28/0.43    0.28/0.21    0.22/0.20    0.14 ns          0.14 ns (p2 off to p2db)
 *   (MBB: p1db falls that long after p1d rises / rises that long before p1d falls.) The fall delay of p1d is
 *   0.15 to 0.29 ns longer than its rise (the latch's nor2 pulls up through two series PMOS).
-* Edges on the real loads (10 to 90 %, tt): p1 0.32 up / 0.15 down, p1d 0.31 / 0.18, p1db 0.30 / 0.20,
+* Edges on the first cut's loads (10 to 90 %, tt): p1 0.32 up / 0.15 down, p1d 0.31 / 0.18, p1db 0.30 / 0.20,
 * p2 0.26 / 0.13, p2d 0.27 / 0.17, p2db 0.29 / 0.18 ns; ss_cold up to 0.46 / 0.24 ns. The memory switches open
 * on the fast (falling) edge of p1, p2.
 *
-* Loads (bench logic_edges), gate width of the nfet_01v8_lvt switches at 1.64 fF per um, counted in fe_sh, res1,
-* res2 (switch widths as they stand while res1 and res2 are reworked: memory switches W = 1 with half-W dummies,
-* steering and dump W = 10 in res1, W = 4 in res2), cmp and dac:
+* Loads (bench logic_edges), the first cut's: gate width of the nfet_01v8_lvt switches at 1.64 fF per um, counted
+* in fe_sh, res1, res2 (switch widths of the first cut: memory switches W = 1 with half-W dummies, steering and
+* dump W = 10 in res1, W = 4 in res2), cmp and dac. The cells' switches have grown since (fe_sh's and res1's
+* memory switches at W = 8), so the top loads p1, p2, p1db and p2db more than this list:
 *   p1    fe_sh SG 2 x 2 + res1 4 x 1 + res2 4 x 1                                  = 12 um, 20 fF
 *   p2    res1 4 x 1 + res2 4 x 1                                                   =  8 um, 13 fF
 *   p1d   fe_sh SY 2 x 2 + res1 2 x 10 + res2 2 x 4 + cmp clock inverter 1 + 2      = 35 um, 57 fF
@@ -66,8 +70,8 @@
 *   y1, y1b, y2, y2b: one skewed inverter in dac each (1 + 0.42 um), 2.3 fF; dout: the output pin.
 *   The bench adds 20 fF of wiring on each phase and 5 fF on each y.
 *
-* Current drawn: 42 uA at tt, 45 uA at ff_hot, 39 uA at ss_cold with the switch loads (bench logic_edges,
-* figure idd_ua).
+* Current drawn: 42 uA at tt, 45 uA at ff_hot, 39 uA at ss_cold with the first cut's switch loads (bench
+* logic_edges, figure idd_ua).
 * Switches: none (logic only; the switches driven from here state their own overdrive).
 * Size: 166 transistors (the kit cells flattened finger by finger), against 646 before; a 100 ns transient of
 * bench logic_edges (10 ps step, tt) takes 20 s of CPU against 99 s before. Distinct edges a clock: six a phase

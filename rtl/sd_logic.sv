@@ -19,9 +19,10 @@
 // x = not e; u = nor(x, w) and w = nor(e, u) form a set-reset latch, pd = not u, pdb = not w. u and w are never
 // high together, so pd and pdb are never low together (make before break of the dumps, by the latch's order).
 // The delay cell keeps the dumps shut until the memory switches (p1, p2) have opened. Margins: bench
-// logic_edges (row r6_margin) on the routed netlist of this RTL (signoff sim, one corner each): r6_margin_min
-// 0.144 ns at tt, 0.209 ns at ss_cold, 0.115 ns at ff_hot, as on cells/sd_logic.sp. The attribute dont_touch = 1
-// reaches OpenROAD, whose Verilog reader takes it as the instance's dont_touch (a string value stops it).
+// logic_edges (row r6_margin) on the routed netlist of this RTL: met on the bench's switch loads, which are the
+// first cut's; on the present loads the margin falls below 0.05 ns at tt and ff_hot (pending r6_loads). The attribute
+// dont_touch = 1 reaches OpenROAD, whose Verilog reader takes it as the instance's dont_touch (a string value
+// stops it).
 //
 // The register, reset and output drivers are behavioural: synthesis maps them (their timing is the flow's;
 // no analog order rests on them). The latch is the kit's latch with a clear (below).

@@ -70,7 +70,7 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 | row | figure (bench) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | power | top.power_mw | <= 14 mW (tt) | 13.04 |  |  |  | met, fe_sh and res1 extracted, sd_logic from the flow |
-| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted |
+| fe_settle | fe_step.settle_err_pct | <= 0.1 % | 0.0012 | 0.0045 | 0.0004 | 0.0031 | met, fe_sh extracted, bias block alone on the bias lines |
 | fe_hd3 | fe_hd.hd3_dbc | <= -60 dBc | -62.29 | -60.23 | -61.48 | -61.78 | met, fe_sh extracted |
 | fe_hd2 | fe_hd.hd2_dbc, worst of 30 samples | <= -55 dBc | -64.46 | -67.06 | -59.73 | -70.34 | met, fe_sh extracted |
 | res1_pole | res1_imp.pole_err_pct | <= 0.5 % | 0.002 | 0.178 | 0.000 | 0.057 | met, res1 extracted |
@@ -92,7 +92,7 @@ ff_hot 1.9 V 85 C. Rows with samples give the worst of 30 fixed-seed mismatch sa
 | fe_num (project, C5) | fe_num.hd3_diff_db | <= 0.5 dB | 0.031 | 0.010 | 0.005 | 0.179 | met, fe_sh extracted |
 | top_notch (project) | top.notch_db | >= 30 dB (tt) | 47.19 |  |  |  | met |
 | top_sndr (stretch, indicative) | top.sndr_indicative_db | >= 56 dB (tt) | 63.47 |  |  |  | printed, not binding |
-| r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns | 0.144 | 0.216 | 0.209 | 0.115 | met |
+| r6_margin (project, R6) | logic_edges.r6_margin_min_ns | >= 0.05 ns |  |  |  |  | open: measured with the first cut's switch loads; on the present loads it fails 0.05 ns at tt and ff_hot (pending r6_loads) |
 | cmp_decision (project) | cmp_check.decision_small_max_ns | <= 2 ns | 1.18 | 1.32 | 1.30 | 1.12 | met |
 | cmp_offset (project) | cmp_offset.offset_hyst_q2_ua, worst of 30 samples | <= 1.4 uA | 0.82 | 0.51 | 0.35 | 1.05 | met |
 | dac_settle (project) | dac_check.settle_max_ns | <= 3 ns | 0.57 | 1.08 | 0.66 | 0.38 | met |

@@ -25,13 +25,16 @@ shortest bench ran once at each, as `signoff sim signoff/crossed.toml BENCH --co
 | delay cell | tt | ss_hot | ss_cold | ff_hot | ff_hot_lowv | ss_cold_highv | sf_cold | sf_hot | fs_cold | fs_hot | ss_hot_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | dlygate4sd3_1 (first cut) | 0.187 | 0.103 | 0.127 | 0.302 | 0.242 | 0.224 | **-0.053** | **0.041** | 0.168 | 0.132 | 0.103 | 0.302 |
-| dlygate4sd2_1 (now) | 0.144 | 0.216 | 0.209 | 0.115 | 0.144 | 0.152 | 0.219 | 0.197 | 0.134 | 0.142 | 0.216 | 0.115 |
+| dlygate4sd2_1 (now) | withdrawn | withdrawn | withdrawn | withdrawn | 0.144 | 0.152 | 0.219 | 0.197 | 0.134 | 0.142 | withdrawn | withdrawn |
 
+Both rows are on the bench's switch loads, which are the first cut's. On the present loads the margin fails
+0.05 ns at tt and ff_hot, so dlygate4sd2_1's figures at the four locked corners, and at the passives' crossings
+that read as two of them, are withdrawn (pending r6_loads); no crossing has been run on the present loads.
 Failed and mended: at sf_cold p1d fell 0.87 ns after p1 and was still above 0.5 V when p2 rose (the fall runs
-through NMOS pull-downs, slow there, while the bench's gap is 1.0 ns). The shorter delay cell mends it at every
-corner (sd_logic's header has the whole table; docs/failures.md). Runs: logic_edges on signoff/sinbpsi.toml at the
-four corners and on signoff/crossed.toml at the eight crossings, before and after the change. sd_logic has no
-passives, so the passives' crossings read as their process corners.
+through NMOS pull-downs, slow there, while the bench's gap is 1.0 ns). On the first cut's loads the shorter delay
+cell mends it at every corner (sd_logic's header has the whole table; docs/failures.md). Runs: logic_edges on
+signoff/sinbpsi.toml at the four corners and on signoff/crossed.toml at the eight crossings, before and after
+the change. sd_logic has no passives, so the passives' crossings read as their process corners.
 
 ### bias (bench bias_check, design bench, no row)
 
@@ -199,7 +202,7 @@ the locked corners (pending cm_cycle_alt): listed (res1_cm_crossings).
 
 Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and
 phases2.inc): ideal 0.2 ns ramps placed at sd_logic's tt edges. sd_logic's own edges at each corner (bench
-logic_edges, 50 % points, ns; p1 after phi1, p1d after p1, p1db after p1d rises / before p1d falls; 10-90 %
+logic_edges on its first-cut switch loads, 50 % points, ns; p1 after phi1, p1d after p1, p1db after p1d rises / before p1d falls; 10-90 %
 rise of p1):
 
 | edge | tt | ss_hot | ss_cold | ff_hot | largest shift from tt |

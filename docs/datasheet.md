@@ -44,7 +44,7 @@ specification's; the project's own rows are marked.
 | row | limit | tt | ss_hot | ss_cold | ff_hot | basis |
 |---|---|---|---|---|---|---|
 | power (mW) | <= 14 | 13.04 |  |  |  | transistors, top bench, with the drawn cells extracted and the flow's sd_logic |
-| front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted |
+| front-end settling error (%) | <= 0.1 | 0.0012 | 0.0045 | 0.0004 | 0.0031 | extracted, bias block alone on the bias lines |
 | front-end HD3, 17fs/64, Mi 0.5 (dBc) | <= -60 | -62.29 | -60.23 | -61.48 | -61.78 | extracted |
 | front-end HD2, worst of 30 samples (dBc) | <= -55 | -64.46 | -67.06 | -59.73 | -70.34 | extracted, mismatch |
 | res1 pole error (%) / radius | <= 0.5 / >= 0.99 | 0.002 / 1.0014 | 0.178 / 0.9984 | 0.000 / 1.0026 | 0.057 / 0.9990 | extracted |
@@ -54,7 +54,7 @@ specification's; the project's own rows are marked.
 | model against the extracted front end, HD3 (dB) | <= 3 | 2.73 | 3.39 | 3.20 | 1.83 | model; NOT MET at ss_hot and ss_cold (three recorded attempts) |
 | whole-loop thermal SNR (dB, project) | >= 58.5 | 48.75 | 49.88 | 50.02 | 48.23 | .noise, extracted; NOT MET |
 | bitstream notch (dB, project) | >= 30 | 47.19 |  |  |  | transistors, 1024 clocks, the drawn cells extracted |
-| sd_logic edge margin R6 (ns, project) | >= 0.05 | 0.144 | 0.216 | 0.209 | 0.115 | the flow's routed netlist |
+| sd_logic edge margin R6 (ns, project) | >= 0.05 |  |  |  |  | the flow's routed netlist, measured with the first cut's switch loads; NOT MET: on the present loads it fails 0.05 ns at tt and ff_hot |
 | comparator offset + hysteresis at Q2 (uA, project) | <= 1.4 | 0.82 | 0.51 | 0.35 | 1.05 | schematic, mismatch |
 | comparator decision at 0.5 uA (ns, project) | <= 2 | 1.18 | 1.32 | 1.30 | 1.12 | schematic |
 | DAC settling (ns, project) | <= 3 | 0.57 | 1.08 | 0.66 | 0.38 | schematic |

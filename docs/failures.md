@@ -30,9 +30,14 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   0.87 ns after p1 (its fall runs through the set-reset stage's NMOS pull-downs and inv_4's NMOS), so p1d was still
   above 0.5 V when p2 rose past it: r6_margin_min -0.053 ns at sf_cold and 0.041 ns at sf_hot (logic_edges on
   signoff/crossed.toml, issue 5); the four locked corners kept 0.10 ns or more. Fix: dlygate4sd2_1, about
-  0.25 ns shorter; every locked and crossed corner now keeps 0.12 ns or more (ff_hot, memory switch open to dump
-  closing, the margin the shorter delay gives up). The block benches' phases (benches/phases.inc) took the new
-  tt edges.
+  0.25 ns shorter, which met the row's 0.05 ns at every locked and crossed corner on the bench's loads (ff_hot
+  least, memory switch open to dump closing, the margin the shorter delay gives up). The block benches' phases
+  (benches/phases.inc) took the new tt edges.
+- **The edge bench kept the first cut's switch loads.** logic_edges loads the phases with the switch gates of
+  the first cut, while fe_sh's and res1's switches have grown since (memory switches at W = 8): on the present
+  loads r6_margin_min fails 0.05 ns at tt and ff_hot (issue 21, a run outside the repository's benches), and
+  the margins the bench gave at the four locked corners are withdrawn. Cause: the loads were counted once, in
+  the first cut, and not recounted when the cells changed. Not fixed yet (pending r6_loads).
 
 ## dac
 - **Both steering switches off at the crossing.** With rail-to-rail complementary drive both PMOS steering

@@ -15,7 +15,7 @@ corner where the row has them), schematic.
 | R3 | Switches cannot turn on at 1.7 V ss_cold on the planned memory nodes. | Each cell file's header states every switch's overdrive at ss_cold 1.7 V with body effect: fe_sh 0.15 to 0.22 V, res1/res2 about 0.17 V on the memory and steering switches, dac 0.44 to 0.54 V, cmp bridge stated. | open: fe_sh's memory switch (0.27 V) and dump (0.31 V) now meet it; its steering (0.24 V) and output (0.21 V) switches and res1's and res2's (about 0.16 V) do not; listed (switch_overdrive). |
 | R4 | Resonator settling was budgeted at the bias point, but the cells swing to Mi 0.9. | res_step (writes of +-270 uA, P1's peak at -3 dBFS, into res1's P cell, error at the end of the write against a 100 ns write, over 300 uA), its phases made by sd_logic itself at each corner: project row res_settle, max 0.05 %: 0.020 / 0.034 / 0.012 / 0.014 % (tt / ss_hot / ss_cold / ff_hot, stage-2 runs); first cut 0.011 / 0.49 / 0.78 / 0.32 %. On the drawn res1 (read through a replica on A_P1's gate and node X, which the extracted netlist allows): 0.095 / 0.229 / 0.086 / 0.021 % (CI run on 4b16f80); the schematic reads 0.0155 % at tt with that read. | met at every corner on the schematic; open on the drawn res1 (pending res_settle: the common-mode loop's node co slowed by its wiring, docs/failures.md; three recorded attempts). Stage 2 biases P1 at 492 uA, so the same writes are +-0.55 of its bias (Mi 0.55 at P1's peak, which lets tau0 rise); writes of +-0.9 of the new bias, beyond any state the loop reaches, are listed (res_step_stimulus). |
 | R5 | Thermal noise was undercounted. | The whole-loop bench noise (every writing cell of fe_sh, res1 and res2 with all that feeds it, the DACs and Rs, each referred by the loop's in-band weight): row thermal_snr 47.6 / 48.4 / 48.8 / 47.1 dB; res1_noise 47.9 / 48.7 / 49.2 / 47.4 dB (stage-2 runs). The model's noise at every corner is stage 3. | open, listed (thermal_snr, res1_snr, mod_sndr): see C1. |
-| R6 | Samples and decision changes shared clock edges with no ordering. | sd_logic header and bench logic_edges: memory switches open on p1/p2, steering and dumps on delayed phases, make-before-break by a set-reset stage, register at the fall of p2d, latch open in phi1; margins at tt, ff_hot, ss_cold, ss_hot all positive. top at tt converts with that logic. | closed at the schematic level, at the four corners and at the eight crossings of docs/corners.md (r6_margin 0.115 ns or more after the delay cell's change in stage 2); a gate-level logic bench of the RTL is stage 3. |
+| R6 | Samples and decision changes shared clock edges with no ordering. | sd_logic header and bench logic_edges: memory switches open on p1/p2, steering and dumps on delayed phases, make-before-break by a set-reset stage, register at the fall of p2d, latch open in phi1; margins at tt, ff_hot, ss_cold, ss_hot all positive. top at tt converts with that logic. | open: r6_margin was met at the four corners and the eight crossings of docs/corners.md on the bench's switch loads, which are the first cut's; on the present loads it fails 0.05 ns at tt and ff_hot (pending r6_loads); a gate-level logic bench of the RTL is stage 3. |
 | R7 | The resonators' common mode diverges if the negative coefficient is made by crossing wires. | A common-mode feedback per integrator (design.md, Integrator); res1_imp and res2_imp print cm_decay after a common-mode impulse, less a run without it; res1's header: 0.0094 uA of a 28 uA common-mode impulse reaches the output, 0.16 a clock after it, then the numerical floor. The top converts at every corner without a common-mode runaway. | closed for the first cut; cm_decay is floor-limited and reads 0.35 at tt (res1_imp). |
 | S1 | res1 cannot reach the thermal noise target within its planned current and supply (R5's rule at 85 C: 55.3 dB thermal, 54.6 dB SNDR). | res1_noise at tt: 41.0 dB from res1 alone at 3.9 mA, by .noise. | holds, and is worse at the first cut's sizes; still open, listed (res1_snr, mod_sndr). The cure (more sampled capacitance at the same gm, class-AB or rescaled cells within 14 mW) waits for the model. |
 | S2 | fe_step can understate front-end settling error five times (difference divided by the input step instead of a1 times it). | fe_step: settle_err_pct = 100 abs(held(1) - held(40)) / (a1 step), the held output referred to the input by 1/a1 (deck header). | fixed in the measurement. |

@@ -46,7 +46,10 @@ on signoff/fe_sh.toml and signoff/res1.toml (kind `analog`: drc, lvs, pex and on
 exited 0 in 60 minutes on 8 cores (`make test` 3587 s), at the 60 the project allows (pending ci_time: the run on
 bb8c6d8 ran past them). The top bench starts first (the lock's first row is power; 33 minutes at tt), the
 modulator's sign-off took 2452 s, and the drawn cells' runs, which wait in the idle scheduling class for the cores
-it leaves idle (Makefile), ended about 14 minutes after it.
+it leaves idle (Makefile), ended about 14 minutes after it. The run on a clean clone of commit 4ef233e (documents
+and comments changed only; the same figures) exited 0 with `make test` 1513 s on a machine of the same kind (top
+11 minutes at tt, the modulator's sign-off 1103 s); the run on 69667a9 took 2.4 times as long on the same benches,
+for reasons not known (machine or load), so ci_time stays open.
 While designing, `make sim BENCH=top CORNER=tt` runs one bench at one corner,
 `signoff sim signoff/crossed.toml BENCH --corner NAME` runs one at a crossing of the specification's ranges,
 `make logic-tb` and `make logic-gl` run the logic's Verilator bench on the RTL and on the routed netlist,

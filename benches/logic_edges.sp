@@ -5,8 +5,7 @@ logic_edges: phase delays, edge order and reset of sd_logic
 * inverter, dac's drivers), at 1.64 fF per um of width (gate charge of a W = 10, L = 0.15 switch swung 0 to vdd
 * with source and drain at 0.8 V, measured in ngspice at tt), plus 20 fF of wiring on each phase and 5 fF on
 * each y (the count is in sd_logic's header): p1 12 um, p2 8 um, p1d 35 um, p2d 28 um, p1db 54 um, p2db 32 um,
-* each y 1.42 um; dout 20 fF (pin). The cells' switches have grown since (fe_sh's and res1's memory switches at
-* W = 8): the top loads p1, p2, p1db and p2db more than this bench does (pending r6_loads).
+* each y 1.42 um; dout 20 fF (pin). What has grown since: sd_logic's header (Loads) and pending r6_loads.
 * Delays are taken at the 50 % points. The R6 order is taken strictly: a switch counts as open once its gate is
 * down to 0.5 V and as closing once its gate passes 0.5 V (every node a switch touches sits at 0.6 V or more,
 * buses 0.6 to 1.0 V and memory gates 0.75 V and up, so below 0.5 V its gate-source voltage is negative), and a

@@ -202,8 +202,8 @@ the locked corners (pending cm_cycle_alt): listed (res1_cm_crossings).
 
 Only the top bench runs sd_logic. Most block benches drive their phases from `benches/phases.inc` (and
 phases2.inc): ideal 0.2 ns ramps placed at sd_logic's tt edges. sd_logic's own edges at each corner (bench
-logic_edges on its first-cut switch loads, 50 % points, ns; p1 after phi1, p1d after p1, p1db after p1d rises / before p1d falls; 10-90 %
-rise of p1):
+logic_edges on its first-cut switch loads, 50 % points, ns; p1 after phi1, p1d after p1, p1db after p1d rises /
+before p1d falls; 10-90 % rise of p1):
 
 | edge | tt | ss_hot | ss_cold | ff_hot | largest shift from tt |
 |---|---|---|---|---|---|

@@ -15,10 +15,10 @@ metal-3 bottom plate fed on metal 2 from the vss spine; each top plate is reache
 spine. Ports are labelled on their spines, in the top cell.
 
 Rules used (sky130 periphery rules, um): poly 0.15 wide, 0.21 apart, 0.13 past diffusion; diffusion 0.25 past a
-gate; licon 0.17 with 0.055 to a gate; li1 0.17; mcon 0.17; met1 0.14 / 0.14; via 0.15 with met1 and met2 0.055
-around it (0.085 on one axis); via2 0.2 with 0.04 / 0.085 of met2 and 0.065 of met3; met3 0.3 / 0.3. MIM: capm
-0.84 apart, 0.14 inside met3, 1.34 from unrelated met3 (Magic), via2 0.1 clear of it; via3 0.2 at 0.4 pitch,
-0.2 or more inside capm, 0.065 inside met4.
+gate; licon 0.17 with 0.055 to a gate, and on poly 0.1 inside npc (licon.15); npc 0.27 wide and apart; li1 0.17;
+mcon 0.17; met1 0.14 / 0.14; via 0.15 with met1 and met2 0.055 around it (0.085 on one axis); via2 0.2 with
+0.04 / 0.085 of met2 and 0.065 of met3; met3 0.3 / 0.3. MIM: capm 0.84 apart, 0.14 inside met3, 1.34 from
+unrelated met3 (Magic), via2 0.1 clear of it; via3 0.2 at 0.4 pitch, 0.2 or more inside capm, 0.065 inside met4.
 """
 import os
 import sys
@@ -195,6 +195,7 @@ class Builder:
         for g0 in gx:
             box(c, POLY, g0, y - ENDCAP, g0 + l, y + wf + BAR_GAP)
         ybar = y + wf + BAR_GAP
+        lic = []                  # centres of the gate licons
         i = 0
         while i < len(dev.gates):
             j = i
@@ -207,12 +208,15 @@ class Builder:
             box(c, POLY, bx0, ybar, bx1, ybar + BAR_H)
             yl = ybar + BAR_H / 2
             square(c, LICON, xc, yl, 0.17)
+            lic.append(xc)
             box(c, LI, xc - 0.185, yl - 0.085, xc + 0.185, yl + 0.085)
             square(c, MCON, xc, yl, 0.17)
             straps.append(("g", dev.gates[i], xc, yl - 0.145))
             i = j + 1
-        # one nitride cut over the whole bar: 0.1 around each gate licon, none closer than 0.27
-        box(c, NPC, min(gx) - 0.1, ybar + BAR_H / 2 - 0.185, max(gx) + l + 0.1, ybar + BAR_H / 2 + 0.185)
+        # one nitride cut over the whole bar: 0.1 around each gate licon (licon.15; the licon of a lone 0.15 gate
+        # stands 0.01 past its poly on each side), 0.1 past the outer gates, 0.37 tall (npc.1 asks 0.27)
+        box(c, NPC, min(min(gx) - 0.1, min(lic) - 0.185), ybar + BAR_H / 2 - 0.185,
+            max(max(gx) + l + 0.1, max(lic) + 0.185), ybar + BAR_H / 2 + 0.185)
         return straps
 
     def place_row(self, row, x, y):

@@ -60,6 +60,14 @@ The sign-off tool `signoff` (kind `models`, kit `sky130`) is a tool this project
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. At this stage it ends
 `SIGNOFF OPEN`: every miss is on the pending list.
 
+## Known issues
+
+Misses of the kit's rules or of the project's limits that signoff's run does not show stand here, under the
+names they were filed by, each with its figure. None stands at present. `fe_sh:drc:fe_sh/licon.15` and
+`res1:drc:res1/licon.15` (npc at least 0.1 um around each licon on poly) are met on the cells as drawn now:
+tests/test_kit_rules.py, which `make test` runs, finds none on either cell. signoff's drc does not report that
+rule (pending drc_licon15).
+
 ## Results
 
 Every figure below comes from one run unless it says otherwise: `.ci/run` on a clean clone of commit 69667a9
@@ -142,6 +150,6 @@ What is not met, with its reason, is in `signoff/pending`; the review table is `
 | `layout/` | `core.py` (gdstk: fe_sh and res1, memory arrays in two-dimensional common centroid with dummies, guard rings, ports labelled on metal 3) and `merge_fingers.py` (the extracted netlist's parallel fingers merged) |
 | `rtl/`, `tb/`, `flow/` | sd_logic in SystemVerilog, its Verilator bench, and its OpenROAD flow on sky130hd |
 | `signoff/` | `sinbpsi.toml` (the project's rows; includes the locked `sinbpsi.limits.toml` and `design.toml`: cells, simulator settings, benches), `fe_sh.toml` and `res1.toml` (the drawn cells), `drawn.toml` (the drawn cells for `signoff extract`), `crossed.toml` (the crossings, outside CI), the open list `pending` |
-| `model/`, `tests/` | the loop equations and the time-domain SI model (`si.py`, parameters one file a corner: `params.py`), and the project's pytest cases (`tests/cases/` holds the model's parameter file from a tt run) |
+| `model/`, `tests/` | the loop equations and the time-domain SI model (`si.py`, parameters one file a corner: `params.py`), and the project's pytest cases (`tests/cases/` holds the model's parameter file from a tt run and the deliberate test bug `npc_gates_only.patch`, which `test_kit_rules.py` applies to a copy of layout/core.py) |
 | `tools/` | the gm/ID table writer, the large-signal settling solution, the logic's bench and flow scripts and netlist converter, the layout and datasheet plots |
 | `docs/` | `datasheet.md`, `design.md` (cell topology, interfaces, phases, bias contract), `review.md` (review table), `failures.md`, `noise.md`, `corners.md`, `gmid.md`, and the PNGs from their generators (`tools/layout_png.py`, `tools/plot_datasheet.py`, `tools/plot_top.py`) |

@@ -117,5 +117,7 @@ model runs were not redone at this stage), `python3 tools/plot_top.py build/sign
   hold step and its held gate's move with the input swept from the cell's own transients; it leaves out the
   resonator cells' charge injection, mismatch, the common mode, the front end's switch opening through p1's
   fall and its hold-phase output path (model/si.py).
+- Layout rules on fe_sh and res1: signoff's drc (the kit's KLayout deck and Magic), and licon.15, which that
+  drc does not report, by tests/test_kit_rules.py (pending drc_licon15); antenna and density rules are not run.
 - Not drawn: res2, cmp, dac, bias and sd_logic's placement in the core; no top-level layout, no wiring between
   blocks, no pads, no ESD; no silicon.

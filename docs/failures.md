@@ -292,6 +292,14 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   (tt / ss_hot / ff_hot). A faster loop helps ss_hot and hurts ff_hot, so no loop speed alone meets both.
   Open after three recorded attempts (pending res_settle).
 
+## Layout rules (both drawn cells)
+- **npc short of a lone gate's licon (licon.15).** The nitride cut over each gate bar reached 0.1 um past the
+  outer gates only. A lone 0.15 um gate's 0.17 um licon stands 0.01 um past its poly on each side, so it sat
+  0.09 um inside the cut: 12 licons on fe_sh, 64 on res1 (issue 25; the rule measured in KLayout on the GDS of
+  677484c). signoff's drc passed both cells: its KLayout deck has no licon.15 and Magic's drc did not report it.
+  Fix: the cut reaches 0.1 um past every gate licon as well (layout/core.py); 0 on both cells, the extracted
+  netlists unchanged byte for byte. tests/test_kit_rules.py holds both cells to the rule (pending drc_licon15).
+
 ## Common mode fed forward (stage 4, issue 13)
 Design runs on the schematic unless said, each `signoff sim` at the corner named.
 - **The planned mirror sat at vbp.** A wide-swing diode of the bias contract's PMOS unit (W=4 L=1) puts its gate

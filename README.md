@@ -65,8 +65,8 @@ repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 Misses of the kit's rules or of the project's limits that signoff's run does not show stand here, under the
 names they were filed by, each with its figure. None stands at present. `fe_sh:drc:fe_sh/licon.15` and
 `res1:drc:res1/licon.15` (npc at least 0.1 um around each licon on poly) are met on the cells as drawn now:
-tests/test_kit_rules.py, which `make test` runs, finds none on either cell. signoff's drc does not report that
-rule (pending drc_licon15).
+tests/test_kit_rules.py, which `make test` runs, finds none on either cell (`.ci/run` on a clean clone of
+2d0854e: exit 0, pytest 56 passed). signoff's drc does not report that rule (pending drc_licon15).
 
 ## Results
 

@@ -297,8 +297,9 @@ Each entry: what failed, in which run, why, and what the design does now. Newest
   outer gates only. A lone 0.15 um gate's 0.17 um licon stands 0.01 um past its poly on each side, so it sat
   0.09 um inside the cut: 12 licons on fe_sh, 64 on res1 (issue 25; the rule measured in KLayout on the GDS of
   677484c). signoff's drc passed both cells: its KLayout deck has no licon.15 and Magic's drc did not report it.
-  Fix: the cut reaches 0.1 um past every gate licon as well (layout/core.py); 0 on both cells, the extracted
-  netlists unchanged byte for byte. tests/test_kit_rules.py holds both cells to the rule (pending drc_licon15).
+  Fix: the cut reaches 0.1 um past every gate licon as well (layout/core.py); the extracted netlists unchanged
+  byte for byte. tests/test_kit_rules.py holds both cells to the rule and finds none (the CI run on a clean
+  clone of 2d0854e); pending drc_licon15.
 
 ## Common mode fed forward (stage 4, issue 13)
 Design runs on the schematic unless said, each `signoff sim` at the corner named.

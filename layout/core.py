@@ -195,7 +195,6 @@ class Builder:
         for g0 in gx:
             box(c, POLY, g0, y - ENDCAP, g0 + l, y + wf + BAR_GAP)
         ybar = y + wf + BAR_GAP
-        lic = []                  # centres of the gate licons
         i = 0
         while i < len(dev.gates):
             j = i
@@ -208,13 +207,13 @@ class Builder:
             box(c, POLY, bx0, ybar, bx1, ybar + BAR_H)
             yl = ybar + BAR_H / 2
             square(c, LICON, xc, yl, 0.17)
-            lic.append(xc)
             box(c, LI, xc - 0.185, yl - 0.085, xc + 0.185, yl + 0.085)
             square(c, MCON, xc, yl, 0.17)
             straps.append(("g", dev.gates[i], xc, yl - 0.145))
             i = j + 1
         # one nitride cut over the whole bar: 0.1 around each gate licon (licon.15; the licon of a lone 0.15 gate
         # stands 0.01 past its poly on each side), 0.1 past the outer gates, 0.37 tall (npc.1 asks 0.27)
+        lic = [xs for kind, _, xs, _ in straps if kind == "g"]      # the gate licons' centres
         box(c, NPC, min(min(gx) - 0.1, min(lic) - 0.185), ybar + BAR_H / 2 - 0.185,
             max(max(gx) + l + 0.1, max(lic) + 0.185), ybar + BAR_H / 2 + 0.185)
         return straps
